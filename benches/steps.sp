@@ -1,0 +1,33 @@
+* Leesteer steps, full-scale and major-carry transitions
+
+.param vdd=1.2
+.include harness.inc
+.include macro_rtl.inc
+
+* reference, 62.5 uA with 2 Mohm and 1 pF across it
+iref vdd iref 62.5u
+rref vdd iref 2Meg
+cref vdd iref 1p
+
+* clock, power-down low, codes 0 0 0 255 0 255 127 128 127 128 0 0 from 70 ns
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+vpd pd_src 0 0
+vcode0 code_src0 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 210.0n {1*vdd} 210.1n {0*vdd} 230.0n {0*vdd} 230.1n {1*vdd} 250.0n {1*vdd} 250.1n {0*vdd})
+vcode1 code_src1 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 210.0n {1*vdd} 210.1n {0*vdd} 230.0n {0*vdd} 230.1n {1*vdd} 250.0n {1*vdd} 250.1n {0*vdd})
+vcode2 code_src2 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 210.0n {1*vdd} 210.1n {0*vdd} 230.0n {0*vdd} 230.1n {1*vdd} 250.0n {1*vdd} 250.1n {0*vdd})
+vcode3 code_src3 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 210.0n {1*vdd} 210.1n {0*vdd} 230.0n {0*vdd} 230.1n {1*vdd} 250.0n {1*vdd} 250.1n {0*vdd})
+vcode4 code_src4 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 210.0n {1*vdd} 210.1n {0*vdd} 230.0n {0*vdd} 230.1n {1*vdd} 250.0n {1*vdd} 250.1n {0*vdd})
+vcode5 code_src5 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 210.0n {1*vdd} 210.1n {0*vdd} 230.0n {0*vdd} 230.1n {1*vdd} 250.0n {1*vdd} 250.1n {0*vdd})
+vcode6 code_src6 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 210.0n {1*vdd} 210.1n {0*vdd} 230.0n {0*vdd} 230.1n {1*vdd} 250.0n {1*vdd} 250.1n {0*vdd})
+vcode7 code_src7 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 190.0n {1*vdd} 190.1n {0*vdd} 210.0n {0*vdd} 210.1n {1*vdd} 230.0n {1*vdd} 230.1n {0*vdd} 250.0n {0*vdd} 250.1n {1*vdd} 270.0n {1*vdd} 270.1n {0*vdd})
+
+* Code i switches at the clock fall (i + 4.5) T.
+.options method=gear reltol=1e-4
+.save i(vsensep) i(vsensen)
+.control
+tran 0.5n 331.0n
+set wr_singlescale
+set wr_vecnames
+wrdata steps.dat i(vsensep) i(vsensen)
+.endc
+.end

@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and its fix. Figures come from
+scratch operating-point and transient runs of the schematic at the typical corner unless a
+corner is named; those scratch decks were not kept.
+
+Wide PMOS fingers
+-----------------
+A single-finger sg13_lv_pmos of W = 40 um in the bias mirror carried about 5 uA where ten
+fingers' worth of current (about 100 uA) was expected. Single fingers of 10 um behave, and the
+kit's PMOS model goes wrong somewhere above about 15 um a finger. Every PMOS is now at most
+10 um a finger, and width is added with ``m``.
+
+Servo latched at the rail
+-------------------------
+With the V2 target taken from an rppd resistor, V2t sat too low and the servo locked up at a
+rail instead of regulating. The target resistor is now rhigh (about 12 kohm at 31.25 uA), which
+lifts V2t into the range where the servo regulates.
+
+Mirror drain-voltage error
+--------------------------
+The first mirrors used short devices, and the different drain voltages of diode and copy put
+full scale 4.6 % high. The iref pair went to L = 8 um and the PMOS mirror to L = 2 um.
+
+Servo amplifier saturation offset
+---------------------------------
+With a 1:1 pass mirror the amplifier's output branch ran out of current and left a large offset
+between V2r and V2t. The pass device is now four times its mirror diode, and the bleed on vhi
+(62.5 uA) is set to K times half the tail current (K = 4, tail 31.25 uA), so the pair is balanced
+at the bleed current. A servo error of up to 170 mV remains at the fast corner because the loop
+gain is low; the headroom bench prints it.
+
+Simulation time
+---------------
+A 20 ps time-step cap made the 331 ns steps deck take 4 minutes 40 seconds. With the cap at
+0.5 ns the same deck takes about 75 to 104 seconds and gives the same settling time (9.0 ns), so
+every deck now uses 0.5 ns.
+
+V2 target wrong at the corners
+------------------------------
+The first V2 target was a triode replica node plus 31.25 uA through an rhigh resistor. The
+replica node sits near 0.13 V, not at the array's V3, and the resistor drop ran from 0.28 V at
+fast to 0.56 V at slow. At slow V2t came out at 0.674 V, which needed vhi above the 1.08 V supply,
+so the servo amplifier sat at its rail, the loop gain never reached 0 dB and vhi_stability had
+no figure. At fast the target was too low and the cascode sat 113 mV into triode. No resistor
+length met both corners. The cascode leaves saturation when V2 falls to vb2 - Vt, so the target
+is now a follower on vb2 (the cascode's L and finger width, m = 12) run at 1/96 of the cascode's
+current density, which puts V2t about one threshold under vb2 plus the weak-inversion margin at
+every corner. The same change moved the servo pair to L = 0.5 um (lowest threshold, so the tail
+keeps its headroom at slow) and the pass device to W = 8 um, L = 0.3 um, m = 16 with a two-finger
+diode, so the pass keeps gain with 0.18 V across it at slow. The headroom and vhi_loop figures
+before and after are in the README.
+
+Driver latches in an operating point
+------------------------------------
+An AC bench of the whole core with the clock held high put the drivers' slave latches in a
+metastable operating point, where they drew about 56 uA from vhi and turned every switch off.
+Node sets did not help. The vhi_loop bench holds the clock low instead, so every master node
+keeps its level and one output of each driver sits at vhi; the bench prints that gate level
+(gate_swing_v) so that a wrong state shows.
+
+Wake-up over 200 ns
+-------------------
+The first power_down gave 201.6 ns at typ and 222.1 ns at slow. In power-down pgate is held at
+vdd, and only iref (62.5 uA) pulled it down after release against the gates of every PMOS mirror unit,
+which took about 50 ns, so the vb1 precharge leg (a mirror on pgate) was still off when its pulse
+ended. vhi then rose from 0 V on the servo's spare current into its 7.6 pF decoupling for about
+120 ns before any switch conducted. The fix adds one more iref on pgate during the precharge
+pulse, makes the precharge leg a quarter of its former area at the same W/L, and precharges vhi
+through a PMOS switch and a long NMOS diode to about vdd - Vt, from where the servo takes over.
+The pulse comes from an rhigh RC delay and is about 37 ns at fast and 72 ns at slow, which leaves
+the fast corner with the least wake-up margin; a pulse that ends on a level was not tried.

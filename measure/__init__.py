@@ -1,0 +1,1 @@
+# Leesteer waveform measurements

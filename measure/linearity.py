@@ -1,0 +1,68 @@
+# Static linearity from a code ramp
+
+import argparse
+
+import numpy as np
+
+from measure.waveform import (MeasureError, check_density, quantity, read_table, result, run,
+                              sample)
+
+
+def ramp_figures(current):
+    """Endpoint-fit figures of the differential current, one value per code."""
+    current = np.asarray(current, dtype=float)
+    count = len(current)
+    if count < 3:
+        raise MeasureError(f"a ramp needs at least 3 codes, got {count}")
+
+    lsb = (current[-1] - current[0]) / (count - 1)
+    if lsb == 0:
+        raise MeasureError("the ramp is flat (first and last code carry the same current)")
+    if lsb < 0:
+        raise MeasureError(f"the ramp runs the wrong way (lsb {lsb:.6g} A is negative), "
+                           "check that --plus is the outp load and the ramp rises")
+
+    codes = np.arange(count)
+    steps = np.diff(current) / lsb
+    inl = (current - current[0] - codes * lsb) / lsb
+    dnl = steps - 1
+    return {
+        "full_scale_ma": (current[-1] - current[0]) / 2 * 1e3,
+        "lsb": lsb,
+        "step_min_lsb": steps.min(),
+        "inl_lsb": np.abs(inl).max(),
+        "dnl_lsb": np.abs(dnl).max(),
+        "inl_code": int(np.abs(inl).argmax()),
+        "dnl_code": int(np.abs(dnl).argmax()) + 1,
+        "step_min_code": int(steps.argmin()) + 1,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.linearity",
+                                     description="Endpoint-fit INL and DNL of a code ramp.")
+    parser.add_argument("file", help="wrdata file (wr_singlescale, wr_vecnames)")
+    parser.add_argument("--plus", required=True, help="current through the outp load")
+    parser.add_argument("--minus", required=True, help="current through the outn load")
+    parser.add_argument("--start", type=quantity, required=True, help="time of code 0's sample (s)")
+    parser.add_argument("--period", type=quantity, required=True, help="time between codes (s)")
+    parser.add_argument("--count", type=int, default=256, help="number of codes (256)")
+    options = parser.parse_args(argv)
+    if options.period <= 0:
+        raise MeasureError("--period must be positive")
+
+    table = read_table(options.file)
+    print(f"read {len(table.time)} points from {options.file}")
+    instants = options.start + np.arange(options.count) * options.period
+    check_density(table.time, instants[0], instants[-1], options.count, "the ramp")
+    current = sample(table.time, table.signal(options.plus, options.minus), instants, "the ramp")
+
+    figures = ramp_figures(current)
+    print(f"worst INL at code {figures['inl_code']}, worst DNL at code {figures['dnl_code']}, "
+          f"smallest step into code {figures['step_min_code']}")
+    for name in ("full_scale_ma", "lsb", "step_min_lsb", "inl_lsb", "dnl_lsb"):
+        result(name, figures[name])
+
+
+if __name__ == "__main__":
+    run(main)

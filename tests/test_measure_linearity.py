@@ -1,0 +1,121 @@
+# Ramp linearity tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.linearity import ramp_figures  # noqa: E402
+from measure.waveform import MeasureError, write_table  # noqa: E402
+
+UNIT = 7.8125e-6
+LSB = 2 * UNIT
+PERIOD = 20e-9
+SAMPLE = 15e-9
+
+
+def ramp(bow=0.0, offsets=None):
+    """Differential current per code, with a parabolic bow and displaced codes in LSB."""
+    codes = np.arange(256)
+    error = bow * 4 * codes * (255 - codes) / 255 ** 2
+    for code, offset in (offsets or {}).items():
+        error[code] += offset
+    return (2 * codes - 255) * UNIT + error * LSB
+
+
+def write_ramp(path, current, plus="i(vsensep)", minus="i(vsensen)"):
+    # hold each code for a period after a 0.4 ns transition
+    edges = np.arange(len(current)) * PERIOD
+    previous = np.concatenate((current[:1], current[:-1]))
+    time = np.column_stack((edges, edges + 0.4e-9, edges + 7e-9)).ravel()
+    level = np.column_stack((previous, current, current)).ravel()
+    time = np.append(time, len(current) * PERIOD)
+    level = np.append(level, current[-1])
+    outp = (255 * UNIT + level) / 2
+    outn = (255 * UNIT - level) / 2
+    write_table(path, ["time", plus, minus], [time, outp, outn])
+    return path
+
+
+def run_cli(*args):
+    completed = subprocess.run([sys.executable, "-m", "measure.linearity", *map(str, args)],
+                               cwd=ROOT, capture_output=True, text=True)
+    figures = {}
+    for line in completed.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name.strip()] = float(value)
+    print(completed.stdout + completed.stderr)
+    return completed.returncode, figures, completed.stderr
+
+
+def ramp_args(path, plus="i(vsensep)", minus="i(vsensen)"):
+    return [path, "--plus", plus, "--minus", minus, "--start", SAMPLE, "--period", PERIOD]
+
+
+def test_planted_bow_and_step(tmp_path):
+    path = write_ramp(tmp_path / "ramp.txt", ramp(bow=0.3, offsets={128: 0.4}))
+    code, figures, _ = run_cli(*ramp_args(path))
+    assert code == 0
+    assert figures["full_scale_ma"] == pytest.approx(255 * UNIT * 1e3, rel=1e-6)
+    assert figures["lsb"] == pytest.approx(LSB, rel=1e-6)
+    assert figures["inl_lsb"] == pytest.approx(0.7, abs=0.002)
+    assert figures["dnl_lsb"] == pytest.approx(0.4, abs=0.002)
+    assert figures["step_min_lsb"] == pytest.approx(0.6, abs=0.002)
+
+
+def test_ideal_ramp():
+    figures = ramp_figures(ramp())
+    print(f"inl {figures['inl_lsb']:.2e}, dnl {figures['dnl_lsb']:.2e} LSB")
+    assert figures["inl_lsb"] < 1e-9 and figures["dnl_lsb"] < 1e-9
+    assert figures["step_min_lsb"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_non_monotonic_step():
+    figures = ramp_figures(ramp(offsets={100: -1.5}))
+    print(f"smallest step {figures['step_min_lsb']:.4f} LSB into code {figures['step_min_code']}")
+    assert figures["step_min_lsb"] == pytest.approx(-0.5, abs=1e-6)
+    assert figures["step_min_code"] == 100
+
+
+@pytest.mark.parametrize("offsets", [{50: 0.5, 200: -0.8}, {50: -0.8, 200: 0.5},
+                                     {50: 0.8, 200: -0.5}, {50: -0.5, 200: 0.8}])
+def test_worst_code_in_either_order(offsets):
+    figures = ramp_figures(ramp(offsets=offsets))
+    worst = max(offsets, key=lambda code: abs(offsets[code]))
+    print(f"offsets {offsets}: inl {figures['inl_lsb']:.4f}, dnl {figures['dnl_lsb']:.4f}")
+    assert figures["inl_lsb"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["step_min_lsb"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["inl_code"] == worst
+
+
+def test_swapped_loads_fail(tmp_path):
+    path = write_ramp(tmp_path / "ramp.txt", ramp(bow=0.3))
+    code, figures, error = run_cli(*ramp_args(path, plus="i(vsensen)", minus="i(vsensep)"))
+    assert code != 0 and not figures
+    assert "wrong way" in error
+
+
+def test_falling_ramp_fails(tmp_path):
+    path = write_ramp(tmp_path / "ramp.txt", ramp()[::-1])
+    code, figures, error = run_cli(*ramp_args(path))
+    assert code != 0 and not figures
+    assert "wrong way" in error
+
+
+def test_ramp_past_the_data_fails(tmp_path):
+    path = write_ramp(tmp_path / "ramp.txt", ramp()[:200])
+    code, figures, error = run_cli(*ramp_args(path))
+    assert code != 0 and not figures
+    assert "covers" in error
+
+
+def test_short_ramp_rejected():
+    with pytest.raises(MeasureError):
+        ramp_figures(ramp()[:2])

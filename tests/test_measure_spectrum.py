@@ -1,0 +1,147 @@
+# Coherent spectrum tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.spectrum import quantiser_floor, sine_codes, transient_sfdr  # noqa: E402
+from measure.waveform import write_table  # noqa: E402
+
+SAMPLES = 256
+CYCLES = 25
+POINTS = 32
+PERIOD = 20e-9
+SPAN = SAMPLES * PERIOD
+INTERVAL = PERIOD / POINTS
+AMPLITUDE = 1e-3
+STATED_FLOOR = 63.89
+
+
+def simulator_grid(extra=()):
+    """Non-uniform time points, about four per averaging interval, fixed seed."""
+    generator = np.random.default_rng(7)
+    base = np.arange(-8, 4 * SAMPLES * POINTS + 8) * (INTERVAL / 4)
+    grid = base + generator.uniform(-0.4, 0.4, len(base)) * INTERVAL / 4
+    return np.unique(np.concatenate((grid, [0.0, SPAN], extra)))
+
+
+def sine(time, cycles=CYCLES, phase=0.3):
+    return AMPLITUDE * np.sin(2 * np.pi * cycles * time / SPAN + phase)
+
+
+def run_cli(*args):
+    completed = subprocess.run([sys.executable, "-m", "measure.spectrum", *map(str, args)],
+                               cwd=ROOT, capture_output=True, text=True)
+    figures = {}
+    for line in completed.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name.strip()] = float(value)
+    print(completed.stdout + completed.stderr)
+    return completed.returncode, figures, completed.stdout, completed.stderr
+
+
+def test_pure_sine():
+    time = simulator_grid()
+    figures = transient_sfdr(time, sine(time), 0.0, PERIOD, SAMPLES, CYCLES, POINTS)
+    print(f"pure sine: {figures['sfdr_dbc']:.1f} dBc")
+    assert figures["sfdr_dbc"] > 100
+    assert figures["amplitude"] == pytest.approx(AMPLITUDE, rel=1e-4)
+
+
+def test_second_harmonic_cli(tmp_path):
+    time = simulator_grid()
+    harmonic = AMPLITUDE * 10 ** (-50 / 20) * np.sin(2 * np.pi * 2 * CYCLES * time / SPAN + 1.1)
+    common = 0.6e-3
+    path = tmp_path / "sine.txt"
+    write_table(path, ["time", "i(vsensep)", "i(vsensen)"],
+                [time, common + (sine(time) + harmonic) / 2, common - (sine(time) + harmonic) / 2])
+    code, figures, _, _ = run_cli(path, "--column", "i(vsensep)", "--minus", "i(vsensen)",
+                                  "--start", 0, "--period", "20n", "--full-scale", 2e-3)
+    assert code == 0
+    assert figures["sfdr_dbc"] == pytest.approx(50.0, abs=0.1)
+    assert figures["spur_mhz"] == pytest.approx(2 * CYCLES / SPAN / 1e6, rel=1e-6)
+    assert figures["fundamental_amplitude"] == pytest.approx(AMPLITUDE, rel=1e-3)
+    assert figures["fundamental_dbfs"] == pytest.approx(-6.02, abs=0.01)
+
+
+def glitched_staircase(delay, width=100e-12, rise=50e-12, spur_dbc=-40.0, spur_bin=3 * CYCLES):
+    """Held sine with 50 ps steps and, after each step, a triangular glitch of signed area."""
+    updates = np.arange(-1, SAMPLES + 1)
+    level = AMPLITUDE * np.sin(2 * np.pi * CYCLES * updates / SAMPLES + 0.3)
+
+    # size the glitch areas for the predicted spur
+    fundamental = AMPLITUDE * np.sinc(CYCLES / SAMPLES)
+    area = fundamental * PERIOD * 10 ** (spur_dbc / 20) * np.cos(2 * np.pi * spur_bin * updates / SAMPLES)
+    height = 2 * area / width
+
+    edge = updates * PERIOD
+    start = edge + delay
+    time = np.column_stack((edge, edge + rise, start, start + width / 2, start + width)).ravel()
+    level = np.column_stack((np.roll(level, 1), level, level, level + height, level)).ravel()
+    return time[5:], level[5:]
+
+
+@pytest.mark.parametrize("delay", [200e-12, 570e-12, 1000e-12, 1225e-12])
+def test_glitch_area(delay):
+    time, level = glitched_staircase(delay)
+    figures = transient_sfdr(time, level, 0.0, PERIOD, SAMPLES, CYCLES, POINTS)
+
+    # point-sample the same record at the interval edges
+    record = np.interp(np.arange(SAMPLES * POINTS) * INTERVAL, time, level)
+    power = np.abs(np.fft.rfft(record)) ** 2
+    sampled = 10 * np.log10(power[CYCLES] / power[3 * CYCLES])
+
+    print(f"glitch {delay * 1e12:.0f} ps after the edge: averaged {figures['sfdr_dbc']:.3f} dBc, "
+          f"point-sampled {sampled:.1f} dBc")
+    assert figures["sfdr_dbc"] == pytest.approx(40.0, abs=0.1)
+    assert figures["spur_bin"] == 3 * CYCLES
+    assert abs(sampled - 40.0) > 3
+
+
+@pytest.mark.parametrize("cycles", [25, 5])
+def test_quantiser_floor(cycles):
+    floor = quantiser_floor(SAMPLES, cycles)
+    print(f"{cycles} cycles: floor {floor['floor_dbc']:.3f} dBc, held {floor['held_floor_dbc']:.3f} dBc")
+    assert floor["floor_dbc"] == pytest.approx(STATED_FLOOR, abs=0.05)
+
+
+def test_staircase_reads_held_floor():
+    codes = sine_codes(SAMPLES, CYCLES)
+    edge = np.arange(SAMPLES + 1) * PERIOD
+    level = np.append(codes, codes[0]) * 1.0
+    time = np.column_stack((edge, edge + 1e-12)).ravel()
+    level = np.column_stack((np.roll(level, 1), level)).ravel()
+    figures = transient_sfdr(time, level, 0.0, PERIOD, SAMPLES, CYCLES, POINTS)
+    held = quantiser_floor(SAMPLES, CYCLES)["held_floor_dbc"]
+    print(f"staircase {figures['sfdr_dbc']:.3f} dBc, held floor {held:.3f} dBc")
+    assert figures["sfdr_dbc"] == pytest.approx(held, abs=0.05)
+
+
+def test_codes_cli():
+    code, _, output, _ = run_cli("--codes", "--samples", SAMPLES, "--cycles", CYCLES)
+    codes = [int(line) for line in output.split()]
+    assert code == 0
+    assert codes == list(sine_codes(SAMPLES, CYCLES))
+    assert len(codes) == SAMPLES and min(codes) >= 0 and max(codes) <= 255
+
+
+def test_floor_cli():
+    code, figures, _, _ = run_cli("--floor", "--samples", SAMPLES, "--cycles", 5)
+    assert code == 0
+    assert figures["floor_dbc"] == pytest.approx(STATED_FLOOR, abs=0.05)
+
+
+def test_record_past_the_data_fails(tmp_path):
+    time = simulator_grid()
+    path = tmp_path / "sine.txt"
+    write_table(path, ["time", "v(outp)"], [time, sine(time)])
+    code, figures, _, error = run_cli(path, "--column", "v(outp)", "--start", 10e-9)
+    assert code != 0 and not figures
+    assert "covers" in error
