@@ -32,17 +32,20 @@ Findings of the first review
      - With vhi in dropout the servo amplifier sits at its rail and the loop gain never crosses
        0 dB, so the phase margin can't be measured.
      - Blocks vhi_stability
-     - vhi regulates near vdd - 0.3 V at every corner, far from dropout. The bench prints the pass
-       device's distance from dropout beside the margin.
+     - vhi regulates at every locked corner, 0.13 V (slow) to 0.34 V (fast) under vdd. The bench
+       prints the pass device's distance from dropout beside the margin. At slow the pass sits at
+       its saturation edge (-2 mV with the bleed alone, +13 mV with the drivers' current) and the
+       loop still has 17 dB of gain. At the crossing ss, 1.08 V, 85 C the regulator is in dropout
+       and has no crossover, which is listed in signoff/pending.
      - ``vhi_loop`` at typ, slow and fast.
    * - R3
      - A diode-connected replica switch on a current-defined stack fixes no voltage, so vhi runs
        to a rail.
      - Risks full_scale and inl
      - A servo compares the replica's switch source V2r with the target V2t and drives a PMOS pass
-       device. The servo's low loop gain leaves V2r up to 170 mV from V2t, which the headroom
-       bench shows; the margins stay positive with that error, so it is a known weakness of the
-       first cut, not a failure.
+       device. V2t is a follower on vb2 run far below threshold, so it sits about one cascode
+       threshold under vb2 plus a margin at every corner. The servo error is -18 to +21 mV over
+       the locked corners.
      - ``headroom`` prints v2r_v and v2t_v at every corner; ``vhi_loop``.
    * - R4
      - One SFDR sample per period, taken before the switching edge, sees only the static transfer.
@@ -83,9 +86,12 @@ Findings of the first review
    * - R10
      - At ss, 1.08 V, 85 C the V3 window shrinks to about 65 mV.
      - Risks inl at a crossing
-     - The VB2 replica tracks the Vdsat of source and cascode. The crossing is run outside CI.
-     - ``headroom`` at the crossing, run by hand (README); linearity at the crossing is not run
-       yet and is listed in signoff/pending.
+     - The VB2 replica tracks the Vdsat of source and cascode. Run by hand at this crossing, the
+       headroom bench gives a source margin of 65 mV and a cascode margin of 46 mV, and the vhi
+       regulator is in dropout there, so this case is still open and is listed in
+       signoff/pending. At ff, 1.32 V, -20 C both margins hold (58 and 90 mV).
+     - ``headroom`` and ``vhi_loop`` with ``--at temp=85`` at slow and ``--at temp=-20`` at fast,
+       run by hand (README); linearity at the crossings is not run yet.
    * - R11
      - With the clock stopped in power-down, the drivers' latches keep a metastable solution.
      - Risks pd_current

@@ -1,6 +1,5 @@
 # Input checks shared by the measure scripts
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
+from measure_cli import run_measure  # noqa: E402
 from measure.settling import settling_time  # noqa: E402
 from measure.waveform import interval_averages, read_table  # noqa: E402
 
@@ -36,10 +36,7 @@ FAULTS = [
 
 
 def run_cli(module, *args):
-    completed = subprocess.run([sys.executable, "-m", f"measure.{module}", *map(str, args)],
-                               cwd=ROOT, capture_output=True, text=True)
-    print(completed.stdout + completed.stderr)
-    return completed
+    return run_measure(module, *args)
 
 
 @pytest.mark.parametrize("module", ARGUMENTS)

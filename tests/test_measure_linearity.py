@@ -1,6 +1,5 @@
 # Ramp linearity tests
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure_cli import run_measure  # noqa: E402
 from measure.linearity import ramp_figures  # noqa: E402
 from measure.waveform import MeasureError, write_table  # noqa: E402
 
@@ -43,15 +43,8 @@ def write_ramp(path, current, plus="i(vsensep)", minus="i(vsensen)"):
 
 
 def run_cli(*args):
-    completed = subprocess.run([sys.executable, "-m", "measure.linearity", *map(str, args)],
-                               cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in completed.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    print(completed.stdout + completed.stderr)
-    return completed.returncode, figures, completed.stderr
+    result = run_measure("linearity", *args)
+    return result.returncode, result.figures, result.stderr
 
 
 def ramp_args(path, plus="i(vsensep)", minus="i(vsensen)"):

@@ -1,7 +1,6 @@
 # Settling time tests
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure_cli import run_measure  # noqa: E402
 from measure.settling import settling_time  # noqa: E402
 from measure.waveform import MeasureError, write_table  # noqa: E402
 
@@ -44,15 +44,8 @@ def expected(tau):
 
 
 def run_cli(*args):
-    completed = subprocess.run([sys.executable, "-m", "measure.settling", *map(str, args)],
-                               cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in completed.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    print(completed.stdout + completed.stderr)
-    return completed.returncode, figures, completed.stderr
+    result = run_measure("settling", *args)
+    return result.returncode, result.figures, result.stderr
 
 
 def window_args(path):

@@ -1,6 +1,5 @@
 # Coherent spectrum tests
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure_cli import run_measure  # noqa: E402
 from measure.spectrum import quantiser_floor, sine_codes, transient_sfdr  # noqa: E402
 from measure.waveform import write_table  # noqa: E402
 
@@ -36,15 +36,8 @@ def sine(time, cycles=CYCLES, phase=0.3):
 
 
 def run_cli(*args):
-    completed = subprocess.run([sys.executable, "-m", "measure.spectrum", *map(str, args)],
-                               cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in completed.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    print(completed.stdout + completed.stderr)
-    return completed.returncode, figures, completed.stdout, completed.stderr
+    result = run_measure("spectrum", *args)
+    return result.returncode, result.figures, result.stdout, result.stderr
 
 
 def test_pure_sine():
