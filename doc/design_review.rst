@@ -131,4 +131,5 @@ Cases of the second reading
      - Fixed
      - power_down holds an NMOS shunt (xsh) from iref to vss while pd is high. The wake-up
        bench keeps the reference on and prints the iref pin voltage in power-down.
-     - ``wakeup`` at typ, slow and fast (iref_pd_v).
+     - ``wakeup`` at typ, slow and fast, which prints iref_pd_v, and the project's own row
+       iref_pin_in_pd (at most 1.08 V, the lowest supply).
