@@ -71,3 +71,13 @@ pulse, makes the precharge leg a quarter of its former area at the same W/L, and
 through a PMOS switch and a long NMOS diode to about vdd - Vt, from where the servo takes over.
 The pulse comes from an rhigh RC delay and is about 37 ns at fast and 72 ns at slow, which leaves
 the fast corner with the least wake-up margin; a pulse that ends on a level was not tried.
+
+Full-scale settling tail
+------------------------
+The steps bench settles a full-scale step to 0.5 LSB in 5.6 ns at typ, which meets the 20 ns row
+and misses the 5 ns stretch goal. A rerun of the steps deck at typ with vhi, vb2 and one cell's
+nodes saved showed the cause. When every switch flips, the gates that turn on draw about 1.8 pC
+from vhi, which drops from 0.98 V to 0.87 V and recovers in about 8 ns through the servo. The
+cells' V2 nodes follow vhi down by about 170 mV, and the cascode gate-drain capacitance pulls vb2
+down by 56 mV, so the output carries a 1.5 % tail. A larger vhi decoupling should cure it, but it
+also slows the vhi precharge in wake-up, so it has not been tried yet.

@@ -44,7 +44,7 @@ Findings of the first review
      - Risks full_scale and inl
      - A servo compares the replica's switch source V2r with the target V2t and drives a PMOS pass
        device. V2t is a follower on vb2 run far below threshold, so it sits about one cascode
-       threshold under vb2 plus a margin at every corner. The servo error is -18 to +21 mV over
+       threshold under vb2 plus a margin at every corner. The servo error is -18 to +38 mV over
        the locked corners.
      - ``headroom`` prints v2r_v and v2t_v at every corner; ``vhi_loop``.
    * - R4

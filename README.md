@@ -47,7 +47,65 @@ and a half periods plus one driver delay.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads. The typical, slow and fast
+columns are from the CI run of commit 6d94c3f (`.ci/run` on a fresh clone, `signoff run
+signoff/leesteer.toml`, SIGNOFF OPEN, 1 h 26 min on 8 cores). Mismatch rows give the worst of 8
+fixed-seed samples at typical. The limits are the specification's; the last three rows are the
+project's own.
+
+| Row | Figure (bench) | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| full_scale_typ, full_scale | full-scale current (linearity) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.031 mA | 1.969 mA | 2.085 mA |
+| monotonic | smallest step (linearity) | at least 0 LSB | 0.960 LSB | 0.957 LSB | 0.963 LSB |
+| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.068 LSB | 0.079 LSB | 0.061 LSB |
+| inl_mismatch | INL, worst of 8 samples (linearity) | at most 1.0 LSB | 0.157 LSB | not run | not run |
+| dnl_mismatch | DNL, worst of 8 samples (linearity) | at most 0.5 LSB | 0.130 LSB | not run | not run |
+| settle | worst code step to 0.5 LSB (steps) | at most 20 ns | 5.58 ns | 7.20 ns | 6.08 ns |
+| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.23 dBc | 64.19 dBc | 64.27 dBc |
+| wakeup | PD release to both outputs within 1 LSB (wakeup) | at most 200 ns | 130.5 ns | 151.9 ns | 173.5 ns |
+| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 2.66 uA |
+| power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.16 mW | not run | not run |
+| vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 69.8 deg | 79.3 deg | 67.3 deg |
+| logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0 | 0, 0 | | |
+| model_agreement, logic_slack_slow, logic_slack_fast, logic_routing | | | open, not built | | |
+| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.49 dBc | not run | not run |
+| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 5.58 ns, missed | 7.20 ns, missed | 6.08 ns, missed |
+| iref_pin_in_pd | iref pin voltage in power-down (wakeup) | at most 1.08 V | 10.0 mV | 11.9 mV | 10.2 mV |
+| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 64.2 mV | 62.9 mV | 65.9 mV |
+| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 88.9 mV | 59.8 mV | 107.9 mV |
+
+The power splits into 2.44 mW for the outputs, 0.65 mW for bias (which also feeds the switch
+gates through vhi), 0.05 mW for the logic and 0.02 mW for the drivers' own supply. The
+power-down current splits into 1.09 uA for the logic, 1.15 uA through the outputs, and 0.17, 0.10
+and 0.15 uA for the drivers, bias and power_down. Both benches print the bench's input buffers
+and reference apart, and leave them out.
+
+The headroom bench at the same corners gives these operating points (V, one unary cell at full
+scale with the drivers' average current on vhi):
+
+| Node | Typical | Slow | Fast |
+|---|---|---|---|
+| V2, switch source | 0.569 | 0.486 | 0.659 |
+| V3, source drain | 0.301 | 0.268 | 0.344 |
+| VB2 | 0.752 | 0.779 | 0.734 |
+| vhi | 0.966 | 0.952 | 0.981 |
+| V2r against V2t | 0.530 / 0.523 | 0.444 / 0.463 | 0.623 / 0.602 |
+| pass device margin to saturation | 0.102 | 0.013 | 0.188 |
+
+Two crossings were run by hand with `signoff sim ... --at temp=...` (schematic). At ff, 1.32 V,
+-20 C the source and cascode margins are 58 and 90 mV and the vhi loop has 63.3 degrees. At ss,
+1.08 V, 85 C the cascode margin is 46 mV and the vhi regulator is in dropout with no loop
+crossover, which is open in `signoff/pending`.
+
+In the CI run the operating points of linearity, sfdr, steps and power converged only through
+ngspice's transient fallback (gmin and source stepping failed), which is harmless there because
+each transient runs a lead-in before anything is measured. The vhi_loop bench at slow also took
+its operating point from that fallback, and its AC result rests on it; the bench prints the
+switch gate level (gate_swing_v, equal to vhi at every corner) to show that the drivers resolved,
+but the fallback itself is still a caveat on that figure.
+
+One whole-circuit linearity or sfdr run takes 28 to 36 minutes of one core, power about
+9 minutes, wakeup and steps 2 to 3 minutes, and vhi_loop and headroom under a minute.
 
 ## Commands
 
