@@ -49,7 +49,7 @@ is now a follower on vb2 (the cascode's L and finger width, m = 12) run at 1/96 
 current density, which puts V2t about one threshold under vb2 plus the weak-inversion margin at
 every corner. The same change moved the servo pair to L = 0.5 um (lowest threshold, so the tail
 keeps its headroom at slow) and the pass device to W = 8 um, L = 0.3 um, m = 16 with a two-finger
-diode, so the pass keeps gain with 0.18 V across it at slow. The headroom and vhi_loop figures
+diode, so the pass keeps gain with 0.13 V across it at slow. The headroom and vhi_loop figures
 before and after are in the README.
 
 Driver latches in an operating point
@@ -76,8 +76,8 @@ Full-scale settling tail
 ------------------------
 The steps bench settles a full-scale step to 0.5 LSB in 5.6 ns at typ, which meets the 20 ns row
 and misses the 5 ns stretch goal. A rerun of the steps deck at typ with vhi, vb2 and one cell's
-nodes saved showed the cause. When every switch flips, the gates that turn on draw about 1.8 pC
-from vhi, which drops from 0.98 V to 0.87 V and recovers in about 8 ns through the servo. The
+nodes saved showed the cause. When every switch flips, the gates that turn on are charged from
+vhi, which drops from 0.98 V to 0.87 V and recovers in about 8 ns through the servo. The
 cells' V2 nodes follow vhi down by about 170 mV, and the cascode gate-drain capacitance pulls vb2
 down by 56 mV, so the output carries a 1.5 % tail. A larger vhi decoupling should cure it, but it
 also slows the vhi precharge in wake-up, so it has not been tried yet.

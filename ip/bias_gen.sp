@@ -46,7 +46,7 @@ xa3 vtail vb1 vss vss sg13_lv_nmos w=3u l=4u m=4 $ tail, 4 units, 31.25 uA
 xa4 vpass vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=2 $ pass mirror diode
 
 * pass device, bleed and decoupling
-xa5 vhi vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=16 $ pass, 8x the diode, wide and past minimum L so it keeps gain with 0.18 V across it at ss; PMOS over 15u a finger models wrongly
+xa5 vhi vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=16 $ pass, 8x the diode, wide and past minimum L so it keeps gain with 0.13 V across it at ss; PMOS over 15u a finger models wrongly
 xa6 vhi vb1 vss vss sg13_lv_nmos w=3u l=4u m=8 $ bleed, 62.5 uA, off with vb1 in power-down
 xcdec vhi vss cap_cmim w=70u l=70u $ vhi decoupling, about 7.5 pF
 cwire_vhi vhi vss 100f $ vhi route to 34 drivers, estimate
