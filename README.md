@@ -97,12 +97,13 @@ Two crossings were run by hand with `signoff sim ... --at temp=...` (schematic).
 1.08 V, 85 C the cascode margin is 46 mV and the vhi regulator is in dropout with no loop
 crossover, which is open in `signoff/pending`.
 
-In the CI run the operating points of linearity, sfdr, steps and power converged only through
-ngspice's transient fallback (gmin and source stepping failed), which is harmless there because
-each transient runs a lead-in before anything is measured. The vhi_loop bench at slow also took
-its operating point from that fallback, and its AC result rests on it; the bench prints the
-switch gate level (gate_swing_v, equal to vhi at every corner) to show that the drivers resolved,
-but the fallback itself is still a caveat on that figure.
+In the CI run the operating points of linearity (slow, and mismatch samples 2, 3 and 8), sfdr
+at slow and steps at slow converged only through ngspice's transient fallback (gmin and source
+stepping failed, as the run logs show), which is harmless there because each transient runs a
+lead-in before anything is measured. The vhi_loop bench at slow also took its operating point
+from that fallback, and its AC result rests on it. The bench prints the switch gate level
+(gate_swing_v, equal to vhi at every corner) to show that the drivers resolved, but the fallback
+is still a caveat on that figure.
 
 One whole-circuit linearity or sfdr run takes 28 to 36 minutes of one core, power about
 9 minutes, wakeup and steps 2 to 3 minutes, and vhi_loop and headroom under a minute.
