@@ -17,8 +17,19 @@ test: all measure-tests signoff
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration, timing each, then list the CPU time by bench
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	$(SIGNOFF) run signoff/leesteer.toml
+	@mkdir -p build/cpu
+	@rm -f build/cpu/*.time
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff: $$config"; \
+	  /usr/bin/time -f "%U %S" -o build/cpu/$$name.time $(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(PYTHON) benches/cpu_report.py || status=1; \
+	exit $$status
 
 # Run the typical whole-circuit SFDR bench
 sfdr: all

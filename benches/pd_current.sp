@@ -54,5 +54,6 @@ print idd_ua
 let reference_ua = 1e6*ref_avg
 let bench_buffers_ua = -1e6*supply_avg - idd_ua - reference_ua
 print reference_ua bench_buffers_ua
+rusage time
 .endc
 .end

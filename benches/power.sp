@@ -28,10 +28,10 @@ vcode7 code_src7 0 pwl(0 {1*vdd} 110.0n {1*vdd} 110.1n {0*vdd} 210.0n {0*vdd} 21
 
 * The logic starts from an operating point, so the first 110 ns are a lead-in in which the
 * reset synchroniser and the registers reach their running state.
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .save v(vdd) i(vsupply) i(vrefsense) i(vmeter_logic) i(vmeter_drv) i(vmeter_bias) i(vmeter_pd) i(vsensep) i(vsensen)
 .control
-tran 0.5n 750n
+tran 0.5n 750n 0 2n
 
 * average over the 32 periods of one record
 meas tran logic_avg avg i(vmeter_logic) from=110n to=750n
@@ -63,5 +63,6 @@ print swing_ma
 let reference_mw = 1e3*supply_v*ref_avg
 let bench_buffers_mw = -1e3*supply_v*supply_avg - power_mw - reference_mw
 print reference_mw bench_buffers_mw
+rusage time
 .endc
 .end

@@ -15,12 +15,13 @@ vpd pd_src 0 0
 .include sine_1m.inc
 
 * The record runs from 250 ns to 5370 ns; its last 8 updates are played first so it starts in steady state.
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .save i(vsensep) i(vsensen)
 .control
-tran 0.5n 5370.5n
+tran 0.5n 5370.5n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr_1m.dat i(vsensep) i(vsensen)
+rusage time
 .endc
 .end

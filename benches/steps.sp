@@ -22,12 +22,13 @@ vcode6 code_src6 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {
 vcode7 code_src7 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 190.0n {1*vdd} 190.1n {0*vdd} 210.0n {0*vdd} 210.1n {1*vdd} 230.0n {1*vdd} 230.1n {0*vdd} 250.0n {0*vdd} 250.1n {1*vdd} 270.0n {1*vdd} 270.1n {0*vdd})
 
 * Code i switches at the clock fall (i + 4.5) T.
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .save i(vsensep) i(vsensen)
 .control
-tran 0.5n 331.0n
+tran 0.5n 331.0n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.dat i(vsensep) i(vsensen)
+rusage time
 .endc
 .end

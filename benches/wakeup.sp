@@ -25,14 +25,15 @@ vcode7 code_src7 0 {vdd}
 * the longest, and wake_ns counts from the start of the pd_src edge.
 vpd pd_src 0 pwl(0 {vdd} 101.0n {vdd} 101.1n 0)
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .save i(vsensep) i(vsensen) v(iref)
 .meas tran iref_pd_v find v(iref) at=95n
 .meas tran iref_run_v find v(iref) at=600n
 .control
-tran 0.5n 601.0n
+tran 0.5n 601.0n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat i(vsensep) i(vsensen)
+rusage time
 .endc
 .end
