@@ -2,9 +2,16 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sine test measure-tests signoff sfdr clean
-all: logic-cosim logic-netlist sine
+.PHONY: all sine layout test measure-tests signoff sfdr clean
+all: logic-cosim logic-netlist sine layout
+
+# Draw the source matrix
+layout: build/layout/source_matrix.gds
+
+build/layout/source_matrix.gds: layout/source_matrix.py
+	$(KLAYOUT_PYTHON) layout/source_matrix.py $@
 
 # Regenerate the sfdr decks' code sources
 sine:
@@ -18,6 +25,7 @@ measure-tests:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	$(SIGNOFF) run signoff/source_matrix.toml
 	$(SIGNOFF) run signoff/leesteer.toml
 
 # Run the typical whole-circuit SFDR bench

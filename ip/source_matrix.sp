@@ -38,6 +38,5 @@ xs31 d31 vb1 vss vss sg13_lv_nmos w=3u l=4u m=8 $ unary cell, 8 units
 xs32 d32 vb1 vss vss sg13_lv_nmos w=3u l=4u m=8 $ unary cell, 8 units
 xs33 d33 vb1 vss vss sg13_lv_nmos w=3u l=4u m=8 $ unary cell, 8 units
 xdummy vss vss vss vss sg13_lv_nmos w=3u l=4u m=69 $ dummy ring of the 16 x 16 matrix, 18 x 18 - 255
-cwire_vb1 vb1 vss 150f $ gate strap over the matrix, estimate
 .ends source_matrix
 
