@@ -81,3 +81,22 @@ vhi, which drops from 0.98 V to 0.87 V and recovers in about 8 ns through the se
 cells' V2 nodes follow vhi down by about 170 mV, and the cascode gate-drain capacitance pulls vb2
 down by 56 mV, so the output carries a 1.5 % tail. A larger vhi decoupling should cure it, but it
 also slows the vhi precharge in wake-up, so it has not been tried yet.
+
+Source matrix vias and grid
+---------------------------
+The first DRC of the drawn matrix (``signoff run signoff/source_matrix.toml --only drc,lvs``)
+found 32 V1.c1 and 36 V1.b errors. The vb1 spines carried a Via1 at each row where no Metal1 lay
+beneath, although spine and jumper are both Metal2, so those vias were removed. The two Via1 side
+by side on each vss strap were 0.13 um apart on a 0.6 um spine, so the spine went to 0.8 um and
+the vias to 0.42 um centre to centre. Spreading each column's drain tracks evenly over the site
+then put offsets such as 1.833 um off the 5 nm grid (952 off-grid shapes on Metal1 to Metal3),
+so the offsets are rounded to 10 nm.
+
+Drain track coupling
+--------------------
+With six track places at a 0.5 um pitch in every column, two tracks of the same column ran side
+by side 0.24 um apart over most of the array, and the extracted netlist (``signoff extract
+signoff/source_matrix.toml``) gave 35 fF between the drains of neighbouring unary cells and up to
+94 fF of wiring on one unary drain. Each column's tracks are now spread over the width of its
+site, which brought the worst unary drain's wiring to 68 fF (cell 12, in the middle column pair,
+whose columns hold six and five tracks).

@@ -13,8 +13,10 @@ unit is a 7.8125 uA cascoded NMOS source. The sources are sized from the Pelgrom
 servo sets the driver high level vhi so that every cascode stays saturated. The sizing method
 follows *Design strategy of current source in current-steering CMOS DAC*, section 3.
 
-This is a first cut. Every block is transistors and the logic is synthesisable SystemVerilog,
-but nothing is drawn yet, so every figure below is from the schematic with estimated wire loads.
+This is a first cut. Every block is transistors and the logic is synthesisable SystemVerilog.
+The source matrix is drawn (see Source matrix layout below); every other block is a schematic,
+and the results table comes from a run made before the matrix was drawn, so it is from the
+schematic with estimated wire loads.
 Junction areas come from the kit's own formula, because the kit's MOS subcircuit computes as, ad,
 ps and pd from W and the finger count when an instance leaves them at 0, and the long nets carry
 estimated wire capacitors (cwire_*). The kit's rsil resistors and cap_cmim capacitors are used
@@ -108,6 +110,63 @@ is still a caveat on that figure.
 One whole-circuit linearity or sfdr run takes 28 to 36 minutes of one core, power about
 9 minutes, wakeup and steps 2 to 3 minutes, and vhi_loop and headroom under a minute.
 
+## Source matrix layout
+
+![Source matrix](doc/source_matrix.png)
+
+`make layout` runs `layout/source_matrix.py`, which draws the matrix with klayout.db and writes
+build/layout/source_matrix.gds. The 255 unit sources, the spare unit and a ring of 68 dummies are
+18 x 18 instances of the kit's nmos PCell (W = 3 um, L = 4 um) on a pitch of 5.2 um by 5.1 um.
+The block is 97.3 um wide and 110.0 um high, and `python3 layout/plot_source_matrix.py` redraws
+the plot above.
+
+Each unary cell takes four units in column c and their point mirror images in column 15 - c,
+which puts two units in each quadrant. Inside a column the four units sit on rows whose mean is
+the middle row, and successive thermometer cells alternate between outer and inner column pairs
+so that a bowl-shaped gradient does not pile up along the code. The cells of 4, 2 and 1 units and
+the spare unit fill rows 6 to 9 of the two middle columns. The 1-unit cell sits on a middle site,
+half a pitch from the centre in each direction, because a single unit cannot reach the centre of
+an even array. `tests/test_source_matrix_placement.py` checks the counts, centroids, symmetry and
+uniqueness of the placement.
+
+The gates are contacted below each row on a Metal1 vb1 strap, and the sources join a Metal1 vss
+strap above each row that also carries a p+ substrate tie. Both straps are fed from Metal2 spines
+at the left and right sides. Each drain crosses its own gate on Metal1 to its cell's Metal2 track,
+which runs down the column to the bottom edge, and a Metal3 bus under the array joins a cell's two
+columns. The spare unit and the ring have gate, drain and source on vss, so LVS drops them as it
+drops the schematic's dummy of m = 69, and the schematic's 34 devices of m = 1 to 8 match the
+drawn units after parallel devices merge.
+
+| Port | Layer | Place |
+|---|---|---|
+| d0 to d33 | Metal2 | bottom edge, one track each |
+| vb1 | Metal2 | left vb1 spine |
+| vss | Metal2 | left vss spine |
+
+The figures below come from `signoff run signoff/source_matrix.toml` on the extracted layout
+(capacitance only), which ended in SIGNOFF PASS in 22 s of wall time.
+
+| Check or row | Result | Time |
+|---|---|---|
+| DRC, kit's KLayout deck on one thread | no violation | 13 s |
+| LVS, Magic and Netgen | 35 devices and 36 ports match | 2 s |
+| extraction, capacitance only | 1,704 fF of wiring (source_matrix.wiring_fF) | 2 s |
+| unary_drain_cap, worst unary drain at 5 MHz | 95.7 fF typ, 93.4 fF slow, 110.1 fF fast, at most 10 pF | 18 s for three corners |
+| fault drain_on_neighbour_track | caught by LVS (7 and 9 units in two cells) | 2 s |
+
+The unary_drain_cap limit keeps each unary cell's output impedance above the plan's 406 kohm at
+5 MHz. That impedance is about A_cas x A_sw x |Zd|, where A_cas x A_sw is at least 279 (fast
+corner) and Zd is the drain node. With half of the 406 kohm left to the switch source node,
+|Zd| must stay above 2.9 kohm, which allows 10.9 pF beside the sources' own 66 kohm. The
+derivation is written out in signoff/source_matrix.toml. The drawn drain is two orders of
+magnitude below it, so the row guards against a gross wiring error rather than the track length.
+
+`signoff/leesteer.toml` lists the matrix's layout, so every whole-circuit run simulates its
+extracted netlist (324 devices and 630 capacitors). The typical steps bench with the extracted
+matrix and every other block as a schematic (`signoff sim signoff/leesteer.toml steps --corner
+typ --out build/layout_steps -j 1`) settled in 5.544 ns, in 239 s of CPU and 4 min 1 s of wall
+time.
+
 ## Commands
 
 You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy and pytest,
@@ -121,19 +180,20 @@ Run the tests (the measurement tests, the logic benches and the whole sign-off o
 
     make test
 
-`make test` ends with `signoff run signoff/leesteer.toml`. Only a run whose last line reads
+`make test` ends with `signoff run signoff/source_matrix.toml` and `signoff run
+signoff/leesteer.toml`. Only a run whose last line reads
 SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items listed in
-`signoff/pending` (the model, the logic flow, the drawn array and the rows that need them) are
-not built yet. CI (`.ci/run`) installs what it needs and calls `make test`.
+`signoff/pending` (the model, the logic flow and the rows that need them) are not built yet. CI (`.ci/run`) installs what it needs and calls `make test`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit for each block, with the sizing reason beside each device |
+| layout/ | the source matrix drawing script and the script that plots it |
 | rtl/ | the decoder, register and reset synchroniser, their Icarus benches, synthesis and the d_cosim wrapper |
 | benches/ | the ngspice decks of the sign-off, their shared harness, and `make_sine.py`, which writes the sine code sources |
 | measure/ | INL and DNL, coherent SFDR and settling, with `python3 -m measure.NAME --help` |
-| tests/ | pytest tests of the measurement code, their input cases, and the planted faults |
-| signoff/ | the sign-off configuration, the specification's locked limits, and the open items |
-| doc/ | the design review table and the design failures met so far |
+| tests/ | pytest tests of the measurement code and the matrix placement, their input cases, and the planted faults |
+| signoff/ | the sign-off configurations of the macro and the drawn matrix, the specification's locked limits, and the open items |
+| doc/ | the design review table, the design failures met so far and the matrix plot |
