@@ -5,7 +5,6 @@ import sys
 
 SIZE = 16
 UNARY = list(range(3, 34))
-BINARY_UNITS = {0: 1, 1: 2, 2: 4}
 DUMMY = "dummy"
 
 # Unary cells land on column pair (c, 15 - c). Successive thermometer cells alternate between
@@ -101,6 +100,7 @@ def tracks(cells):
 
 
 def draw(path):
+    # Import the kit here, so the placement test needs neither KLayout nor the kit
     import klayout.db as db
 
     base = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
