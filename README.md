@@ -165,7 +165,9 @@ magnitude below it, so the row guards against a gross wiring error rather than t
 extracted netlist (324 devices and 630 capacitors). The typical steps bench with the extracted
 matrix and every other block as a schematic (`signoff sim signoff/leesteer.toml steps --corner
 typ --out build/layout_steps -j 1`) settled in 5.544 ns, in 239 s of CPU and 4 min 1 s of wall
-time.
+time. The same bench on the schematic matrix at the same commit (`--schematic`) settled in
+5.587 ns in 153 s of CPU, so the 324 extracted devices, which ngspice does not merge, cost the
+steps bench about 57 % more CPU time.
 
 ## Commands
 
