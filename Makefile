@@ -2,9 +2,16 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sine test measure-tests signoff sfdr clean
-all: logic-cosim logic-netlist sine
+.PHONY: all sine layout test measure-tests signoff sfdr clean
+all: logic-cosim logic-netlist sine layout
+
+# Draw the source matrix
+layout: build/layout/source_matrix.gds
+
+build/layout/source_matrix.gds: layout/source_matrix.py
+	$(KLAYOUT_PYTHON) layout/source_matrix.py $@
 
 # Regenerate the sfdr decks' code sources
 sine:
