@@ -58,7 +58,8 @@ An AC bench of the whole core with the clock held high put the drivers' slave la
 metastable operating point, where they drew about 56 uA from vhi and turned every switch off.
 Node sets did not help. The vhi_loop bench holds the clock low instead, so every master node
 keeps its level and one output of each driver sits at vhi; the bench prints that gate level
-(gate_swing_v) so that a wrong state shows.
+(gate_swing_v) so that a wrong state shows. With the one-latch driver a low clock leaves every
+latch open, so each driver follows its select.
 
 Wake-up over 200 ns
 -------------------
@@ -81,3 +82,35 @@ vhi, which drops from 0.98 V to 0.87 V and recovers in about 8 ns through the se
 cells' V2 nodes follow vhi down by about 170 mV, and the cascode gate-drain capacitance pulls vb2
 down by 56 mV, so the output carries a 1.5 % tail. A larger vhi decoupling should cure it, but it
 also slows the vhi precharge in wake-up, so it has not been tried yet.
+
+Binary padding fitted on half-size switches
+-------------------------------------------
+The load pads of the three binary drivers had been fitted on a generated driver deck whose
+switch pairs were half the size of the array's (1 to 8 um against 2 to 16 um). The driver_check
+bench now drives the whole macro from the synthesised logic. On it the binary pairs of the
+one-latch driver crossed 50, 44 and 29 ps ahead of the unary pairs at typ (skew 50.5 ps against
+the 20 ps budget) and 33, 29 and 19 ps ahead at fast. Pads of 6.8, 5.8 and 3.9 um, up from 3.3,
+2.8 and 1.9 um, bring the skew to 5.7 ps at typ, 4.9 ps at slow and 10.0 ps at fast
+(``signoff sim signoff/leesteer.toml driver_check --corner typ``, and so on, schematic).
+
+Hold margin in the co-simulated decks
+-------------------------------------
+The one-latch driver must close on the rising clk edge before the register's new selects
+arrive. With a NAND of two 3 um NMOS as each branch's clock gate, the latch clock fell to 10 % of
+the swing 25 ps before the first select left 10 % at fast with the kit-cell logic, but 15 ps
+after it in a scratch copy of driver_check that runs the RTL in d_cosim. The co-simulation's
+bridges put the selects 87 ps after the clk pin's 50 % point, where the kit-cell register takes
+about 130 ps. No switch pair flipped early, because a clock device is off well above 10 % of the
+swing, but the margin was gone. The NMOS went to 6 um, which gives 87.1 ps with the kit cells and
+14.5 ps with the RTL at fast. Note that the whole-circuit decks see far less hold margin than
+the circuit has.
+
+Rising-edge glitch of the one-latch driver
+------------------------------------------
+The sharper closing edge kicks the latch nodes by 22 to 33 mV at fast, and the conducting PMOS
+of the output stage carries that into the high switch gate (about 2 mV). At code 128 the outp
+current dips by 3.4 uA for about 100 ps at every rising edge, against 0.6 uA with the
+master-slave driver (scratch runs of the whole macro with the RTL at fast). The dip is common to
+both outputs and nearly the same at every code. The wakeup bench at fast ends when the tail of
+the output enters its 1 LSB band, and the glitch at 280 ns moves that point from 173.5 ns to
+179.2 ns. It has not been mended.

@@ -95,8 +95,10 @@ Findings of the first review
    * - R11
      - With the clock stopped in power-down, the drivers' latches keep a metastable solution.
      - Risks pd_current
-     - pd forces both latches and both switch gates low in every driver.
-     - ``pd_current`` with the clock stopped, from a transient.
+     - pd holds every driver latch open, where the logic's reset holds each select at 0, cuts
+       the output stage from vhi and pulls both switch gates low.
+     - ``pd_current`` with the clock stopped, from a transient, and the project's own row
+       driver_pd_gates (``driver_check``, clock running).
 
 Cases of the second reading
 ---------------------------
