@@ -91,7 +91,9 @@ bench now drives the whole macro from the synthesised logic. On it the binary pa
 one-latch driver crossed 50, 44 and 29 ps ahead of the unary pairs at typ (skew 50.5 ps against
 the 20 ps budget) and 33, 29 and 19 ps ahead at fast. Pads of 6.8, 5.8 and 3.9 um, up from 3.3,
 2.8 and 1.9 um, bring the skew to 5.7 ps at typ, 4.9 ps at slow and 10.0 ps at fast
-(``signoff sim signoff/leesteer.toml driver_check --corner typ``, and so on, schematic).
+(``signoff sim signoff/leesteer.toml driver_check --corner typ``, and so on, schematic). The
+master-slave driver with the old pads gives 47.9 ps at typ and 32.2 ps at fast on the same
+bench, so the error was there before the driver changed.
 
 Hold margin in the co-simulated decks
 -------------------------------------

@@ -105,8 +105,35 @@ from that fallback, and its AC result rests on it. The bench prints the switch g
 (gate_swing_v, equal to vhi at every corner) to show that the drivers resolved, but the fallback
 is still a caveat on that figure.
 
+### Switch driver
+
+Each switch driver is one latch, open while clk is low, that sets a cross-coupled latch and an
+output stage on vhi (14 MOS, down from 21 in the master-slave driver it replaced). The selects
+are already retimed by the logic's register, so the driver only has to close on the rising edge
+before the register's new selects reach it. The driver_check bench runs the whole macro with the
+synthesised logic as kit cells, steps every select both ways, and prints that hold margin (latch
+clock at 10 % of its swing against the first select leaving 10 %), the cell-to-cell skew of the
+switch-pair crossings on the falling edge, and the highest switch gate in power-down. These
+figures come from `signoff sim signoff/leesteer.toml driver_check --corner typ` (and slow, fast)
+on the schematic, with the final padding of the binary cells:
+
+| Row | Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| driver_hold | hold margin | at least 20 ps | 139.0 ps | 251.7 ps | 87.1 ps |
+| driver_skew | cell-to-cell skew | at most 20 ps | 5.7 ps | 4.9 ps | 10.0 ps |
+| driver_pd_gates | highest switch gate in power-down | at most 10 mV | 0.08 mV | 0.03 mV | 0.11 mV |
+
+The driver delay from the clk pin's falling edge to the last crossing is 637 ps at typical,
+1020 ps at slow and 465 ps at fast. The whole-circuit decks run the RTL in d_cosim, whose
+bridges put the selects only about 90 ps after the clk pin, against about 130 ps for the kit-cell
+register at fast. In a scratch copy of driver_check on the RTL the same margin is 9.7, -14.5 and
+14.5 ps at typical, slow and fast, and no switch pair flipped on a rising edge, so those decks
+still sample on the falling edge. Note that 10 % is a strict point for the latch clock at slow,
+where the threshold of the short clock devices is about half the swing.
+
 One whole-circuit linearity or sfdr run takes 28 to 36 minutes of one core, power about
-9 minutes, wakeup and steps 2 to 3 minutes, and vhi_loop and headroom under a minute.
+9 minutes, wakeup and steps 2 to 3 minutes, driver_check about 2 minutes, and vhi_loop and
+headroom under a minute.
 
 ## Commands
 
