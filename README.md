@@ -131,6 +131,11 @@ register at fast. In a scratch copy of driver_check on the RTL the same margin i
 still sample on the falling edge. Note that 10 % is a strict point for the latch clock at slow,
 where the threshold of the short clock devices is about half the swing.
 
+With the one-latch driver the operating points of steps and vhi_loop at slow converge by gmin
+stepping, without the transient fallback (`signoff sim signoff/leesteer.toml steps --corner slow`
+and the same for vhi_loop, schematic), and vhi_loop gives the same phase margins as before (69.8,
+79.3 and 67.3 degrees).
+
 One whole-circuit linearity or sfdr run takes 28 to 36 minutes of one core, power about
 9 minutes, wakeup and steps 2 to 3 minutes, driver_check about 2 minutes, and vhi_loop and
 headroom under a minute.
