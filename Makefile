@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
 .PHONY: all sine layout test measure-tests signoff sfdr clean
 all: logic-cosim logic-netlist sine layout
