@@ -17,7 +17,9 @@ ainputs [%vd(clk vss) %vd(pd vss) %vd(code7 vss) %vd(code6 vss)
 artl [dclk dpd dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
 + [dsel33 dsel32 dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17
 + dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] logic_rtl
-.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/leesteer_logic_cosim.vvp"] delay=10p
+* The 100 ps delay stands for the register's clock-to-output, which is about 130 ps for the
+* kit-cell register at fast. With 10 ps the selects reached the drivers before their latches closed.
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/leesteer_logic_cosim.vvp"] delay=100p
 
 * Output bridges
 aoutputs [dsel0 dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11 dsel12 dsel13 dsel14 dsel15 dsel16

@@ -123,8 +123,9 @@ after it in a scratch copy of driver_check that runs the RTL in d_cosim. The co-
 bridges put the selects 87 ps after the clk pin's 50 % point, where the kit-cell register takes
 about 130 ps. No switch pair flipped early, because a clock device is off well above 10 % of the
 swing, but the margin was gone. The NMOS went to 6 um, which gives 87.1 ps with the kit cells and
-14.5 ps with the RTL at fast. Note that the whole-circuit decks see far less hold margin than
-the circuit has.
+14.5 ps with the RTL at fast, and -14.5 ps at slow. The d_cosim model's delay was then raised
+from 10 ps to 100 ps, below the kit-cell register's clock-to-output at fast, so that the
+whole-circuit decks keep the hold margin that the circuit has.
 
 Rising-edge glitch of the one-latch driver
 ------------------------------------------
