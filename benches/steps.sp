@@ -23,11 +23,18 @@ vcode7 code_src7 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {
 
 * Code i switches at the clock fall (i + 4.5) T.
 .options method=gear reltol=1e-4
-.save i(vsensep) i(vsensen)
+.save i(vsensep) i(vsensen) v(xcore.vhi)
 .control
 tran 0.5n 331.0n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.dat i(vsensep) i(vsensen)
+
+* report the vhi droop over the three full-scale edges
+* No default is set, so a measure that fails leaves vhi_droop_mv undefined and voids the run.
+meas tran vhi_before find v(xcore.vhi) at=149n
+meas tran vhi_lowest min v(xcore.vhi) from=149n to=209n
+let vhi_droop_mv = (vhi_before - vhi_lowest) * 1e3
+print vhi_droop_mv
 .endc
 .end

@@ -28,9 +28,9 @@ xr2 vb2 vb2 v3r vss sg13_lv_nmos w=1u l=0.5u $ cascode replica, 4x density
 
 * V2 target, a cascode threshold under vb2 plus a margin
 * V2 sits at the cascode's saturation edge when it equals vb2 - Vt, so a follower on vb2 run far
-* below threshold sets V2t about 100 mV above that edge and tracks the cascode's Vt at every corner.
+* below threshold keeps the array's V2 a little over 50 mV above that edge and tracks the cascode's Vt.
 xt1 v2t vb1 vss vss sg13_lv_nmos w=3u l=4u $ one unit, 7.8 uA
-xt2 vdd vb2 v2t vss sg13_lv_nmos w=8u l=0.5u m=12 $ cascode L and finger, 1/96 of its current density
+xt2 vdd vb2 v2t vss sg13_lv_nmos w=8u l=0.5u m=5 $ cascode L and finger, 1/40 of its current density
 
 * replica cell, one unit
 xq1 v3q vb1 vss vss sg13_lv_nmos w=3u l=4u $ unit source
@@ -39,15 +39,27 @@ xq3 vdd vhi v2r vss sg13_lv_nmos w=2u l=0.3u $ binary-1 switch, gate on vhi
 cwire_v2r v2r vss 10f $ estimate
 
 * vhi servo amplifier
-* xa2 drives the pass mirror, so a rise of v2sense cuts the pass current and vhi falls.
-xa1 vdd v2sense vtail vss sg13_lv_nmos w=10u l=0.5u m=2 $ sense input, lowest Vt at L = 0.5u and weak inversion keep vtail up at ss
-xa2 vpass v2t vtail vss sg13_lv_nmos w=10u l=0.5u m=2 $ target input
-xa3 vtail vb1 vss vss sg13_lv_nmos w=3u l=4u m=4 $ tail, 4 units, 31.25 uA
-xa4 vpass vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=2 $ pass mirror diode
+* xa2 drives the pass mirror, so a rise of v2sense cuts the pass current and vhi falls. xa7 returns
+* two thirds of the sense side's current to vpass, so the diode carries a third of xa2's current and
+* the pair's gain to the pass current is three times that of a plain mirror. The loop then keeps gain
+* where the pass device sits in its linear region at 1.08 V and 85 C.
+xa1 vmir v2sense vtail vss sg13_lv_nmos w=10u l=0.5u m=6 $ sense input, lowest Vt at L = 0.5u, wide so that vtail stays at 0.13 V at ss and -20 C
+xa2 vpass v2t vtail vss sg13_lv_nmos w=10u l=0.5u m=6 $ target input
+xa10 vmir vmir vdd vdd sg13_lv_pmos w=10u l=2u m=3 $ sense side diode
+xa7 vpass vmir vdd vdd sg13_lv_pmos w=10u l=2u m=2 $ two thirds of the sense current
+xa4 vpass vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=3 $ pass mirror diode
+
+* amplifier tail
+* A vb1 tail needs 0.2 V and left the pair starved at ss and -20 C, so the tail has its own diode.
+xa9 vtb pgate vdd vdd sg13_lv_pmos w=10u l=2u $ one mirror unit, cut with pgate in power-down
+xa8 vtb vtb vss vss sg13_lv_nmos w=20u l=2u m=2 $ tail diode
+xa3 vtail vtb vss vss sg13_lv_nmos w=20u l=2u m=12 $ tail, about 47 uA, W/L = 10 so it stays saturated at 0.13 V
 
 * pass device, bleed and decoupling
-xa5 vhi vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=16 $ pass, 8x the diode, wide and past minimum L so it keeps gain with 0.13 V across it at ss; PMOS over 15u a finger models wrongly
+* The pass device runs in weak inversion, where its saturation voltage is lowest (about 4 kT/q).
+xa5 vhi vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=32 $ pass, 10.7 times the diode; PMOS over 15u a finger models wrongly
 xa6 vhi vb1 vss vss sg13_lv_nmos w=3u l=4u m=8 $ bleed, 62.5 uA, off with vb1 in power-down
 xcdec vhi vss cap_cmim w=70u l=70u $ vhi decoupling, about 7.5 pF
+xcmos vss vhi vss vss sg13_lv_nmos w=10u l=4u m=100 $ thin-oxide decoupling, about 50 pF at 1 V, placed under the MIM capacitor
 cwire_vhi vhi vss 100f $ vhi route to 34 drivers, estimate
 .ends bias_gen
