@@ -81,3 +81,80 @@ vhi, which drops from 0.98 V to 0.87 V and recovers in about 8 ns through the se
 cells' V2 nodes follow vhi down by about 170 mV, and the cascode gate-drain capacitance pulls vb2
 down by 56 mV, so the output carries a 1.5 % tail. A larger vhi decoupling should cure it, but it
 also slows the vhi precharge in wake-up, so it has not been tried yet.
+
+vhi regulator out of headroom at 1.08 V and 85 C
+------------------------------------------------
+At ss, 1.08 V, 85 C the first servo left the pass device 103 mV into its linear region, the loop
+gain never reached 0 dB, and the cascode margin was 46 mV. At ff, 1.08 V, 85 C the pass device was
+32 mV into its linear region. Two causes added up. The array stack needs about 1.02 V on vhi there
+(V2 of 0.60 V for a 50 mV cascode margin, plus 0.43 V of switch gate drive), which leaves 50 to
+60 mV across the pass device, and a PMOS saturates only above about 4 kT/q (124 mV at 85 C, from
+the kit model) even in weak inversion. On top of that the amplifier had little gain. Its pass
+mirror tied the loop gain to the pass device's own gain, which collapses in the linear region, and
+its tail on vb1 needed 0.2 V and was starved at ss and -20 C, which showed as servo errors of 18 to
+38 mV.
+
+The servo now has a tail with its own diode (W/L = 10, saturated at 0.13 V), a wider input pair,
+and a mirror of the sense current that feeds two thirds of the target side's current back into
+vpass, so the pass diode runs at a third of it. That raises the gain to the pass current without
+unbalancing the pair, and the DC loop gain at ff, 1.08 V, 85 C went from 12.3 dB to 32.2 dB. The pass device is 256 um wide, in weak inversion, and the V2
+target follower went from m = 12 to m = 5, which lowers the array's V2 by about 15 mV. The replica
+cell's narrow switch still sits about 38 mV below the array's V2, and the target includes that.
+
+The table gives the headroom and vhi_loop benches (schematic, ``signoff sim
+benches/crossings.toml headroom vhi_loop --corner NAME``) before and after. The pass margin is the
+vhi_loop bench's figure with the drivers' average current.
+
+===============================  ===============  ==================  =================
+Corner or crossing               Pass margin, mV  Cascode margin, mV  Phase margin, deg
+===============================  ===============  ==================  =================
+typ                              +102 / +142      88.9 / 62.2         69.8 / 61.6
+slow                             +13 / +27        59.8 / 55.0         79.3 / 67.8
+fast                             +188 / +240      107.9 / 69.5        67.3 / 59.4
+ss, 1.08 V, 85 C                 -103 / -101      46.0 / 52.9         none / 120.2
+ff, 1.08 V, 85 C                 -32 / +4         85.2 / 61.4         80.0 / 66.2
+ss, 1.08 V, -20 C, passives bcs  +13 / +27        60.7 / 55.9         76.1 / 67.2
+ff, 1.32 V, 85 C, passives wcs   +188 / +240      106.4 / 68.0        70.0 / 60.0
+ff, 1.08 V, -20 C                +105 / +140      75.7 / 52.3         67.2 / 61.0
+===============================  ===============  ==================  =================
+
+The regulator is mended everywhere but at ss, 1.08 V, 85 C. There the loop now regulates (DC loop
+gain 3.8 to 4.3 dB, crossover near 4 MHz), both saturation margins hold, and the pass device still
+sits about 100 mV into its linear region, because only 48 mV are left across it. No pass device
+from vdd closes that case. A lower switch gate drive does: at ss and 85 C the unary switch (16/0.3
+um at 62.5 uA) needs 0.428 V, 32/0.3 um needs 0.363 V and 64/0.3 um needs 0.308 V (scratch
+operating-point runs, V2 at 0.6 V). That change belongs to the steering cells and moves the
+switch charge, so it is left for them. The row vhi_pass_saturation_crossings_slow records the
+miss.
+
+vhi droop on full-scale steps
+-----------------------------
+The 7.5 pF MIM capacitor on vhi let the switch gates that turn on pull vhi down by 114 to 134 mV on
+a full-scale step, and the servo took about 8 ns to recover, which set the full-scale settling
+tail. A thin-oxide NMOS capacitor (100 fingers of 10/4 um, 12.4 fF/um2 at 1 V against 1.5 fF/um2
+for cap_cmim) now adds about 50 pF under the MIM capacitor. The short L keeps its channel
+resistance low (about 0.1 ns time constant). Its gate leakage is about 0.4 nA/um2 at 1.2 V and
+typical, so at most about 1.6 uA on vhi while the macro runs and none in power-down, when vhi is
+pulled low.
+
+The vhi precharge switch and follower in power_down were made six times wider for the larger
+capacitance, which gave 175.5 ns of wake-up at fast. That left the follower's gate node floating
+on much more leakage while the macro runs, and the vhi_loop bench at slow lost its second operating
+point (gmin and source stepping and the transient fallback all failed). The precharge is back to
+its former size.
+
+The steps bench now prints the droop (vhi_droop_mv, the largest drop of vhi below its level
+1 ns before the first full-scale edge, over the three full-scale edges). Schematic, ``signoff sim
+benches/crossings.toml steps --corner NAME``, before and after:
+
+======  ============  ===========  ============
+Corner  Droop, mV     settle_ns    settle_fs_ns
+======  ============  ===========  ============
+typ     119.1 / 22.3  5.58 / 1.71  5.58 / 1.71
+slow    114.2 / 22.5  7.20 / 2.27  7.20 / 2.27
+fast    133.9 / 22.9  6.08 / 1.42  6.08 / 1.42
+======  ============  ===========  ============
+
+Wake-up at the fast corner went from 173.5 ns to 179.5 ns with the capacitor and the former
+precharge (``signoff sim benches/crossings.toml wakeup --corner fast``, schematic). The steps
+figures above were taken with the wider precharge devices, which are off while the macro runs.

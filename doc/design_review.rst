@@ -32,12 +32,13 @@ Findings of the first review
      - With vhi in dropout the servo amplifier sits at its rail and the loop gain never crosses
        0 dB, so the phase margin can't be measured.
      - Blocks vhi_stability
-     - vhi regulates at every locked corner, 0.13 V (slow) to 0.34 V (fast) under vdd. The bench
-       prints the pass device's distance from dropout beside the margin. At slow the pass sits at
-       its saturation edge (-2 mV with the bleed alone, +13 mV with the drivers' current) and the
-       loop still has 17 dB of gain. At the crossing ss, 1.08 V, 85 C the regulator is in dropout
-       and has no crossover, which is listed in signoff/pending.
-     - ``vhi_loop`` at typ, slow and fast.
+     - vhi regulates at every locked corner, 0.13 V (slow) to 0.38 V (fast) under vdd, and the
+       pass device is out of dropout there (+27 mV at slow). At the crossing ss, 1.08 V, 85 C the
+       array needs vhi within 48 mV of vdd, so the pass device sits about 100 mV into its linear
+       region. The gain-boosted servo still crosses 0 dB there (about 4 dB of DC gain, 120
+       degrees), and the miss is listed in signoff/pending. A lower switch gate drive would close it.
+     - ``vhi_loop`` at typ, slow and fast, the rows vhi_stability_crossings_slow and _fast and
+       vhi_pass_saturation with its crossing rows, and ``make crossings``.
    * - R3
      - A diode-connected replica switch on a current-defined stack fixes no voltage, so vhi runs
        to a rail.
@@ -86,12 +87,10 @@ Findings of the first review
    * - R10
      - At ss, 1.08 V, 85 C the V3 window shrinks to about 65 mV.
      - Risks inl at a crossing
-     - The VB2 replica tracks the Vdsat of source and cascode. Run by hand at this crossing, the
-       headroom bench gives a source margin of 65 mV and a cascode margin of 46 mV, and the vhi
-       regulator is in dropout there, so this case is still open and is listed in
-       signoff/pending. At ff, 1.32 V, -20 C both margins hold (58 and 90 mV).
-     - ``headroom`` and ``vhi_loop`` with ``--at temp=85`` at slow and ``--at temp=-20`` at fast,
-       run by hand (README); linearity at the crossings is not run yet.
+     - The VB2 replica tracks the Vdsat of source and cascode, and the V2 target was lowered with
+       the servo's offset. At this crossing the source and cascode margins are 65.1 and 52.9 mV.
+     - The rows source_saturation_crossings_slow and cascode_saturation_crossings_slow, and
+       ``make crossings``, which also runs linearity once at this crossing.
    * - R11
      - With the clock stopped in power-down, the drivers' latches keep a metastable solution.
      - Risks pd_current

@@ -92,10 +92,26 @@ scale with the drivers' average current on vhi):
 | V2r against V2t | 0.530 / 0.523 | 0.444 / 0.463 | 0.623 / 0.602 |
 | pass device margin to saturation | 0.102 | 0.013 | 0.188 |
 
-Two crossings were run by hand with `signoff sim ... --at temp=...` (schematic). At ff, 1.32 V,
--20 C the source and cascode margins are 58 and 90 mV and the vhi loop has 63.3 degrees. At ss,
-1.08 V, 85 C the cascode margin is 46 mV and the vhi regulator is in dropout with no loop
-crossover, which is open in `signoff/pending`.
+The vhi servo and its decoupling changed after that run (a gain-boosted servo amplifier, a
+weak-inversion pass device and about 50 pF of thin-oxide capacitance on vhi), and the short benches
+were rerun with `signoff sim` (schematic). The full-scale step now drops vhi by about 22 mV instead
+of 114 to 134 mV, and settle and settle_fs are 1.71, 2.27 and 1.42 ns at typical, slow and fast.
+The vhi loop has 61.6, 67.8 and 59.4 degrees, the cascode margin 62.2, 55.0 and 69.5 mV, and wake-up
+at fast takes 175.5 ns. The design failures notes give the figures before and after.
+
+## Crossings
+
+`make crossings` runs headroom, vhi_loop, wakeup and steps at five crossings of the specification's
+ranges, then linearity once at ss, 1.08 V, 85 C. Its corners live in benches/crossings.toml, which
+includes the sign-off configuration, so CI's run never sees them. Rows with an `at` key also run
+their own points at each crossing. The sign-off configuration itself holds the saturation margins,
+the vhi loop and the pass device's margin at the slow corner at both ends of temperature and at the
+fast corner at 1.08 V.
+
+At ss, 1.08 V, 85 C the array needs vhi within about 48 mV of vdd, so the vhi pass device sits
+about 100 mV into its linear region. The loop still regulates there with a small DC gain, and both
+saturation margins hold. This stands open as vhi_pass_saturation_crossings_slow in
+`signoff/pending`. A lower switch gate drive in the steering cells would close it.
 
 In the CI run the operating points of linearity (slow, and mismatch samples 2, 3 and 8), sfdr
 at slow and steps at slow converged only through ngspice's transient fallback (gmin and source
