@@ -102,20 +102,21 @@ target follower went from m = 12 to m = 5, which lowers the array's V2 by about 
 cell's narrow switch still sits about 38 mV below the array's V2, and the target includes that.
 
 The table gives the headroom and vhi_loop benches (schematic, ``signoff sim
-benches/crossings.toml headroom vhi_loop --corner NAME``) before and after. The pass margin is the
-vhi_loop bench's figure with the drivers' average current.
+benches/crossings.toml headroom vhi_loop --corner NAME``) before and after. The pass margin is
+taken with the drivers' average current on vhi, from the headroom bench before and from the
+vhi_loop bench after.
 
 ===============================  ===============  ==================  =================
 Corner or crossing               Pass margin, mV  Cascode margin, mV  Phase margin, deg
 ===============================  ===============  ==================  =================
-typ                              +102 / +142      88.9 / 62.2         69.8 / 61.6
-slow                             +13 / +27        59.8 / 55.0         79.3 / 67.8
-fast                             +188 / +240      107.9 / 69.5        67.3 / 59.4
-ss, 1.08 V, 85 C                 -103 / -101      46.0 / 52.9         none / 120.2
-ff, 1.08 V, 85 C                 -32 / +4         85.2 / 61.4         80.0 / 66.2
-ss, 1.08 V, -20 C, passives bcs  +13 / +27        60.7 / 55.9         76.1 / 67.2
-ff, 1.32 V, 85 C, passives wcs   +188 / +240      106.4 / 68.0        70.0 / 60.0
-ff, 1.08 V, -20 C                +105 / +140      75.7 / 52.3         67.2 / 61.0
+typ                              +102 / +144      88.9 / 62.2         69.8 / 61.6
+slow                             +13 / +30        59.8 / 55.0         79.3 / 67.8
+fast                             +188 / +242      107.9 / 69.5        67.3 / 59.4
+ss, 1.08 V, 85 C                 -103 / -97       46.0 / 52.9         none / 120.2
+ff, 1.08 V, 85 C                 -32 / +7         85.2 / 61.4         80.0 / 66.2
+ss, 1.08 V, -20 C, passives bcs  +13 / +30        60.7 / 55.9         76.1 / 67.2
+ff, 1.32 V, 85 C, passives wcs   +188 / +242      106.4 / 68.0        70.0 / 60.0
+ff, 1.08 V, -20 C                +105 / +142      75.7 / 52.3         67.2 / 61.0
 ===============================  ===============  ==================  =================
 
 The regulator is mended everywhere but at ss, 1.08 V, 85 C. There the loop now regulates (DC loop
@@ -158,3 +159,13 @@ fast    133.9 / 22.9  6.08 / 1.42  6.08 / 1.42
 Wake-up at the fast corner went from 173.5 ns to 179.5 ns with the capacitor and the former
 precharge (``signoff sim benches/crossings.toml wakeup --corner fast``, schematic). The steps
 figures above were taken with the wider precharge devices, which are off while the macro runs.
+
+Power-down leakage of the servo tail
+------------------------------------
+The servo's new tail (twelve 20/2 um fingers) leaks at ff and 85 C with its gate at 0 V, and the
+pull-up that holds vpass at vdd in power-down feeds that leakage through the target input. The
+pd_current bench at fast (``signoff sim benches/crossings.toml pd_current --corner fast``,
+schematic) gives 5.77 uA against 2.66 uA before, with 2.85 uA in power_down and 0.51 uA in
+bias_gen. That meets the 10 uA limit and is over the 5 uA share planned for leakage. A cut device
+in series with the tail, driven from power_down, would remove it and is not done yet.
+

@@ -96,8 +96,8 @@ The vhi servo and its decoupling changed after that run (a gain-boosted servo am
 weak-inversion pass device and about 50 pF of thin-oxide capacitance on vhi), and the short benches
 were rerun with `signoff sim` (schematic). The full-scale step now drops vhi by about 22 mV instead
 of 114 to 134 mV, and settle and settle_fs are 1.71, 2.27 and 1.42 ns at typical, slow and fast.
-The vhi loop has 61.6, 67.8 and 59.4 degrees, the cascode margin 62.2, 55.0 and 69.5 mV, and wake-up
-at fast takes 175.5 ns. The design failures notes give the figures before and after.
+The vhi loop has 61.6, 67.8 and 59.4 degrees, the cascode margin 62.2, 55.0 and 69.5 mV, wake-up
+at fast takes 179.5 ns, and the power-down current at fast is 5.77 uA. The design failures notes give the figures before and after.
 
 ## Crossings
 
@@ -107,6 +107,19 @@ includes the sign-off configuration, so CI's run never sees them. Rows with an `
 their own points at each crossing. The sign-off configuration itself holds the saturation margins,
 the vhi loop and the pass device's margin at the slow corner at both ends of temperature and at the
 fast corner at 1.08 V.
+
+The first `make crossings` run (commit c40aab1, schematic) gave these figures. In that commit
+the vhi precharge devices were six times wider, which lost the vhi_loop operating point at
+slow (ss, 1.08 V, -20 C, wcs), so they went back to their former size. The rerun at slow then gives
+67.8 degrees and a pass margin of +29.8 mV, and wake-up at ff, 1.08 V, 85 C takes 185.1 ns.
+
+| Crossing | Source margin | Cascode margin | Pass margin | Phase margin | DC loop gain | Wake-up | vhi droop | settle_fs |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 65.1 mV | 52.9 mV | -96.8 mV | 120.2 deg | 4.3 dB | 162.3 ns | 27.1 mV | 2.40 ns |
+| ff, 1.08 V, 85 C | 59.3 mV | 61.4 mV | +7.4 mV | 66.3 deg | 31.2 dB | 178.0 ns | 23.7 mV | 1.70 ns |
+| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 55.9 mV | +29.8 mV | 67.2 deg | 31.8 dB | 126.6 ns | 22.8 mV | 2.17 ns |
+| ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 68.0 mV | +242.3 mV | 60.1 deg | 39.7 dB | 98.1 ns | 22.6 mV | 1.67 ns |
+| ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +141.8 mV | 61.1 deg | 38.4 dB | 128.0 ns | 18.8 mV | 1.59 ns |
 
 At ss, 1.08 V, 85 C the array needs vhi within about 48 mV of vdd, so the vhi pass device sits
 about 100 mV into its linear region. The loop still regulates there with a small DC gain, and both
