@@ -121,6 +121,10 @@ slow (ss, 1.08 V, -20 C, wcs), so they went back to their former size. The rerun
 | ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 68.0 mV | +242.3 mV | 60.1 deg | 39.7 dB | 98.1 ns | 22.6 mV | 1.67 ns |
 | ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +141.8 mV | 61.1 deg | 38.4 dB | 128.0 ns | 18.8 mV | 1.59 ns |
 
+Linearity at ss, 1.08 V, 85 C gives a full scale of 1.971 mA, an INL of 0.044 LSB and a smallest
+step of 0.987 LSB (schematic, without mismatch, about 35 minutes of one core). The whole target took
+57 minutes on two cores and 4,760 s of CPU.
+
 At ss, 1.08 V, 85 C the array needs vhi within about 48 mV of vdd, so the vhi pass device sits
 about 100 mV into its linear region. The loop still regulates there with a small DC gain, and both
 saturation margins hold. This stands open as vhi_pass_saturation_crossings_slow in
