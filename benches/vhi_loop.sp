@@ -11,8 +11,8 @@ rref vdd iref 2Meg
 cref vdd iref 1p
 
 * hold the clock low, power-down low, the unused code pins low, every select high
-* With the clock low each master node floats, and leakage sets its level and so the driver's
-* state, which differs between corners. Either way one output of every driver sits at vhi.
+* With the clock low every latch is open and follows its select, so one output of every
+* driver sits at vhi.
 vclk clk_src 0 0
 vpd pd_src 0 0
 vcode0 code_src0 0 0
@@ -67,7 +67,8 @@ xcore sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 
 vinject v2sense v2r dc 0 ac 1
 
 * load vhi with the drivers' average current in the second pass
-* 19 uA covers the highest ivhi_avg_ua of driver_check, 18.8 uA at the fast corner.
+* 19 uA stands for a full-scale sine near 5 MHz. A full-scale square wave at 25 MHz draws
+* about 64 uA, which is not the load here.
 iload xcore.vhi 0 dc 0
 
 .options method=gear reltol=1e-4

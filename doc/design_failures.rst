@@ -183,6 +183,24 @@ operating-point runs, V2 at 0.6 V). That change belongs to the steering cells an
 switch charge, so it is left for them. The row vhi_pass_saturation_crossings_slow records the
 miss.
 
+Three attempts were made on this crossing (schematic, ``signoff sim signoff/leesteer.toml
+headroom vhi_loop --corner slow --at temp=85``):
+
+1. The pass device went from m = 16 to m = 32, deep in weak inversion, with the V2 target
+   follower at m = 5. The pass margin moved from -103 mV to about -100 mV, because a PMOS needs
+   about 124 mV to saturate there whatever its size.
+2. The servo amplifier got its own tail and the current-feedback load. The loop now regulates
+   (3.8 to 4.3 dB of DC gain, 120 degrees), both saturation margins hold, and the pass device
+   stays 96.8 mV into its linear region.
+3. Every switch of the steering cells went four times wider (unary 64/0.3 um), with the replica
+   switch, the headroom bench's switch and the binary pads scaled alike. At the crossing the pass
+   margin became +10.4 mV with 31.9 dB of loop gain and 68.9 degrees, the cascode margin 68.7 mV.
+   The fourfold gate charge broke the rest, though: ``signoff sim signoff/leesteer.toml steps
+   driver_check`` gave settle_ns of 11.8, 15.2 and 3.6 ns at typ, slow and fast against 1.6, 2.1
+   and 1.4 ns, a vhi droop of 60 mV against 23 mV, and a driver skew of 55 ps at slow against the
+   20 ps row. That change was not kept, because it needs drivers and decoupling sized for four
+   times the gate load.
+
 vhi droop on full-scale steps
 -----------------------------
 The 7.5 pF MIM capacitor on vhi let the switch gates that turn on pull vhi down by 114 to 134 mV on

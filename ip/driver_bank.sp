@@ -21,9 +21,9 @@ xmn5 qb q vss vss sg13_lv_nmos w=0.15u l=0.13u $ same as xmn4
 * output stage on vhi
 xmp6 head pd vhi vhi sg13_lv_pmos w=3u l=0.13u $ pd cut, shared by both rising edges
 xmp7 swp qb head vhi sg13_lv_pmos w=2u l=0.13u $ fast rise into about 40 fF of switch gate
-xmn7 swp qb vss vss sg13_lv_nmos w=0.3u l=0.13u $ slow fall keeps the crossing high
+xmn7 swp qb vss vss sg13_lv_nmos w=0.3u l=0.3u $ slow fall, so the switch that turns off still conducts at the crossing
 xmp8 swn q head vhi sg13_lv_pmos w=2u l=0.13u $ same as xmp7
-xmn8 swn q vss vss sg13_lv_nmos w=0.3u l=0.13u $ same as xmn7
+xmn8 swn q vss vss sg13_lv_nmos w=0.3u l=0.3u $ same as xmn7
 xmn9 swp pd vss vss sg13_lv_nmos w=0.15u l=0.13u $ holds swp low in pd
 xmn10 swn pd vss vss sg13_lv_nmos w=0.15u l=0.13u $ holds swn low in pd
 .ends switch_driver
