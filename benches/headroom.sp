@@ -14,8 +14,8 @@ xbias iref vb1 vb2 vhi pgate vpass v2r v2r vdd 0 bias_gen
 xpd pd iref vb1 vb2 vhi pgate vpass vdd 0 power_down
 
 * load vhi with the drivers' average current
-* 19 uA stands for a full-scale sine near 5 MHz. A full-scale square wave at 25 MHz draws
-* about 64 uA, which is not the load here.
+* 19 uA stands for a full-scale sine near 5 MHz. A full-scale square wave at 25 MHz draws an
+* estimated 64 uA, which is not the load here.
 iload vhi 0 19u
 
 * one unary cell, switch on

@@ -67,8 +67,8 @@ xcore sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 
 vinject v2sense v2r dc 0 ac 1
 
 * load vhi with the drivers' average current in the second pass
-* 19 uA stands for a full-scale sine near 5 MHz. A full-scale square wave at 25 MHz draws
-* about 64 uA, which is not the load here.
+* 19 uA stands for a full-scale sine near 5 MHz. A full-scale square wave at 25 MHz draws an
+* estimated 64 uA, which is not the load here.
 iload xcore.vhi 0 dc 0
 
 .options method=gear reltol=1e-4

@@ -134,3 +134,110 @@ Cases of the second reading
        bench keeps the reference on and prints the iref pin voltage in power-down.
      - ``wakeup`` at typ, slow and fast, which prints iref_pd_v, and the project's own row
        iref_pin_in_pd (at most 1.08 V, the lowest supply).
+
+Cases of the review of the first cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The whole sign-off took 34,500 s of CPU, about 4.8 hours on a 2-core machine against CI's
+       120 minutes.
+     - Blocks landing
+     - The long transient benches run with trap at reltol = 1e-3 and a 2 ns step cap, compared
+       with the tight setting in doc/simulator_settings.rst. The one-latch driver has 14 MOS
+       where the master-slave driver had 21. KLU stays off.
+     - The CPU table in the README, from the CI run's logs, and the total that ``make test``
+       prints.
+   * - C2
+     - At ss, 1.08 V, 85 C the vhi pass device was 103 mV into triode with no loop crossover, and
+       the cascode margin was 46 mV.
+     - Blocks vhi_stability at a crossing
+     - A gain-boosted servo with its own tail, a pass device in weak inversion and a lower V2
+       target. The loop regulates at every crossing with at least 59 degrees, and both margins
+       keep 50 mV. The pass device still sits 97 mV into its linear region at ss, 1.08 V, 85 C
+       after three recorded attempts (doc/design_failures.rst), which is listed in
+       signoff/pending.
+     - The crossing rows on headroom and vhi_loop, and ``make crossings``.
+   * - C3
+     - A full-scale step pulled vhi down by 110 mV for about 8 ns, a code-dependent error and the
+       cause of the 5.6 to 7.2 ns settling tail.
+     - Risks sfdr_5m, misses settle_fs
+     - About 50 pF of thin-oxide MOS capacitance on vhi beside the MIM capacitor. The droop is
+       about 23 mV and settle_fs is met at every corner.
+     - ``steps`` prints vhi_droop_mv; settle_fs at every corner.
+   * - C5
+     - benches/driver_check.sp was generated without its generator and drove vhi and the selects
+       from ideal sources.
+     - Minor
+     - It is now a hand-written bench of the whole macro with the logic as kit cells, and it
+       carries the rows driver_skew, driver_hold and driver_pd_gates.
+     - ``driver_check`` at typ, slow and fast.
+   * - C6
+     - With the matrix drawn, every run of the configuration, the mismatch samples included,
+       simulates the extracted matrix.
+     - Minor, wording
+     - The README says that the mismatch figures come from the extracted array, where each drawn
+       unit takes its own mismatch draw and only capacitance is added.
+     - README results table.
+
+Review of the one-latch driver and the regulator
+------------------------------------------------
+
+The one-latch driver and the reworked vhi servo were reviewed once by a reviewer who had no part
+in them and was given the specification, the plan and the two changes. The reviewer ran the short
+benches and scratch copies of them, one at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The switch gates crossed at 0.61 of vhi at typ (0.42 at ff, 1.32 V, -20 C), below V2 plus
+       a threshold, so both switches of a cell were off at the crossing and V2 fell by 199 mV.
+     - Risks sfdr_5m and settle_fs
+     - Partly fixed. The gate pull-downs went from L = 0.13 um to 0.3 um, which raised the
+       crossing to 0.64, 0.70 and 0.67 of vhi at typ, slow and fast and moved settle by under
+       0.1 ns. A crossing near 0.85 of vhi needs a delayed pull-down and was not built.
+     - ``driver_check`` prints crossing_ratio; sfdr_5m and settle at every corner.
+   * - D2
+     - headroom and vhi_loop load vhi with 19 uA, a 5 MHz sine's share. A full-scale square
+       wave at 25 MHz draws an estimated 64 uA, which lowers the cascode margin to 44 mV at slow
+       and 40 mV at ss, 1.08 V, 85 C.
+     - Risks the saturation rows under that pattern
+     - Not fixed. It is listed in signoff/pending with the figures.
+     - Scratch runs of headroom and vhi_loop with 65 uA on vhi.
+   * - D3
+     - The first cut's CPU cost does not fit the 220 CPU-minute budget.
+     - Risks landing on a 2-core machine
+     - See C1.
+     - CI run's CPU table.
+   * - D4
+     - At ss, 1.08 V, 85 C the pass device is 96.8 mV into its linear region.
+     - Blocks vhi_pass_saturation_crossings_slow
+     - Listed in signoff/pending after three recorded attempts.
+     - ``signoff sim signoff/leesteer.toml headroom vhi_loop --corner slow --at temp=85``.
+   * - D5
+     - Power-down current at fast is 5.69 uA, 2.85 uA of it in power_down from the servo tail's
+       leakage through the vpass pull-up, over the plan's 5 uA share.
+     - Minor
+     - Within the 10 uA row. A cut device in series with the tail was not added.
+     - ``pd_current`` at fast, per block.
+   * - D6
+     - The README gave the old co-simulated hold margins and a comment in vhi_loop described
+       the master latch.
+     - Minor
+     - Both corrected. The d_cosim delay is now 100 ps.
+     - README.

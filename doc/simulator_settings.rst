@@ -57,7 +57,74 @@ run, which used the tight setting on the same netlist.
      - 0.95930
      - 2.01961
      - 2.01961
-SAMPLE_ROWS
+   * - sample 2
+     - 0.13762
+     - 0.13767
+     - 0.12954
+     - 0.12974
+     - 0.96286
+     - 0.96269
+     - 2.02987
+     - 2.02987
+   * - sample 3
+     - 0.14399
+     - 0.14400
+     - 0.07670
+     - 0.07678
+     - 0.96007
+     - 0.95993
+     - 2.04276
+     - 2.04277
+   * - sample 4
+     - 0.15696
+     - 0.15685
+     - 0.08916
+     - 0.08924
+     - 0.95070
+     - 0.95057
+     - 2.02398
+     - 2.02398
+   * - sample 5
+     - not run
+     - no operating point
+     - not run
+     - no operating point
+     - not run
+     - no operating point
+     - not run
+     - no operating point
+   * - sample 6
+     - not run
+     - 0.13629
+     - not run
+     - 0.10922
+     - not run
+     - 0.96122
+     - not run
+     - 2.02206
+   * - sample 7
+     - not run
+     - 0.12417
+     - not run
+     - 0.12591
+     - not run
+     - 0.95602
+     - not run
+     - 2.03879
+   * - sample 8
+     - not run
+     - 0.11805
+     - not run
+     - 0.12387
+     - not run
+     - 0.95934
+     - not run
+     - 2.01960
+
+The tight runs of samples 5 to 8 were stopped unfinished to free the machine for the sign-off
+run, so four of the eight samples were compared in full. The worst of the eight loose samples
+(inl 0.157 LSB in sample 4, dnl 0.130 LSB in sample 2) equals the worst that the first cut's CI
+run gave with the tight setting (0.157 and 0.130 LSB).
 
 .. list-table:: short benches, tight (first cut's CI run) against loose
    :header-rows: 1
@@ -107,7 +174,9 @@ Three things failed, and each was settled before the setting was adopted.
   them, with both settings, and at typ every run converged by plain Newton iteration.
 * The power bench at slow (logic as kit cells) stopped with "timestep too small" at outp at
   230 ns with the loose setting on the first cut. The power row is held at typical, where the
-  loose figure equals the tight one. POWER_SLOW
+  loose figure equals the tight one. On the current netlist (one-latch drivers,
+  extracted matrix) the same bench at slow ran through with the loose setting and gave 2.766 mW
+  (``signoff sim signoff/leesteer.toml power --corner slow``).
 * ``set xtrtol=7`` restores ngspice's usual truncation tolerance, which the XSPICE bridges reduce
   to 1. On the steps deck it cut the CPU time by a further fifth, but the Icarus co-simulation
   stopped with "time reversal" errors, because rejected time points step back past a time that
