@@ -65,7 +65,8 @@ def main():
         return 1
     for config, seconds in totals.items():
         print(f"cpu_report: signoff run {config}: {seconds:.0f} s user and system")
-    total = sum(totals.values())
+    # judge the larger of the two totals, since each misses some of the other's time
+    total = max(sum(totals.values()), simulated)
     verdict = "within" if total <= BUDGET_MINUTES * 60 else "OVER"
     print(f"cpu_report: total {total / 60:.1f} CPU-minutes, {verdict} the budget of {BUDGET_MINUTES}")
     return 0

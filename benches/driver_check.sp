@@ -111,5 +111,6 @@ let pd_gate_mv = 1e3*pd_gate
 print hold_margin_ps early_flips
 print skew_ps delay_ps crossing_ratio
 print pd_gate_mv
+rusage time
 .endc
 .end

@@ -52,5 +52,6 @@ let vhi_headroom_mv = (v(vdd) - v(vhi)) * 1e3
 let pass_dropout_margin_mv = (@n.xbias.xa5.nsg13_lv_pmos[vds] - @n.xbias.xa5.nsg13_lv_pmos[vdss]) * 1e3
 let cell_current_ua = @n.xsource.nsg13_lv_nmos[ids] * 1e6
 print servo_error_mv source_margin_mv cascode_margin_mv switch_margin_mv vhi_headroom_mv pass_dropout_margin_mv cell_current_ua
+rusage time
 .endc
 .end

@@ -75,5 +75,6 @@ setplot const
 let unary_drain_cap_ff = worst_cap * 1e15
 let unary_drain_z_kohm = worst_z * 1e-3
 print unary_drain_cap_ff unary_drain_z_kohm
+rusage time
 .endc
 .end

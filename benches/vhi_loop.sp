@@ -135,5 +135,6 @@ if $?margin_bleed & $?margin_load
   end
   print phase_margin_deg
 end
+rusage time
 .endc
 .end
