@@ -13,14 +13,12 @@ unit is a 7.8125 uA cascoded NMOS source. The sources are sized from the Pelgrom
 servo sets the driver high level vhi so that every cascode stays saturated. The sizing method
 follows *Design strategy of current source in current-steering CMOS DAC*, section 3.
 
-This is a first cut. Every block is transistors and the logic is synthesisable SystemVerilog.
-The source matrix is drawn (see Source matrix layout below); every other block is a schematic,
-and the results table comes from a run made before the matrix was drawn, so it is from the
-schematic with estimated wire loads.
-Junction areas come from the kit's own formula, because the kit's MOS subcircuit computes as, ad,
-ps and pd from W and the finger count when an instance leaves them at 0, and the long nets carry
-estimated wire capacitors (cwire_*). The kit's rsil resistors and cap_cmim capacitors are used
-for the loads, filters and decoupling.
+Every block is transistors and the logic is synthesisable SystemVerilog. The source matrix is
+drawn, and every whole-circuit run simulates its extracted netlist (capacitance only). The other
+blocks are schematics with junction areas from the kit's own formula (the kit's MOS subcircuit
+computes as, ad, ps and pd from W and the finger count when an instance leaves them at 0) and
+estimated wire capacitors on the long nets (cwire_*). The kit's rsil resistors and cap_cmim
+capacitors are used for the loads, filters and decoupling.
 
 ## Block diagram
 
@@ -28,10 +26,11 @@ for the loads, filters and decoupling.
 code[7:0] --> decoder (5 MSB to 31 thermometer, 3 LSB binary) --> register (rising clk) --+
 pd -------> reset synchroniser (asynchronous assert, two-flop release) ---------------------+  rtl/leesteer_logic.sv
                                                                                            | sel[33:0]
-clk ------> clock tree and 34 switch drivers (sample on falling clk, cross-coupled latch)  <+  ip/driver_bank.sp
+clk ------> clock gates and 34 switch drivers (one latch open while clk is low,          <+  ip/driver_bank.sp
+            cross-coupled latch, output stage on vhi)
                                    | swp[33:0], swn[33:0], high level vhi
 iref -----> bias_gen (mirrors, vb1 diode, VB2 replica, vhi servo) -- vb1, vb2, vhi --> current_array --> outp, outn
-pd -------> power_down (clamps, cuts, precharge on release)                             ip/source_matrix.sp
+pd -------> power_down (clamps, cuts, precharge on release)                             ip/source_matrix.sp (drawn)
                                                                                          ip/steering_cells.sp
 ```
 
@@ -49,131 +48,164 @@ and a half periods plus one driver delay.
 
 ## Results
 
-All figures come from the schematic with estimated wire loads. The typical, slow and fast
-columns are from the CI run of commit 6d94c3f (`.ci/run` on a fresh clone, `signoff run
-signoff/leesteer.toml`, SIGNOFF OPEN, 1 h 26 min on 8 cores). Mismatch rows give the worst of 8
-fixed-seed samples at typical. The limits are the specification's; the last three rows are the
-project's own.
+The typical, slow and fast columns come from the CI run of commit c0540b6 (`.ci/run` on a fresh
+clone with an empty HOME, 32 min 26 s on 8 cores, exit 0). `signoff run signoff/leesteer.toml`
+ended in SIGNOFF OPEN with 28 of 33 spec items met and both faults caught, and `signoff run
+signoff/source_matrix.toml` ended in SIGNOFF PASS.
+
+Every whole-circuit bench (linearity, steps, sfdr, sfdr_1m, wakeup, pd_current, power and
+driver_check) simulates the extracted source matrix (capacitance only, 324 devices) with every
+other block as a schematic. signoff's table calls these rows "met on the schematic" because the
+other blocks are schematics, while its netlist folder holds source_matrix as "extracted by Magic".
+The mismatch rows run on the same netlist, so each of the 255 drawn units takes its own mismatch
+draw, where the schematic's cells of m = 1 to 8 took one draw for each cell. That adds only
+wiring capacitance and leaves the spread of each cell's current unchanged. headroom and vhi_loop
+build their own one-cell circuit and bias_gen, so they are schematic.
 
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| full_scale_typ, full_scale | full-scale current (linearity) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.031 mA | 1.969 mA | 2.085 mA |
-| monotonic | smallest step (linearity) | at least 0 LSB | 0.960 LSB | 0.957 LSB | 0.963 LSB |
-| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.068 LSB | 0.079 LSB | 0.061 LSB |
-| inl_mismatch | INL, worst of 8 samples (linearity) | at most 1.0 LSB | 0.157 LSB | not run | not run |
-| dnl_mismatch | DNL, worst of 8 samples (linearity) | at most 0.5 LSB | 0.130 LSB | not run | not run |
-| settle | worst code step to 0.5 LSB (steps) | at most 20 ns | 5.58 ns | 7.20 ns | 6.08 ns |
-| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.23 dBc | 64.19 dBc | 64.27 dBc |
-| wakeup | PD release to both outputs within 1 LSB (wakeup) | at most 200 ns | 130.5 ns | 151.9 ns | 173.5 ns |
-| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 2.66 uA |
-| power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.16 mW | not run | not run |
-| vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 69.8 deg | 79.3 deg | 67.3 deg |
+| full_scale_typ, full_scale | full-scale current (linearity) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.029 mA | 1.968 mA | 2.084 mA |
+| monotonic | smallest step (linearity) | at least 0 LSB | 0.984 LSB | 0.980 LSB | 0.989 LSB |
+| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.048 LSB | 0.057 LSB | 0.038 LSB |
+| inl_mismatch | INL, worst of 8 samples (linearity) | at most 1.0 LSB | 0.186 LSB (sample 7) | not run | not run |
+| dnl_mismatch | DNL, worst of 8 samples (linearity) | at most 0.5 LSB | 0.121 LSB (sample 7) | not run | not run |
+| settle | worst code step to 0.5 LSB (steps) | at most 20 ns | 1.67 ns | 2.08 ns | 1.46 ns |
+| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.21 dBc | 64.16 dBc | 64.26 dBc |
+| wakeup | PD release to both outputs within 1 LSB (wakeup) | at most 200 ns | 159.3 ns | 162.0 ns | 181.4 ns |
+| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 5.74 uA |
+| power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.18 mW | not run | not run |
+| vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 61.7 deg | 67.8 deg | 59.4 deg |
 | logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0 | 0, 0 | | |
 | model_agreement, logic_slack_slow, logic_slack_fast, logic_routing | | | open, not built | | |
-| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.49 dBc | not run | not run |
-| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 5.58 ns, missed | 7.20 ns, missed | 6.08 ns, missed |
+| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.47 dBc | not run | not run |
+| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.67 ns | 2.08 ns | 1.46 ns |
+
+The project's own rows, from the same run:
+
+| Row | Figure (bench) | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
 | iref_pin_in_pd | iref pin voltage in power-down (wakeup) | at most 1.08 V | 10.0 mV | 11.9 mV | 10.2 mV |
-| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 64.2 mV | 62.9 mV | 65.9 mV |
-| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 88.9 mV | 59.8 mV | 107.9 mV |
+| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 62.7 mV | 62.6 mV | 63.8 mV |
+| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 62.2 mV | 55.0 mV | 69.5 mV |
+| vhi_pass_saturation | pass device margin to saturation (vhi_loop) | at least 0 mV | 144.0 mV | 29.8 mV | 242.3 mV |
+| driver_skew | spread of the 34 crossings (driver_check) | at most 20 ps | 3.0 ps | 4.1 ps | 8.5 ps |
+| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 131.3 ps | 240.6 ps | 81.7 ps |
+| driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.07 mV | 0.03 mV | 0.19 mV |
+| *_crossings_slow | margins and phase margin at slow, 85 C | as above | | see Crossings | |
+| *_crossings_fast | margins and phase margin at fast, 1.08 V | as above | | | see Crossings |
 
-The power splits into 2.44 mW for the outputs, 0.65 mW for bias (which also feeds the switch
+The eight mismatch samples gave INL of 0.071, 0.120, 0.087, 0.073, 0.081, 0.143, 0.186 and
+0.124 LSB and DNL of 0.063, 0.072, 0.057, 0.045, 0.074, 0.086, 0.121 and 0.063 LSB.
+
+The power splits into 2.44 mW for the outputs, 0.68 mW for bias (which also feeds the switch
 gates through vhi), 0.05 mW for the logic and 0.02 mW for the drivers' own supply. The
-power-down current splits into 1.09 uA for the logic, 1.15 uA through the outputs, and 0.17, 0.10
-and 0.15 uA for the drivers, bias and power_down. Both benches print the bench's input buffers
-and reference apart, and leave them out.
+power-down current splits into 2.85 uA for power_down, 1.15 uA through the outputs, 1.09 uA for
+the logic, and 0.51 and 0.14 uA for bias_gen and the drivers. Most of power_down's share is the
+servo tail's leakage through the pull-up that holds vpass at vdd. Both benches print the bench's
+input buffers and reference apart, and leave them out.
 
-The headroom bench at the same corners gives these operating points (V, one unary cell at full
-scale with the drivers' average current on vhi):
+The steps bench also prints the droop of vhi over the full-scale edges: 23.0, 23.1 and 23.8 mV
+at typical, slow and fast. The driver_check bench puts the switch-gate crossing at 0.71, 0.77
+and 0.72 of vhi, with a driver delay of 612, 941 and 457 ps from the clk pin's falling edge.
+
+The headroom bench gives these operating points (V, one unary cell at full scale with 19 uA on
+vhi, schematic, same run):
 
 | Node | Typical | Slow | Fast |
 |---|---|---|---|
-| V2, switch source | 0.569 | 0.486 | 0.659 |
-| V3, source drain | 0.301 | 0.268 | 0.344 |
+| V2, switch source | 0.542 | 0.481 | 0.619 |
+| V3, source drain | 0.299 | 0.268 | 0.342 |
 | VB2 | 0.752 | 0.779 | 0.734 |
-| vhi | 0.966 | 0.952 | 0.981 |
-| V2r against V2t | 0.530 / 0.523 | 0.444 / 0.463 | 0.623 / 0.602 |
-| pass device margin to saturation | 0.102 | 0.013 | 0.188 |
-
-The vhi servo and its decoupling changed after that run (a gain-boosted servo amplifier, a
-weak-inversion pass device and about 50 pF of thin-oxide capacitance on vhi), and the short benches
-were rerun with `signoff sim` (schematic). The full-scale step now drops vhi by about 22 mV instead
-of 114 to 134 mV, and settle and settle_fs are 1.71, 2.27 and 1.42 ns at typical, slow and fast.
-The vhi loop has 61.6, 67.8 and 59.4 degrees, the cascode margin 62.2, 55.0 and 69.5 mV, wake-up
-at fast takes 179.5 ns, and the power-down current at fast is 5.77 uA. The design failures notes give the figures before and after.
+| vhi | 0.935 | 0.946 | 0.936 |
+| V2r against V2t | 0.503 / 0.498 | 0.439 / 0.441 | 0.584 / 0.571 |
 
 ## Crossings
 
 `make crossings` runs headroom, vhi_loop, wakeup and steps at five crossings of the specification's
 ranges, then linearity once at ss, 1.08 V, 85 C. Its corners live in benches/crossings.toml, which
 includes the sign-off configuration, so CI's run never sees them. Rows with an `at` key also run
-their own points at each crossing. The sign-off configuration itself holds the saturation margins,
-the vhi loop and the pass device's margin at the slow corner at both ends of temperature and at the
-fast corner at 1.08 V.
+their own points at each crossing. The sign-off configuration itself holds the saturation
+margins, the vhi loop and the pass device's margin at the slow corner at both ends of
+temperature and at the fast corner at 1.08 V.
 
-The first `make crossings` run (commit c40aab1, schematic) gave these figures. In that commit
-the vhi precharge devices were six times wider, which lost the vhi_loop operating point at
-slow (ss, 1.08 V, -20 C, wcs), so they went back to their former size. The rerun at slow then gives
-67.8 degrees and a pass margin of +29.8 mV, and wake-up at ff, 1.08 V, 85 C takes 185.1 ns.
+These figures come from `make crossings` on commit c0540b6 (the short benches on the schematic
+for headroom and vhi_loop, and with the extracted matrix for wakeup and steps). The target exits
+non-zero, because the pass device's rows miss at ss, 1.08 V, 85 C.
 
 | Crossing | Source margin | Cascode margin | Pass margin | Phase margin | DC loop gain | Wake-up | vhi droop | settle_fs |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 65.1 mV | 52.9 mV | -96.8 mV | 120.2 deg | 4.3 dB | 162.3 ns | 27.1 mV | 2.40 ns |
-| ff, 1.08 V, 85 C | 59.3 mV | 61.4 mV | +7.4 mV | 66.3 deg | 31.2 dB | 178.0 ns | 23.7 mV | 1.70 ns |
-| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 55.9 mV | +29.8 mV | 67.2 deg | 31.8 dB | 126.6 ns | 22.8 mV | 2.17 ns |
-| ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 68.0 mV | +242.3 mV | 60.1 deg | 39.7 dB | 98.1 ns | 22.6 mV | 1.67 ns |
-| ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +141.8 mV | 61.1 deg | 38.4 dB | 128.0 ns | 18.8 mV | 1.59 ns |
+| ss, 1.08 V, 85 C | 65.1 mV | 52.9 mV | -96.8 mV, missed | 120.2 deg | 4.3 dB | 160.0 ns | 27.8 mV | 2.34 ns |
+| ff, 1.08 V, 85 C | 59.3 mV | 61.4 mV | +7.4 mV | 66.3 deg | 31.2 dB | 189.2 ns | 24.5 mV | 1.71 ns |
+| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 55.9 mV | +29.8 mV | 67.2 deg | 31.8 dB | 181.3 ns | 23.4 mV | 1.96 ns |
+| ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 68.0 mV | +242.3 mV | 60.0 deg | 39.7 dB | 88.5 ns | 23.5 mV | 1.45 ns |
+| ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +141.8 mV | 61.1 deg | 38.4 dB | 159.3 ns | 19.4 mV | 1.51 ns |
 
-Linearity at ss, 1.08 V, 85 C gives a full scale of 1.971 mA, an INL of 0.044 LSB and a smallest
-step of 0.987 LSB (schematic, without mismatch, about 35 minutes of one core). The whole target took
-57 minutes on two cores and 4,760 s of CPU.
+Linearity at ss, 1.08 V, 85 C, from the same target and with the extracted matrix, gives a full
+scale of 1.971 mA, an INL of 0.045 LSB, a DNL of 0.046 LSB and a smallest step of 0.987 LSB
+(without mismatch, 734 s of CPU). Wake-up at ff, 1.08 V, 85 C is the closest to its limit, at
+189.2 ns against 200 ns.
 
 At ss, 1.08 V, 85 C the array needs vhi within about 48 mV of vdd, so the vhi pass device sits
 about 100 mV into its linear region. The loop still regulates there with a small DC gain, and both
 saturation margins hold. This stands open as vhi_pass_saturation_crossings_slow in
-`signoff/pending`. A lower switch gate drive in the steering cells would close it.
+`signoff/pending`, after the three attempts that doc/design_failures.rst records. Four times
+wider switches would close it, and that change needs drivers and decoupling sized for four times
+the gate charge.
 
-In the CI run the operating points of linearity (slow, and mismatch samples 2, 3 and 8), sfdr
-at slow and steps at slow converged only through ngspice's transient fallback (gmin and source
-stepping failed, as the run logs show), which is harmless there because each transient runs a
-lead-in before anything is measured. The vhi_loop bench at slow also took its operating point
-from that fallback, and its AC result rests on it. The bench prints the switch gate level
-(gate_swing_v, equal to vhi at every corner) to show that the drivers resolved, but the fallback
-is still a caveat on that figure.
-
-### Switch driver
+## Switch driver
 
 Each switch driver is one latch, open while clk is low, that sets a cross-coupled latch and an
-output stage on vhi (14 MOS, down from 21 in the master-slave driver it replaced). The selects
-are already retimed by the logic's register, so the driver only has to close on the rising edge
-before the register's new selects reach it. The driver_check bench runs the whole macro with the
-synthesised logic as kit cells, steps every select both ways, and prints that hold margin (latch
-clock at 10 % of its swing against the first select leaving 10 %), the cell-to-cell skew of the
-switch-pair crossings on the falling edge, and the highest switch gate in power-down. These
-figures come from `signoff sim signoff/leesteer.toml driver_check --corner typ` (and slow, fast)
-on the schematic, with the final padding of the binary cells:
+output stage on vhi (17 MOS, against 21 in the master-slave driver it replaced). Both sides of
+the latch are the same clock-over-data stack, with a select inverter, so a cell switches towards
+outp exactly as it switches towards outn. The selects are already retimed by the logic's
+register, so the driver only has to close on the rising edge before the register's new selects
+reach it. The clock gate of each branch is a NAND of clk and not pd, and pd holds the latches open
+while the logic's reset holds every select at 0, cuts the output stage from vhi and pulls both
+switch gates low.
 
-| Row | Figure | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|---|
-| driver_hold | hold margin | at least 20 ps | 139.0 ps | 251.7 ps | 87.1 ps |
-| driver_skew | cell-to-cell skew | at most 20 ps | 5.7 ps | 4.9 ps | 10.0 ps |
-| driver_pd_gates | highest switch gate in power-down | at most 10 mV | 0.08 mV | 0.03 mV | 0.11 mV |
+The driver_check bench runs the whole macro with the synthesised logic as kit cells, steps every
+select both ways, and prints the hold margin (latch clock at 10 % of its swing against the first
+select leaving 10 %), the cell-to-cell skew of the switch-pair crossings on the falling edge and
+the highest switch gate in power-down. Its figures are in the results above. In the
+whole-circuit decks the logic is RTL in d_cosim, whose output delay of 100 ps stands for the
+register's clock-to-output (about 130 ps for the kit-cell register at fast), so those decks keep
+the hold margin that the circuit has.
 
-The driver delay from the clk pin's falling edge to the last crossing is 637 ps at typical,
-1020 ps at slow and 465 ps at fast. The whole-circuit decks run the RTL in d_cosim, whose
-bridges put the selects only about 90 ps after the clk pin, against about 130 ps for the kit-cell
-register at fast. In a scratch copy of driver_check on the RTL the same margin is 9.7, -14.5 and
-14.5 ps at typical, slow and fast, and no switch pair flipped on a rising edge, so those decks
-still sample on the falling edge. Note that 10 % is a strict point for the latch clock at slow,
-where the threshold of the short clock devices is about half the swing.
+## Simulation cost
 
-With the one-latch driver the operating points of steps and vhi_loop at slow converge by gmin
-stepping, without the transient fallback (`signoff sim signoff/leesteer.toml steps --corner slow`
-and the same for vhi_loop, schematic), and vhi_loop gives the same phase margins as before (69.8,
-79.3 and 67.3 degrees).
+The long transient benches run with trapezoidal integration at reltol = 1e-3 and a 2 ns cap on
+the time step, and the short ones keep gear at reltol = 1e-4. doc/simulator_settings.rst compares
+the two settings on the same netlist at typical and slow and over the mismatch samples. KLU is
+not used.
 
-One whole-circuit linearity or sfdr run takes 28 to 36 minutes of one core, power about
-9 minutes, wakeup and steps 2 to 3 minutes, driver_check about 2 minutes, and vhi_loop and
-headroom under a minute.
+CPU time of the CI run of commit c0540b6, from `benches/cpu_report.py`, which `make test` runs
+after the sign-off. The bench times are ngspice's analysis time from each run log (`rusage
+time`), and the total is the user and system time of each `signoff run`, from `/usr/bin/time`.
+
+| Bench | Runs | CPU s | s a run |
+|---|---|---|---|
+| linearity | 11 | 9,323 | 848 |
+| sfdr | 3 | 2,663 | 888 |
+| sfdr_1m | 1 | 828 | 828 |
+| driver_check | 3 | 421 | 140 |
+| power | 1 | 242 | 242 |
+| wakeup | 3 | 192 | 64 |
+| steps | 3 | 125 | 42 |
+| vhi_loop | 6 | 60 | 10 |
+| pd_current | 1 | 34 | 34 |
+| matrix_drain (source_matrix) | 3 | 9 | 3 |
+| headroom, and the fault's reruns of it | 9 | 1 | under 1 |
+| ngspice in all | | 13,898 | |
+| `signoff run signoff/leesteer.toml` | | 13,974 | |
+| `signoff run signoff/source_matrix.toml` | | 31 | |
+
+The whole sign-off took 233.4 CPU-minutes, over the budget of 220, and stands in
+`signoff/pending` as ci_cpu. Two typical linearity runs side by side on one machine took 711 s
+with the drivers of commit 54b72e2 and 795 s with the symmetric latch, so the select inverter and
+the second stack cost about 12 % of a long record. The CI run of commit 54b72e2, whose drivers had a pass device on one
+side of the latch (102 MOS fewer), took 208.7 CPU-minutes. Both ran with eight simulations at a
+time on eight cores, where a long record took 660 to 900 s. The first cut's sign-off took
+34,500 s (575 CPU-minutes).
 
 ## Source matrix layout
 
@@ -227,30 +259,41 @@ derivation is written out in signoff/source_matrix.toml. The drawn drain is two 
 magnitude below it, so the row guards against a gross wiring error rather than the track length.
 
 `signoff/leesteer.toml` lists the matrix's layout, so every whole-circuit run simulates its
-extracted netlist (324 devices and 630 capacitors). The typical steps bench with the extracted
-matrix and every other block as a schematic (`signoff sim signoff/leesteer.toml steps --corner
-typ --out build/layout_steps -j 1`) settled in 5.544 ns, in 239 s of CPU and 4 min 1 s of wall
-time. The same bench on the schematic matrix at the same commit (`--schematic`) settled in
-5.587 ns in 153 s of CPU, so the 324 extracted devices, which ngspice does not merge, cost the
-steps bench about 57 % more CPU time.
+extracted netlist (324 devices and 630 capacitors), which ngspice does not merge. With the
+long-bench settings the typical steps bench took 100.9 s of CPU on the extracted matrix against
+93.3 s on the schematic matrix (scratch `signoff sim` runs with the master-slave drivers, just
+before and after the matrix got its layout key), so the drawn matrix costs about 8 %.
 
 ## Commands
 
 You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy and pytest,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+KLayout's Python module (`$PYTHON_EXE` on this machine), GNU time, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command.
 
-Run the main job, the typical whole-circuit SFDR bench (about 30 minutes of one core):
+Run the main job, the typical whole-circuit SFDR bench (about 15 minutes of one core):
 
     make sfdr
 
-Run the tests (the measurement tests, the logic benches and the whole sign-off on 8 cores):
+Draw the source matrix (build/layout/source_matrix.gds, never committed):
+
+    make layout
+
+Run the short benches at the crossings and linearity at the worst one (about 20 minutes on
+8 cores, outside CI):
+
+    make crossings
+
+Run the tests (the measurement and placement tests, the logic benches and the whole sign-off of
+both configurations, then the CPU report):
 
     make test
 
-`make test` ends with `signoff run signoff/source_matrix.toml` and `signoff run
-signoff/leesteer.toml`. Only a run whose last line reads
-SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items listed in
-`signoff/pending` (the model, the logic flow and the rows that need them) are not built yet. CI (`.ci/run`) installs what it needs and calls `make test`.
+`make test` ends with `signoff run signoff/leesteer.toml` and `signoff run
+signoff/source_matrix.toml`, and then prints the CPU time by bench and in total. Only a run whose
+last line reads SIGNOFF PASS is signed off. Today the macro's run ends in SIGNOFF OPEN, because
+the items listed in `signoff/pending` (the model, the logic flow, the datasheet, the rows that
+need them and the rows missed after three attempts) are open. CI (`.ci/run`) installs what it
+needs, calls `make test` and prints `signoff/pending`.
 
 ## Files
 
@@ -259,8 +302,8 @@ SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the item
 | ip/ | one SPICE subcircuit for each block, with the sizing reason beside each device |
 | layout/ | the source matrix drawing script and the script that plots it |
 | rtl/ | the decoder, register and reset synchroniser, their Icarus benches, synthesis and the d_cosim wrapper |
-| benches/ | the ngspice decks of the sign-off, their shared harness, and `make_sine.py`, which writes the sine code sources |
+| benches/ | the ngspice decks of the sign-off, their shared harness, `make_sine.py` (the sine code sources), the crossings configuration and the CPU report |
 | measure/ | INL and DNL, coherent SFDR and settling, with `python3 -m measure.NAME --help` |
 | tests/ | pytest tests of the measurement code and the matrix placement, their input cases, and the planted faults |
 | signoff/ | the sign-off configurations of the macro and the drawn matrix, the specification's locked limits, and the open items |
-| doc/ | the design review table, the design failures met so far and the matrix plot |
+| doc/ | the design review table, the design failures met so far, the simulator-setting comparison and the matrix plot |
