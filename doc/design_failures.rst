@@ -246,13 +246,13 @@ in series with the tail, driven from power_down, would remove it and is not done
 Second harmonic from an asymmetric latch
 ----------------------------------------
 The first one-latch driver pulled q to the select net through its clock device and pulled qb
-low through a clock-over-data stack, which saved a select inverter. The CI run of commit 849f1ac
+low through a clock-over-data stack, which saved a select inverter. The CI run of commit 54b72e2
 (extracted matrix) then gave an SFDR of 62.06 dBc at typ and 57.38 dBc at slow, against 64.2 dBc
 before, with the largest spur at 9.77 MHz, the second harmonic of the 4.88 MHz tone. A cell that
 turns towards outp was set by the stack and a cell that turns towards outn by the pass device,
 so the two directions switched at different times, and the error of each update followed the
 number of cells that switched whatever their direction, which is an even function of the sine.
-Both sides of the latch are now the same stack, with a select inverter per driver (16 MOS a
+Both sides of the latch are now the same stack, with a select inverter per driver (17 MOS a
 driver). ``signoff sim signoff/leesteer.toml sfdr --corner slow,fast`` then gave 64.16 and
 64.26 dBc, with the largest spur back at 1.76 MHz, and driver_check gave a hold margin of 81.7 ps
 at fast and a skew of 8.5 ps.
