@@ -7,16 +7,15 @@
 .subckt switch_driver sel clkb pd vhi vdd vss swp swn
 
 * select complement
-xmp0 selb sel vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ settles 10 ns before the latch opens
-xmn0 selb sel vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
+xmp0 selb sel vdd vdd sg13_lv_pmos w=1.12u l=0.13u $ output stage of the kit's buf_1, which drives sel
+xmn0 selb sel vss vss sg13_lv_nmos w=0.74u l=0.13u $ same
 
 * latch inputs
-* Both sides are the same clock-over-data stack, so a cell switches as fast towards outp as
-* towards outn. A pass device on one side made the two directions differ and gave a second harmonic.
-xmn1 q clkb s1 vss sg13_lv_nmos w=0.6u l=0.13u $ stack must beat the keeper PMOS about 4 to 1
-xmn11 s1 selb vss vss sg13_lv_nmos w=0.6u l=0.13u $ data device at vss, below the clock device
-xmn2 qb clkb s vss sg13_lv_nmos w=0.6u l=0.13u $ same as xmn1
-xmn3 s sel vss vss sg13_lv_nmos w=0.6u l=0.13u $ same as xmn11
+* Each side is pulled to its select level through its clock device, from drivers of the same
+* strength, so a cell switches as fast towards outp as towards outn. Different pull paths on the
+* two sides made the two directions differ and gave a second harmonic.
+xmn1 q clkb sel vss sg13_lv_nmos w=0.3u l=0.13u $ twice the keeper PMOS width
+xmn2 qb clkb selb vss sg13_lv_nmos w=0.3u l=0.13u $ same as xmn1
 
 * cross-coupled latch
 xmp4 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ weak keeper, its slow rise delays the falling gate
