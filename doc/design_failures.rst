@@ -252,7 +252,15 @@ before, with the largest spur at 9.77 MHz, the second harmonic of the 4.88 MHz t
 turns towards outp was set by the stack and a cell that turns towards outn by the pass device,
 so the two directions switched at different times, and the error of each update followed the
 number of cells that switched whatever their direction, which is an even function of the sine.
-Both sides of the latch are now the same stack, with a select inverter per driver (17 MOS a
-driver). ``signoff sim signoff/leesteer.toml sfdr --corner slow,fast`` then gave 64.16 and
+Both sides of the latch were first made the same stack, with a select inverter per driver (17
+MOS a driver). ``signoff sim signoff/leesteer.toml sfdr --corner slow,fast`` then gave 64.16 and
 64.26 dBc, with the largest spur back at 1.76 MHz, and driver_check gave a hold margin of 81.7 ps
-at fast and a skew of 8.5 ps.
+at fast and a skew of 8.5 ps. That version cost about 12 % more CPU in a long record (795 s
+against 711 s for two typical linearity runs side by side), and the whole sign-off of commit
+c0540b6 took 233.4 CPU-minutes against the budget of 220. Each side is now pulled to its select
+level through its own clock device, q from the select net and qb from a select inverter sized
+like the output stage of the kit's buf_1 that drives the select (15 MOS a driver). Scratch
+``signoff sim`` runs of this version gave 64.20 and 64.15 dBc at typ and slow, a hold margin of
+101.9 ps and a skew of 8.1 ps at fast, and 678 s for a typical linearity record against 769 s
+for the stack version run beside it. The switch gates cross lower with it (0.62, 0.68 and 0.64
+of vhi at typ, slow and fast, against 0.71, 0.77 and 0.72).

@@ -152,10 +152,9 @@ Cases of the review of the first cut
        120 minutes.
      - Blocks landing
      - The long transient benches run with trap at reltol = 1e-3 and a 2 ns step cap, compared
-       with the tight setting in doc/simulator_settings.rst. The one-latch driver has 17 MOS
-       where the master-slave driver had 21. KLU stays off. The CI run of commit c0540b6 took
-       233.4 CPU-minutes, still over the 220 of the budget, which is listed in signoff/pending as
-       ci_cpu.
+       with the tight setting in doc/simulator_settings.rst. The one-latch driver has 15 MOS
+       where the master-slave driver had 21. KLU stays off. The CI run of commit 43812e6 took
+       206.5 CPU-minutes.
      - The CPU table in the README, from the CI run's logs, and the total that ``make test``
        prints.
    * - C2
@@ -210,10 +209,10 @@ benches and scratch copies of them, one at a time.
      - The switch gates crossed at 0.61 of vhi at typ (0.42 at ff, 1.32 V, -20 C), below V2 plus
        a threshold, so both switches of a cell were off at the crossing and V2 fell by 199 mV.
      - Risks sfdr_5m and settle_fs
-     - Partly fixed. The gate pull-downs went from L = 0.13 um to 0.3 um, and both sides of the
-       latch became the same stack, which put the crossing at 0.71, 0.77 and 0.72 of vhi at typ,
-       slow and fast. A crossing near 0.85 of vhi needs a delayed pull-down and was not built,
-       which is listed in signoff/pending. The same CI run gave 64.2 dBc of SFDR at every corner.
+     - Partly fixed. The gate pull-downs went from L = 0.13 um to 0.3 um. With the final latch
+       the crossing is 0.62, 0.68 and 0.64 of vhi at typ, slow and fast, and the CI run of commit
+       43812e6 gave 64.15 to 64.25 dBc of SFDR at the three corners. A crossing near 0.85 of vhi
+       needs a delayed pull-down and was not built, which is listed in signoff/pending.
      - ``driver_check`` prints crossing_ratio; sfdr_5m and settle at every corner.
    * - D2
      - headroom and vhi_loop load vhi with 19 uA, a 5 MHz sine's share. A full-scale square
@@ -225,8 +224,8 @@ benches and scratch copies of them, one at a time.
    * - D3
      - The first cut's CPU cost does not fit the 220 CPU-minute budget.
      - Risks landing on a 2-core machine
-     - See C1. The CI run of commit c0540b6 took 233.4 CPU-minutes, which is listed in
-       signoff/pending as ci_cpu.
+     - See C1. The CI run of commit c0540b6 took 233.4 CPU-minutes, and the cheaper symmetric
+       latch of commit 43812e6 brought it to 206.5.
      - CI run's CPU table.
    * - D4
      - At ss, 1.08 V, 85 C the pass device is 96.8 mV into its linear region.

@@ -172,8 +172,8 @@ Three things failed, and each was settled before the setting was adopted.
   The one-latch driver removed the cause. On the current netlist (one-latch drivers, extracted
   matrix) the same 40 ns decks converge at typ, slow and fast and in all eight samples at each of
   them, with both settings, and at typ every run converged by plain Newton iteration. In the CI
-  run of commit c0540b6 (symmetric one-latch drivers) no run log of any bench shows a failed
-  gmin or source stepping or the transient fallback.
+  runs of commits c0540b6 and 43812e6 (the two symmetric latches) no run log of any bench shows a
+  failed gmin or source stepping or the transient fallback.
 * The power bench at slow (logic as kit cells) stopped with "timestep too small" at outp at
   230 ns with the loose setting on the first cut. The power row is held at typical, where the
   loose figure equals the tight one. On the current netlist (one-latch drivers,

@@ -48,8 +48,8 @@ and a half periods plus one driver delay.
 
 ## Results
 
-The typical, slow and fast columns come from the CI run of commit c0540b6 (`.ci/run` on a fresh
-clone with an empty HOME, 32 min 26 s on 8 cores, exit 0). `signoff run signoff/leesteer.toml`
+The typical, slow and fast columns come from the CI run of commit 43812e6 (`.ci/run` on a fresh
+clone with an empty HOME, 29 min 42 s on 8 cores, exit 0). `signoff run signoff/leesteer.toml`
 ended in SIGNOFF OPEN with 28 of 33 spec items met and both faults caught, and `signoff run
 signoff/source_matrix.toml` ended in SIGNOFF PASS.
 
@@ -65,20 +65,20 @@ build their own one-cell circuit and bias_gen, so they are schematic.
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | full_scale_typ, full_scale | full-scale current (linearity) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.029 mA | 1.968 mA | 2.084 mA |
-| monotonic | smallest step (linearity) | at least 0 LSB | 0.984 LSB | 0.980 LSB | 0.989 LSB |
-| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.048 LSB | 0.057 LSB | 0.038 LSB |
-| inl_mismatch | INL, worst of 8 samples (linearity) | at most 1.0 LSB | 0.186 LSB (sample 7) | not run | not run |
-| dnl_mismatch | DNL, worst of 8 samples (linearity) | at most 0.5 LSB | 0.121 LSB (sample 7) | not run | not run |
-| settle | worst code step to 0.5 LSB (steps) | at most 20 ns | 1.67 ns | 2.08 ns | 1.46 ns |
-| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.21 dBc | 64.16 dBc | 64.26 dBc |
-| wakeup | PD release to both outputs within 1 LSB (wakeup) | at most 200 ns | 159.3 ns | 162.0 ns | 181.4 ns |
-| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 5.74 uA |
+| monotonic | smallest step (linearity) | at least 0 LSB | 0.983 LSB | 0.980 LSB | 0.988 LSB |
+| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.048 LSB | 0.058 LSB | 0.039 LSB |
+| inl_mismatch | INL, worst of 8 samples (linearity) | at most 1.0 LSB | 0.151 LSB (sample 3) | not run | not run |
+| dnl_mismatch | DNL, worst of 8 samples (linearity) | at most 0.5 LSB | 0.131 LSB (sample 7) | not run | not run |
+| settle | worst code step to 0.5 LSB (steps) | at most 20 ns | 1.62 ns | 1.97 ns | 1.41 ns |
+| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.20 dBc | 64.15 dBc | 64.25 dBc |
+| wakeup | PD release to both outputs within 1 LSB (wakeup) | at most 200 ns | 159.3 ns | 161.9 ns | 181.4 ns |
+| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 5.73 uA |
 | power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.18 mW | not run | not run |
 | vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 61.7 deg | 67.8 deg | 59.4 deg |
 | logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0 | 0, 0 | | |
 | model_agreement, logic_slack_slow, logic_slack_fast, logic_routing | | | open, not built | | |
 | sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.47 dBc | not run | not run |
-| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.67 ns | 2.08 ns | 1.46 ns |
+| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.62 ns | 1.97 ns | 1.41 ns |
 
 The project's own rows, from the same run:
 
@@ -88,25 +88,25 @@ The project's own rows, from the same run:
 | source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 62.7 mV | 62.6 mV | 63.8 mV |
 | cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 62.2 mV | 55.0 mV | 69.5 mV |
 | vhi_pass_saturation | pass device margin to saturation (vhi_loop) | at least 0 mV | 144.0 mV | 29.8 mV | 242.3 mV |
-| driver_skew | spread of the 34 crossings (driver_check) | at most 20 ps | 3.0 ps | 4.1 ps | 8.5 ps |
-| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 131.3 ps | 240.6 ps | 81.7 ps |
+| driver_skew | spread of the 34 crossings (driver_check) | at most 20 ps | 1.6 ps | 6.5 ps | 8.1 ps |
+| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 157.0 ps | 278.1 ps | 101.9 ps |
 | driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.07 mV | 0.03 mV | 0.19 mV |
 | *_crossings_slow | margins and phase margin at slow, 85 C | as above | | see Crossings | |
 | *_crossings_fast | margins and phase margin at fast, 1.08 V | as above | | | see Crossings |
 
-The eight mismatch samples gave INL of 0.071, 0.120, 0.087, 0.073, 0.081, 0.143, 0.186 and
-0.124 LSB and DNL of 0.063, 0.072, 0.057, 0.045, 0.074, 0.086, 0.121 and 0.063 LSB.
+The eight mismatch samples gave INL of 0.094, 0.131, 0.151, 0.102, 0.118, 0.120, 0.119 and
+0.099 LSB and DNL of 0.093, 0.096, 0.062, 0.065, 0.094, 0.101, 0.131 and 0.100 LSB.
 
-The power splits into 2.44 mW for the outputs, 0.68 mW for bias (which also feeds the switch
-gates through vhi), 0.05 mW for the logic and 0.02 mW for the drivers' own supply. The
+The power, 3.18 mW, splits into 2.44 mW for the outputs, 0.68 mW for bias (which also feeds the
+switch gates through vhi), 0.05 mW for the logic and 0.01 mW for the drivers' own supply. The
 power-down current splits into 2.85 uA for power_down, 1.15 uA through the outputs, 1.09 uA for
-the logic, and 0.51 and 0.14 uA for bias_gen and the drivers. Most of power_down's share is the
+the logic, and 0.51 and 0.13 uA for bias_gen and the drivers. Most of power_down's share is the
 servo tail's leakage through the pull-up that holds vpass at vdd. Both benches print the bench's
 input buffers and reference apart, and leave them out.
 
-The steps bench also prints the droop of vhi over the full-scale edges: 23.0, 23.1 and 23.8 mV
-at typical, slow and fast. The driver_check bench puts the switch-gate crossing at 0.71, 0.77
-and 0.72 of vhi, with a driver delay of 612, 941 and 457 ps from the clk pin's falling edge.
+The steps bench also prints the droop of vhi over the full-scale edges: 23.6, 24.0 and 24.5 mV
+at typical, slow and fast. The driver_check bench puts the switch-gate crossing at 0.62, 0.68
+and 0.64 of vhi, with a driver delay of 535, 825 and 398 ps from the clk pin's falling edge.
 
 The headroom bench gives these operating points (V, one unary cell at full scale with 19 uA on
 vhi, schematic, same run):
@@ -128,22 +128,24 @@ their own points at each crossing. The sign-off configuration itself holds the s
 margins, the vhi loop and the pass device's margin at the slow corner at both ends of
 temperature and at the fast corner at 1.08 V.
 
-These figures come from `make crossings` on commit c0540b6 (the short benches on the schematic
-for headroom and vhi_loop, and with the extracted matrix for wakeup and steps). The target exits
-non-zero, because the pass device's rows miss at ss, 1.08 V, 85 C.
+The margins, the pass margin, the phase margin and the loop gain come from `make crossings` on
+commit c0540b6 (headroom and vhi_loop, schematic). Wake-up, droop and settle_fs come from the same
+configuration's wakeup and steps benches rerun on commit 43812e6, whose drivers differ only in the
+latch's input devices (`signoff sim benches/crossings.toml wakeup steps --corner ...`, extracted
+matrix). The target exits non-zero, because the pass device's rows miss at ss, 1.08 V, 85 C.
 
 | Crossing | Source margin | Cascode margin | Pass margin | Phase margin | DC loop gain | Wake-up | vhi droop | settle_fs |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 65.1 mV | 52.9 mV | -96.8 mV, missed | 120.2 deg | 4.3 dB | 160.0 ns | 27.8 mV | 2.34 ns |
-| ff, 1.08 V, 85 C | 59.3 mV | 61.4 mV | +7.4 mV | 66.3 deg | 31.2 dB | 189.2 ns | 24.5 mV | 1.71 ns |
-| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 55.9 mV | +29.8 mV | 67.2 deg | 31.8 dB | 181.3 ns | 23.4 mV | 1.96 ns |
-| ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 68.0 mV | +242.3 mV | 60.0 deg | 39.7 dB | 88.5 ns | 23.5 mV | 1.45 ns |
-| ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +141.8 mV | 61.1 deg | 38.4 dB | 159.3 ns | 19.4 mV | 1.51 ns |
+| ss, 1.08 V, 85 C | 65.1 mV | 52.9 mV | -96.8 mV, missed | 120.2 deg | 4.3 dB | 160.0 ns | 29.5 mV | 2.19 ns |
+| ff, 1.08 V, 85 C | 59.3 mV | 61.4 mV | +7.4 mV | 66.3 deg | 31.2 dB | 187.1 ns | 25.7 mV | 1.62 ns |
+| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 55.9 mV | +29.8 mV | 67.2 deg | 31.8 dB | 181.5 ns | 24.2 mV | 1.82 ns |
+| ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 68.0 mV | +242.3 mV | 60.0 deg | 39.7 dB | 88.5 ns | 24.2 mV | 1.37 ns |
+| ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +141.8 mV | 61.1 deg | 38.4 dB | 150.4 ns | 19.8 mV | 1.45 ns |
 
 Linearity at ss, 1.08 V, 85 C, from the same target and with the extracted matrix, gives a full
 scale of 1.971 mA, an INL of 0.045 LSB, a DNL of 0.046 LSB and a smallest step of 0.987 LSB
-(without mismatch, 734 s of CPU). Wake-up at ff, 1.08 V, 85 C is the closest to its limit, at
-189.2 ns against 200 ns.
+(without mismatch). Wake-up at ff, 1.08 V, 85 C is the closest to its limit, at 187.1 ns
+against 200 ns.
 
 At ss, 1.08 V, 85 C the array needs vhi within about 48 mV of vdd, so the vhi pass device sits
 about 100 mV into its linear region. The loop still regulates there with a small DC gain, and both
@@ -155,9 +157,10 @@ the gate charge.
 ## Switch driver
 
 Each switch driver is one latch, open while clk is low, that sets a cross-coupled latch and an
-output stage on vhi (17 MOS, against 21 in the master-slave driver it replaced). Both sides of
-the latch are the same clock-over-data stack, with a select inverter, so a cell switches towards
-outp exactly as it switches towards outn. The selects are already retimed by the logic's
+output stage on vhi (15 MOS, against 21 in the master-slave driver it replaced). Each side of
+the latch is pulled to its select level through its own clock device, q from the select and qb
+from a select inverter as strong as the kit buffer that drives the select, so a cell switches
+towards outp as it switches towards outn. The selects are already retimed by the logic's
 register, so the driver only has to close on the rising edge before the register's new selects
 reach it. The clock gate of each branch is a NAND of clk and not pd, and pd holds the latches open
 while the logic's reset holds every select at 0, cuts the output stage from vhi and pulls both
@@ -178,34 +181,32 @@ the time step, and the short ones keep gear at reltol = 1e-4. doc/simulator_sett
 the two settings on the same netlist at typical and slow and over the mismatch samples. KLU is
 not used.
 
-CPU time of the CI run of commit c0540b6, from `benches/cpu_report.py`, which `make test` runs
+CPU time of the CI run of commit 43812e6, from `benches/cpu_report.py`, which `make test` runs
 after the sign-off. The bench times are ngspice's analysis time from each run log (`rusage
 time`), and the total is the user and system time of each `signoff run`, from `/usr/bin/time`.
+The run had eight simulations at a time on eight cores.
 
 | Bench | Runs | CPU s | s a run |
 |---|---|---|---|
-| linearity | 11 | 9,323 | 848 |
-| sfdr | 3 | 2,663 | 888 |
-| sfdr_1m | 1 | 828 | 828 |
-| driver_check | 3 | 421 | 140 |
-| power | 1 | 242 | 242 |
-| wakeup | 3 | 192 | 64 |
-| steps | 3 | 125 | 42 |
-| vhi_loop | 6 | 60 | 10 |
-| pd_current | 1 | 34 | 34 |
-| matrix_drain (source_matrix) | 3 | 9 | 3 |
-| headroom, and the fault's reruns of it | 9 | 1 | under 1 |
-| ngspice in all | | 13,898 | |
-| `signoff run signoff/leesteer.toml` | | 13,974 | |
-| `signoff run signoff/source_matrix.toml` | | 31 | |
+| linearity | 11 | 8,205 | 746 |
+| sfdr | 3 | 2,358 | 786 |
+| sfdr_1m | 1 | 730 | 730 |
+| driver_check | 3 | 366 | 122 |
+| power | 1 | 208 | 208 |
+| wakeup | 3 | 191 | 64 |
+| steps | 3 | 134 | 45 |
+| vhi_loop | 6 | 48 | 8 |
+| pd_current | 1 | 28 | 28 |
+| matrix_drain (source_matrix) | 3 | 10 | 3 |
+| headroom, and the fault's reruns of it | 9 | under 1 | under 1 |
+| ngspice in all | | 12,280 | |
+| `signoff run signoff/leesteer.toml` | | 12,356 | |
+| `signoff run signoff/source_matrix.toml` | | 34 | |
 
-The whole sign-off took 233.4 CPU-minutes, over the budget of 220, and stands in
-`signoff/pending` as ci_cpu. Two typical linearity runs side by side on one machine took 711 s
-with the drivers of commit 54b72e2 and 795 s with the symmetric latch, so the select inverter and
-the second stack cost about 12 % of a long record. The CI run of commit 54b72e2, whose drivers had a pass device on one
-side of the latch (102 MOS fewer), took 208.7 CPU-minutes. Both ran with eight simulations at a
-time on eight cores, where a long record took 660 to 900 s. The first cut's sign-off took
-34,500 s (575 CPU-minutes).
+The whole sign-off took 206.5 CPU-minutes, within the budget of 220. Two earlier CI runs show how
+much the figure moves: commit 54b72e2 (a latch with a pass device on one side only) took
+208.7 CPU-minutes, and commit c0540b6 (a latch with a clock-over-data stack on each side) took
+233.4. The first cut's sign-off took 34,500 s (575 CPU-minutes).
 
 ## Source matrix layout
 
