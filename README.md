@@ -142,9 +142,9 @@ matrix). The target exits non-zero, because the pass device's rows miss at ss, 1
 | ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 68.0 mV | +242.3 mV | 60.0 deg | 39.7 dB | 88.5 ns | 24.2 mV | 1.37 ns |
 | ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +141.8 mV | 61.1 deg | 38.4 dB | 150.4 ns | 19.8 mV | 1.45 ns |
 
-Linearity at ss, 1.08 V, 85 C, from the same target and with the extracted matrix, gives a full
-scale of 1.971 mA, an INL of 0.045 LSB, a DNL of 0.046 LSB and a smallest step of 0.987 LSB
-(without mismatch). Wake-up at ff, 1.08 V, 85 C is the closest to its limit, at 187.1 ns
+Linearity at ss, 1.08 V, 85 C on commit 43812e6 (`signoff sim benches/crossings.toml linearity
+--corner ss_hot_low --samples 0`, extracted matrix) gives a full scale of 1.971 mA, an INL of
+0.045 LSB, a DNL of 0.047 LSB and a smallest step of 0.986 LSB, without mismatch. Wake-up at ff, 1.08 V, 85 C is the closest to its limit, at 187.1 ns
 against 200 ns.
 
 At ss, 1.08 V, 85 C the array needs vhi within about 48 mV of vdd, so the vhi pass device sits
