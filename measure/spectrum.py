@@ -88,6 +88,57 @@ def transient_sfdr(time, values, start, period, samples=256, cycles=25, points=3
     return figures
 
 
+def fitted_spur(record, ideal, samples, cycles):
+    """Largest spur left once the ideal record, scaled and delayed, is fitted out.
+
+    The gain and the delay are fitted at the fundamental, so the quantiser's own spurs cancel
+    and what is left is the circuit's. The delay is taken within half an update either way.
+    """
+    record = np.asarray(record, dtype=float)
+    ideal = np.asarray(ideal, dtype=float)
+    if record.shape != ideal.shape:
+        raise MeasureError(f"the record holds {record.size} values and the ideal one {ideal.size}")
+    spectrum = np.fft.rfft(record)
+    reference = np.fft.rfft(ideal)
+    if abs(reference[cycles]) == 0 or abs(spectrum[cycles]) == 0:
+        raise MeasureError(f"no signal in bin {cycles}")
+
+    # fit gain and delay at the fundamental
+    ratio = spectrum[cycles] / reference[cycles]
+    record_length = len(record)
+    shift = -np.angle(ratio) / (2 * np.pi * cycles / record_length)
+    half = record_length / samples / 2
+    if abs(shift) > half:
+        raise MeasureError(f"the record lags the ideal codes by {shift:.3g} of "
+                           f"{record_length // samples} points an update, more than half an update")
+    bins = np.arange(record_length // 2 + 1)
+    fitted = abs(ratio) * np.exp(-2j * np.pi * bins * shift / record_length) * reference
+    residual = np.abs(spectrum - fitted) ** 2
+
+    # search DC to the update-rate Nyquist, fundamental excluded
+    search = np.arange(1, samples // 2 + 1)
+    search = search[search != cycles]
+    spur = search[residual[search].argmax()]
+    if residual[spur] == 0:
+        raise MeasureError("the record equals the fitted ideal one exactly, no spur to measure")
+    return {
+        "fitted_spur_dbc": 10 * math.log10(abs(spectrum[cycles]) ** 2 / residual[spur]),
+        "fitted_spur_bin": int(spur),
+        "fitted_delay_points": shift,
+    }
+
+
+def transient_fitted_spur(time, values, start, period, samples=256, cycles=25, points=32,
+                          phase=None):
+    """Fitted-out spur of a waveform against the bench's own sine codes, held over each update."""
+    check_record(samples, cycles, points)
+    edges = start + np.arange(samples * points + 1) * (period / points)
+    check_density(time, edges[0], edges[-1], samples, "the spectrum record")
+    record = interval_averages(time, values, edges, "the spectrum record")
+    ideal = np.repeat(sine_codes(samples, cycles, phase), points).astype(float)
+    return fitted_spur(record, ideal, samples, cycles)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.spectrum",
                                      description="Coherent SFDR from DC to the update-rate Nyquist.")
@@ -103,6 +154,8 @@ def main(argv=None):
     parser.add_argument("--phase", type=float, help="sine phase in rad (default: the stated one)")
     parser.add_argument("--codes", action="store_true", help="print the record's codes and stop")
     parser.add_argument("--floor", action="store_true", help="print the ideal 8-bit floor and stop")
+    parser.add_argument("--fitted", action="store_true",
+                        help="also print the largest spur with the ideal codes fitted out")
     options = parser.parse_args(argv)
 
     # Print nothing but the codes, because the benches are generated from this output.
@@ -141,6 +194,14 @@ def main(argv=None):
             raise MeasureError("--full-scale must be positive")
         result("fundamental_dbfs", 20 * math.log10(figures["amplitude"] / options.full_scale))
     result("spur_mhz", figures["spur_mhz"])
+
+    if options.fitted:
+        fitted = transient_fitted_spur(table.time, values, options.start, options.period,
+                                       options.samples, options.cycles, options.points,
+                                       options.phase)
+        print(f"with the ideal codes fitted out: delay {fitted['fitted_delay_points']:.3f} points, "
+              f"worst spur in bin {fitted['fitted_spur_bin']}")
+        result("fitted_spur_dbc", fitted["fitted_spur_dbc"])
 
 
 if __name__ == "__main__":

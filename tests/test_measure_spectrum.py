@@ -10,7 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure_cli import run_measure  # noqa: E402
-from measure.spectrum import quantiser_floor, sine_codes, transient_sfdr  # noqa: E402
+from measure.spectrum import (fitted_spur, quantiser_floor, sine_codes,  # noqa: E402
+                              transient_fitted_spur, transient_sfdr)
+from measure.waveform import MeasureError  # noqa: E402
 from measure.waveform import write_table  # noqa: E402
 
 SAMPLES = 256
@@ -138,3 +140,79 @@ def test_record_past_the_data_fails(tmp_path):
     code, figures, _, error = run_cli(path, "--column", "v(outp)", "--start", 10e-9)
     assert code != 0 and not figures
     assert "covers" in error
+
+
+def settled_codes(delay, tau, gain=2e-6, offset=-1e-3, distortion=None):
+    """The bench's sine codes through a clock-to-output delay and a first-order settling."""
+    codes = sine_codes(SAMPLES, CYCLES).astype(float)
+    if distortion is not None:
+        codes = codes + distortion(codes)
+    time = np.arange(-SAMPLES * POINTS * 4, SAMPLES * POINTS * 4 + 1) * (INTERVAL / 4)
+    update = np.floor((time - delay) / PERIOD).astype(int)
+    since = time - delay - update * PERIOD
+    now = codes[update % SAMPLES]
+    before = codes[(update - 1) % SAMPLES]
+    level = now + (before - now) * np.exp(-since / tau)
+    return time, offset + gain * level
+
+
+def third_harmonic(level_dbc):
+    """A cubic term that puts the third harmonic of the full-scale sine at level_dbc."""
+    coefficient = 4 * 10 ** (level_dbc / 20) / 127.5 ** 2
+    return lambda codes: coefficient * (codes - 127.5) ** 3
+
+
+# Holding each update for a period weights bin k by sinc(k / SAMPLES), so the third
+# harmonic reads this much further below the fundamental than the codes put it.
+HOLD_DROOP_DB = 20 * np.log10(np.sinc(CYCLES / SAMPLES) / np.sinc(3 * CYCLES / SAMPLES))
+
+
+def test_fitted_spur_clean_settling():
+    time, level = settled_codes(delay=450e-12, tau=120e-12)
+    sfdr = transient_sfdr(time, level, 0.0, PERIOD, SAMPLES, CYCLES, POINTS)
+    fitted = transient_fitted_spur(time, level, 0.0, PERIOD, SAMPLES, CYCLES, POINTS)
+    print(f"clean: sfdr {sfdr['sfdr_dbc']:.2f} dBc, fitted spur {fitted['fitted_spur_dbc']:.1f} dBc, "
+          f"delay {fitted['fitted_delay_points']:.3f} points")
+    assert sfdr["sfdr_dbc"] < 66
+    assert fitted["fitted_spur_dbc"] > 100
+    assert fitted["fitted_delay_points"] * INTERVAL == pytest.approx(570e-12, rel=0.05)
+
+
+@pytest.mark.parametrize("level_dbc", [-70.0, -80.0])
+def test_fitted_spur_third_harmonic(level_dbc):
+    time, level = settled_codes(delay=300e-12, tau=150e-12, distortion=third_harmonic(level_dbc))
+    fitted = transient_fitted_spur(time, level, 0.0, PERIOD, SAMPLES, CYCLES, POINTS)
+    print(f"third harmonic at {level_dbc} dBc: fitted {fitted['fitted_spur_dbc']:.2f} dBc "
+          f"in bin {fitted['fitted_spur_bin']}")
+    assert fitted["fitted_spur_bin"] == 3 * CYCLES
+    assert fitted["fitted_spur_dbc"] == pytest.approx(HOLD_DROOP_DB - level_dbc, abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(50, 90), (90, 50)])
+def test_fitted_spur_picks_larger(first, second):
+    record = np.repeat(sine_codes(SAMPLES, CYCLES), POINTS).astype(float)
+    index = np.arange(SAMPLES * POINTS)
+    spurs = (1e-3 * np.cos(2 * np.pi * first * index / (SAMPLES * POINTS))
+             + 3e-4 * np.cos(2 * np.pi * second * index / (SAMPLES * POINTS)))
+    fitted = fitted_spur(record + spurs, record, SAMPLES, CYCLES)
+    assert fitted["fitted_spur_bin"] == first
+
+
+def test_fitted_spur_rejects_bad_records():
+    record = np.repeat(sine_codes(SAMPLES, CYCLES), POINTS).astype(float)
+    with pytest.raises(MeasureError):
+        fitted_spur(record[:-1], record, SAMPLES, CYCLES)
+    with pytest.raises(MeasureError):
+        fitted_spur(np.zeros_like(record), record, SAMPLES, CYCLES)
+    with pytest.raises(MeasureError):
+        fitted_spur(np.roll(record, POINTS), record, SAMPLES, CYCLES)
+
+
+def test_fitted_cli(tmp_path):
+    time, level = settled_codes(delay=300e-12, tau=150e-12, distortion=third_harmonic(-75.0))
+    path = tmp_path / "record.txt"
+    write_table(path, ["time", "i(vsensep)", "i(vsensen)"], [time, level / 2, -level / 2])
+    code, figures, _, _ = run_cli(path, "--column", "i(vsensep)", "--minus", "i(vsensen)",
+                                  "--start", 0, "--fitted")
+    assert code == 0
+    assert figures["fitted_spur_dbc"] == pytest.approx(75.0 + HOLD_DROOP_DB, abs=0.3)
