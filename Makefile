@@ -59,3 +59,4 @@ clean:
 	rm -rf build
 
 include rtl/logic.mk
+include flow/flow.mk
