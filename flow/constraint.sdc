@@ -20,7 +20,7 @@ set_input_delay -clock clk -clock_fall -min 0.0 $code_inputs
 
 # Power-down
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X -input_transition_rise 0.1 -input_transition_fall 0.1 [get_ports pd]
-# pd is asynchronous: it asserts through the flops' reset pins and the two-flop synchroniser retimes its release.
+# pd is asynchronous, asserting through the flops' reset pins, and the two-flop synchroniser retimes its release
 set_false_path -from [get_ports pd]
 
 # Selects into the switch drivers

@@ -76,7 +76,8 @@ build their own one-cell circuit and bias_gen, so they are schematic.
 | power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.18 mW | not run | not run |
 | vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 61.7 deg | 67.8 deg | 59.4 deg |
 | logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0 | 0, 0 | | |
-| model_agreement, logic_slack_slow, logic_slack_fast, logic_routing | | | open, not built | | |
+| logic_slack_slow, logic_slack_fast, logic_routing | worst slack, routing violations (logic_flow) | at least 0 ns, 0 | see Logic flow | | |
+| model_agreement | | | open, not built | | |
 | sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.47 dBc | not run | not run |
 | settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.62 ns | 1.97 ns | 1.41 ns |
 
@@ -174,6 +175,56 @@ whole-circuit decks the logic is RTL in d_cosim, whose output delay of 100 ps st
 register's clock-to-output (about 130 ps for the kit-cell register at fast), so those decks keep
 the hold margin that the circuit has.
 
+## Logic flow
+
+`make logic-flow` runs `flow/logic_flow.sh`, which takes rtl/leesteer_logic.sv through the stock
+OpenROAD flow scripts at `$FLOW_HOME` on the ihp-sg13g2 platform, from the platform's own Yosys
+synthesis (with read_slang) to detailed routing, on one thread. Everything it writes lands in
+build/flow. It then runs `flow/report.tcl` in OpenROAD, which extracts the routed wires with the
+platform's OpenRCX rules and times the block at the kit's slow and fast Liberty corners in one
+session, with the 5 % derate of the constraints. The script prints `route_violations`,
+`slack_slow_ns` and `slack_fast_ns`, each slack being the worse of setup and hold at its corner.
+It exits non-zero when a step fails or a figure can't be read. The logic_flow bench in
+signoff/leesteer.toml runs it once, since it covers both corners itself.
+
+The flow reads the kit's Liberty from `$PDK_ROOT`, which is a newer revision than the platform's
+copies, with CORNERS = slow fast so that repair sees both corners, and a hold margin of 50 ps.
+The clock tree keeps to Liberty's fanout limit of 8 (CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100).
+The routing tracks of Metal1 to Metal5 sit on the cells' 0.48 um by 0.42 um grid, the global
+router's layer adjustment is 0.3, and only fill_1 and fill_2 cells fill the rows. The block is
+109.5 um square at 42 % utilisation.
+
+The constraints are in flow/constraint.sdc. Ports are timed at the pins, because the drivers take
+their clock from the same clk pin as the register.
+
+| Port or item | Constraint | Reason |
+|---|---|---|
+| clk | 20 ns, driven by a kit buf_4 with 0.1 ns edges | the 50 MHz clock and the bench's clock buffer |
+| all cells and nets | derate 0.95 early, 1.05 late | the specification's 5 % margin |
+| code[7:0] | input delay 0.2 ns max and 0 min after the falling clk edge, driven by a kit buf_1 with 0.1 ns edges | the source launches code on the falling edge through a buf_1, 0.14 ns into 5 fF at slow, and the clk pin's slower buf_4 is given no credit |
+| pd | false path, driven by a kit buf_1 | pd is asynchronous, asserting through the flops' reset pins, and the two-flop synchroniser retimes its release |
+| sel[33:0] | output delay 0.3 ns max before the falling clk edge | each driver latch opens on the falling edge, and its select inverter (a buf_1 output stage, under 0.14 ns at slow) must settle first |
+| sel[33:0] | output delay -0.15 ns min at the rising clk edge | the latch closes one clock NAND after the rising edge, about 30 ps at fast (the register's 130 ps clock-to-output less driver_check's 102 ps hold margin) |
+| sel[33:0] | load 2.5 fF | one kit buf_1 input, the largest of the three corners (2.47 fF at fast) |
+
+These figures come from `signoff sim signoff/leesteer.toml logic_flow --corner typ --out
+build/flowcheck -j 1` on commit 0c5f0e8, on the routed layout with extracted wires. The slow
+and fast corners share one extraction, since the platform has one set of rules.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| worst setup slack (sel[31] before the falling edge) | 8.874 ns | 9.360 ns |
+| worst hold slack (release_sync[0] to release_sync[1]) | 0.296 ns | 0.124 ns |
+| hold slack of the selects at the rising edge | 0.55 ns | 0.14 ns |
+| slack_slow_ns, slack_fast_ns | 0.2956 ns | 0.1244 ns |
+| route_violations | 0 | |
+
+The routed block holds 36 flip-flops, 9 clock buffers and 4 clock inverters, 51 buffers from
+timing and port repair and 48 other gates. The run took 43.3 s of user and 11.1 s of system CPU
+time with 50.6 s of wall time, of which the report took 0.3 s. The flow's 16 steps log 26.7 s of
+user and 2.3 s of system time between them, and the rest goes to the flow's make and Python runs
+around the steps.
+
 ## Simulation cost
 
 The long transient benches run with trapezoidal integration at reltol = 1e-3 and a 2 ns cap on
@@ -269,7 +320,8 @@ before and after the matrix got its layout key), so the drawn matrix costs about
 
 You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy and pytest,
 KLayout's Python module (`$PYTHON_EXE` on this machine), GNU time, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command.
+`$PDK_ROOT`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow),
+and `signoff`, the project's sign-off command.
 
 Run the main job, the typical whole-circuit SFDR bench (about 15 minutes of one core):
 
@@ -284,6 +336,11 @@ Run the short benches at the crossings and linearity at the worst one (about 20 
 
     make crossings
 
+Run the logic through the stock OpenROAD flow and print its routing and slack figures (about one
+CPU-minute):
+
+    make logic-flow
+
 Run the tests (the measurement and placement tests, the logic benches and the whole sign-off of
 both configurations, then the CPU report):
 
@@ -292,7 +349,7 @@ both configurations, then the CPU report):
 `make test` ends with `signoff run signoff/leesteer.toml` and `signoff run
 signoff/source_matrix.toml`, and then prints the CPU time by bench and in total. Only a run whose
 last line reads SIGNOFF PASS is signed off. Today the macro's run ends in SIGNOFF OPEN, because
-the items listed in `signoff/pending` (the model, the logic flow, the datasheet, the rows that
+the items listed in `signoff/pending` (the model, the datasheet, the rows that
 need them and the rows missed after three attempts) are open. CI (`.ci/run`) installs what it
 needs, calls `make test` and prints `signoff/pending`.
 
@@ -303,6 +360,7 @@ needs, calls `make test` and prints `signoff/pending`.
 | ip/ | one SPICE subcircuit for each block, with the sizing reason beside each device |
 | layout/ | the source matrix drawing script and the script that plots it |
 | rtl/ | the decoder, register and reset synchroniser, their Icarus benches, synthesis and the d_cosim wrapper |
+| flow/ | the OpenROAD flow script for the logic, its settings, constraints, track and routing set-up, and the timing report |
 | benches/ | the ngspice decks of the sign-off, their shared harness, `make_sine.py` (the sine code sources), the crossings configuration and the CPU report |
 | measure/ | INL and DNL, coherent SFDR and settling, with `python3 -m measure.NAME --help` |
 | tests/ | pytest tests of the measurement code and the matrix placement, their input cases, and the planted faults |
