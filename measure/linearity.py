@@ -8,8 +8,8 @@ from measure.waveform import (MeasureError, check_density, quantity, read_table,
                               sample)
 
 
-def ramp_figures(current):
-    """Endpoint-fit figures of the differential current, one value per code."""
+def ramp_errors(current):
+    """Endpoint-fit LSB, INL of every code and DNL of every step into codes 1 and up."""
     current = np.asarray(current, dtype=float)
     count = len(current)
     if count < 3:
@@ -23,9 +23,16 @@ def ramp_figures(current):
                            "check that --plus is the outp load and the ramp rises")
 
     codes = np.arange(count)
-    steps = np.diff(current) / lsb
     inl = (current - current[0] - codes * lsb) / lsb
-    dnl = steps - 1
+    dnl = np.diff(current) / lsb - 1
+    return lsb, inl, dnl
+
+
+def ramp_figures(current):
+    """Endpoint-fit figures of the differential current, one value per code."""
+    current = np.asarray(current, dtype=float)
+    lsb, inl, dnl = ramp_errors(current)
+    steps = np.diff(current) / lsb
     return {
         "full_scale_ma": (current[-1] - current[0]) / 2 * 1e3,
         "lsb": lsb,

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure_cli import run_measure  # noqa: E402
-from measure.linearity import ramp_figures  # noqa: E402
+from measure.linearity import ramp_errors, ramp_figures  # noqa: E402
 from measure.waveform import MeasureError, write_table  # noqa: E402
 
 UNIT = 7.8125e-6
@@ -107,6 +107,34 @@ def test_ramp_past_the_data_fails(tmp_path):
     code, figures, error = run_cli(*ramp_args(path))
     assert code != 0 and not figures
     assert "covers" in error
+
+
+def test_errors_per_code():
+    lsb, inl, dnl = ramp_errors(ramp(bow=0.3, offsets={128: 0.4, 40: -0.25}))
+    expected = 0.3 * 4 * np.arange(256) * (255 - np.arange(256)) / 255 ** 2
+    expected[128] += 0.4
+    expected[40] -= 0.25
+    print(f"inl at 40, 128: {inl[40]:.4f}, {inl[128]:.4f}; dnl into 40, 41: {dnl[39]:.4f}, {dnl[40]:.4f}")
+    assert lsb == pytest.approx(LSB, rel=1e-9)
+    assert len(inl) == 256 and len(dnl) == 255
+    assert inl == pytest.approx(expected, abs=1e-9)
+    assert dnl == pytest.approx(np.diff(expected), abs=1e-9)
+    assert dnl[39] < -0.2 and dnl[40] > 0.2
+
+
+def test_errors_agree_with_figures():
+    current = ramp(offsets={50: 0.8, 200: -0.5})
+    _, inl, dnl = ramp_errors(current)
+    figures = ramp_figures(current)
+    assert np.abs(inl).max() == figures["inl_lsb"]
+    assert np.abs(dnl).max() == figures["dnl_lsb"]
+    assert int(np.abs(dnl).argmax()) + 1 == figures["dnl_code"]
+
+
+@pytest.mark.parametrize("current", [ramp()[::-1], np.full(256, 1e-3), ramp()[:2]])
+def test_errors_reject_bad_ramps(current):
+    with pytest.raises(MeasureError):
+        ramp_errors(current)
 
 
 def test_short_ramp_rejected():
