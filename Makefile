@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: all sine layout test measure-tests signoff sfdr crossings clean
+.PHONY: all sine layout test measure-tests signoff sfdr crossings datasheet-plots clean
 all: logic-cosim logic-netlist sine layout
 
 # Draw the source matrix
@@ -54,6 +54,16 @@ crossings: all
 	echo "crossings: linearity at $(CROSSING_WORST)"; \
 	$(SIGNOFF) sim benches/crossings.toml linearity --corner $(CROSSING_WORST) --samples 0 --out build/crossings_linearity -j 1 || status=1; \
 	exit $$status
+
+# Redraw the datasheet's plots from a sign-off run (requirements-doc.txt)
+# LABEL names the run in every title. YIELD is the model's yield CSV, and YIELD_LABEL its run.
+RUN ?= build/signoff/leesteer
+LABEL ?=
+YIELD ?=
+YIELD_LABEL ?=
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py --run $(RUN) --label "$(LABEL)" --out doc \
+	  $(if $(YIELD),--yield $(YIELD) --yield-label "$(YIELD_LABEL)")
 
 clean:
 	rm -rf build

@@ -284,6 +284,11 @@ Run the short benches at the crossings and linearity at the worst one (about 20 
 
     make crossings
 
+Redraw the datasheet's plots (doc/datasheet.md) from a sign-off run, naming the run in LABEL
+(needs the packages in requirements-doc.txt, outside CI):
+
+    make datasheet-plots RUN=build/signoff/leesteer LABEL="CI run of COMMIT, extracted array"
+
 Run the tests (the measurement and placement tests, the logic benches and the whole sign-off of
 both configurations, then the CPU report):
 
@@ -307,4 +312,4 @@ needs, calls `make test` and prints `signoff/pending`.
 | measure/ | INL and DNL, coherent SFDR and settling, with `python3 -m measure.NAME --help` |
 | tests/ | pytest tests of the measurement code and the matrix placement, their input cases, and the planted faults |
 | signoff/ | the sign-off configurations of the macro and the drawn matrix, the specification's locked limits, and the open items |
-| doc/ | the design review table, the design failures met so far, the simulator-setting comparison and the matrix plot |
+| doc/ | the datasheet and its plot script, the design review table, the design failures met so far, the simulator-setting comparison and the matrix plot |
