@@ -22,7 +22,7 @@ vcode6 code_src6 0 pulse(0 {vdd} 1350.0n 100p 100p 1279.9n 2560n)
 vcode7 code_src7 0 pulse(0 {vdd} 2630.0n 100p 100p 2559.9n 5120n)
 
 * Code k is sampled by the drivers at (k + 4.5) T, so its output is read just before (k + 5.5) T.
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 chgtol=1e-13
 .save i(vsensep) i(vsensen)
 .control
 tran 0.5n 5210.5n 0 2n
