@@ -10,13 +10,15 @@ PYTHON ?= python3
 
 .PHONY: logic-bench logic-reset logic-cosim logic-netlist logic-gates-bench logic-clean
 
-# Self-checking RTL bench, compiled afresh so a patched RTL is always picked up
+# Self-checking bench of the logic around the model's core with ideal cells, compiled afresh
+# so a patched RTL is always picked up
 logic-bench:
 	@mkdir -p $(LOGIC_BUILD)
-	@echo "logic-bench: compiling $(LOGIC_RTL)"
-	@$(LOGIC_IVERILOG) -o $(LOGIC_BUILD)/leesteer_logic_tb.vvp $(LOGIC_RTL) rtl/tb/leesteer_logic_tb.sv
+	@$(PYTHON) model/ideal_params.py $(LOGIC_BUILD)/ideal_params.txt
+	@echo "logic-bench: compiling $(LOGIC_RTL) with model/leesteer_model.sv"
+	@$(LOGIC_IVERILOG) -o $(LOGIC_BUILD)/leesteer_logic_tb.vvp $(LOGIC_RTL) model/leesteer_model.sv rtl/tb/leesteer_logic_tb.sv
 	@echo "logic-bench: running"
-	@sh rtl/run_vvp.sh $(LOGIC_BUILD)/leesteer_logic_tb.vvp $(LOGIC_BUILD)/leesteer_logic_tb.log failures
+	@sh rtl/run_vvp.sh $(LOGIC_BUILD)/leesteer_logic_tb.vvp $(LOGIC_BUILD)/leesteer_logic_tb.log failures +params=$(LOGIC_BUILD)/ideal_params.txt
 
 logic-reset:
 	@mkdir -p $(LOGIC_BUILD)

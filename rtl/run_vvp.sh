@@ -5,11 +5,12 @@ set -u
 vvp_file=$1
 log_file=$2
 result=$3
+shift 3
 
 # Stream the log while keeping the simulator's exit status
 status_file=$log_file.status
 rm -f "$log_file" "$status_file"
-{ vvp -n "$vvp_file"; echo $? > "$status_file"; } | tee "$log_file"
+{ vvp -n "$vvp_file" "$@"; echo $? > "$status_file"; } | tee "$log_file"
 
 status=$(cat "$status_file" 2>/dev/null || echo missing)
 if [ "$status" != 0 ]; then

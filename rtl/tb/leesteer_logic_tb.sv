@@ -6,6 +6,8 @@ module leesteer_logic_tb;
 
   localparam real PERIOD = 20.0;
   localparam int  RANDOM_CODES = 4000;
+  localparam real LSB_CURRENT = 7.8125e-6;
+  localparam real CURRENT_TOLERANCE = 0.01 * LSB_CURRENT;
 
   logic        clk = 1'b0;
   logic        pd = 1'b1;
@@ -19,7 +21,12 @@ module leesteer_logic_tb;
   int          failures = 0;
   integer      seed = 32'h1ee5_7ee5;
 
+  real         ioutp, ioutn;
+
   leesteer_logic dut (.clk(clk), .pd(pd), .code(code), .sel(sel));
+
+  // Ideal cells behind the drivers, so each code's current is exact
+  leesteer_core_model core (.clk(clk), .pd(pd), .sel(sel), .ioutp(ioutp), .ioutn(ioutn));
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -55,9 +62,47 @@ module leesteer_logic_tb;
     end
   endtask
 
+  function automatic int units(input logic [33:0] state);
+    int total = 0;
+    for (int k = 0; k < 34; k++)
+      if (state[k]) total += (k < 3) ? (1 << k) : 8;
+    return total;
+  endfunction
+
+  // Check the output current against the code latched one cycle earlier
+  logic [33:0] latched = '0;
+  bit          pd_moved = 1'b0;
+  int          current_checks = 0;
+
+  always @(pd) pd_moved = 1'b1;
+
+  function automatic real distance(input real a, input real b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+
+  task automatic check_current();
+    real expected_p, expected_n;
+    if (pd_moved && !pd) return;
+    expected_p = pd ? 0.0 : units(latched) * LSB_CURRENT;
+    expected_n = pd ? 0.0 : (255 - units(latched)) * LSB_CURRENT;
+    current_checks++;
+    if (distance(ioutp, expected_p) > CURRENT_TOLERANCE || distance(ioutn, expected_n) > CURRENT_TOLERANCE) begin
+      failures++;
+      if (failures <= 10)
+        $display("  current at %t: outp %.4f uA, outn %.4f uA, expected %.4f and %.4f uA",
+                 $realtime, ioutp * 1e6, ioutn * 1e6, expected_p * 1e6, expected_n * 1e6);
+    end
+  endtask
+
   // Check once a cycle where the drivers sample
-  always @(negedge clk)
-    if (checking) check("falling edge");
+  always @(negedge clk) begin
+    if (checking) begin
+      check("falling edge");
+      check_current();
+    end
+    latched = expected;
+    pd_moved = 1'b0;
+  end
 
   // Apply one code a cycle, half a period before its capture edge
   task automatic apply(input logic [7:0] value);
@@ -108,7 +153,7 @@ module leesteer_logic_tb;
       apply($random(seed));
 
     @(negedge clk);
-    $display("logic bench: %0d checks done", checks);
+    $display("logic bench: %0d select checks and %0d current checks done", checks, current_checks);
     $display("failures = %0d", failures);
     $finish(0);
   end

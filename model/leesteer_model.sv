@@ -1,0 +1,183 @@
+// Leesteer real-number model
+
+`timescale 1ns / 1fs
+
+// Analog core: drivers, cells, loads, output and vhi settling
+module leesteer_core_model #(
+    parameter real STEP_NS = 20.0 / 256
+) (
+    input  logic        clk,
+    input  logic        pd,
+    input  logic [33:0] sel,
+    output real         ioutp,
+    output real         ioutn
+);
+
+  localparam int CELLS = 34;
+
+  real vdd, r_load, v0;
+  real i_cell [CELLS];
+  real g_on [CELLS];
+  real g_off [CELLS];
+  real vhi_sensitivity, vhi_droop_per_unit, tau_vhi_ns;
+  real t_delay_rise_ns, t_delay_fall_ns, tau_rise_ns, tau_fall_ns;
+  real delay_ns, tau_ns;
+  event sampled;
+
+  // Unit weight of each cell
+  function automatic int weight(input int k);
+    return (k < 3) ? (1 << k) : 8;
+  endfunction
+
+  // Read the characterised parameters
+  task automatic load_parameters(input string path);
+    int    handle, count;
+    string line, name;
+    real   value;
+    int    found = 0;
+
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "model: cannot open parameter file %s", path);
+    while (!$feof(handle)) begin
+      line = "";
+      void'($fgets(line, handle));
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      count = $sscanf(line, "%s %g", name, value);
+      if (count != 2) continue;
+      found++;
+      if (name == "vdd")                     vdd = value;
+      else if (name == "r_load")             r_load = value;
+      else if (name == "v0")                 v0 = value;
+      else if (name == "vhi_sensitivity")    vhi_sensitivity = value;
+      else if (name == "vhi_droop_per_unit") vhi_droop_per_unit = value;
+      else if (name == "tau_vhi")            tau_vhi_ns = value * 1e9;
+      else if (name == "t_delay")            t_delay_rise_ns = value * 1e9;
+      else if (name == "t_delay_fall")       t_delay_fall_ns = value * 1e9;
+      else if (name == "tau_out")            tau_rise_ns = value * 1e9;
+      else if (name == "tau_out_fall")       tau_fall_ns = value * 1e9;
+      else                                   found += store_cell(name, value) - 1;
+    end
+    $fclose(handle);
+    if (found != 10 + 3 * CELLS)
+      $fatal(1, "model: %s holds %0d of the %0d parameters", path, found, 10 + 3 * CELLS);
+  endtask
+
+  function automatic int store_cell(input string name, input real value);
+    int k;
+    if ($sscanf(name, "i_cell_%d", k) == 1 && k >= 0 && k < CELLS) begin i_cell[k] = value; return 1; end
+    if ($sscanf(name, "g_on_%d", k) == 1 && k >= 0 && k < CELLS)   begin g_on[k] = value;   return 1; end
+    if ($sscanf(name, "g_off_%d", k) == 1 && k >= 0 && k < CELLS)  begin g_off[k] = value;  return 1; end
+    return 0;
+  endfunction
+
+  // Solve one output node against its load
+  // The cells steered to a node draw i_cell + g_on (V - v0), those steered away g_off (V - v0),
+  // and the load sets V = vdd - r_load I.
+  function automatic real node_current(input logic [33:0] state, input bit plus);
+    real drawn, conductance;
+    drawn = 0.0;
+    conductance = 0.0;
+    for (int k = 0; k < CELLS; k++)
+      if (state[k] == plus) begin
+        drawn += i_cell[k];
+        conductance += g_on[k];
+      end else
+        conductance += g_off[k];
+    return (drawn + conductance * (vdd - v0)) / (1.0 + conductance * r_load);
+  endfunction
+
+  function automatic int units(input logic [33:0] state);
+    int total = 0;
+    for (int k = 0; k < CELLS; k++)
+      if (state[k]) total += weight(k);
+    return total;
+  endfunction
+
+  // Latch the selects while clk is low, as the drivers do
+  logic [33:0] held = '0;
+  always_latch
+    if (pd)        held = '0;
+    else if (!clk) held = sel;
+
+  // Output and vhi state since the last switching edge
+  real start_p = 0.0, start_n = 0.0, target_p = 0.0, target_n = 0.0;
+  real edge_ns = 0.0, edge_tau_ns = 1.0;
+  real droop_start = 0.0, droop_edge_ns = 0.0;
+  logic [33:0] switched = '0;
+
+  function automatic real settled(input real start, input real target, input real now);
+    return target + (start - target) * $exp(-(now - edge_ns) / edge_tau_ns);
+  endfunction
+
+  function automatic real droop(input real now);
+    return droop_start * $exp(-(now - droop_edge_ns) / tau_vhi_ns);
+  endfunction
+
+  // Switch the cells one clock-to-output delay after the latch
+  task automatic switch_cells(input logic [33:0] state, input bit powered);
+    real now, before_p, before_n, after_p, after_n;
+    now = $realtime;
+    before_p = settled(start_p, target_p, now);
+    before_n = settled(start_n, target_n, now);
+    droop_start = droop(now) - vhi_droop_per_unit * units(state ^ switched);
+    droop_edge_ns = now;
+    after_p = powered ? node_current(state, 1'b1) : 0.0;
+    after_n = powered ? node_current(state, 1'b0) : 0.0;
+    edge_tau_ns = (after_p - after_n >= before_p - before_n) ? tau_rise_ns : tau_fall_ns;
+    start_p = before_p;
+    start_n = before_n;
+    target_p = after_p;
+    target_n = after_n;
+    edge_ns = now;
+    switched = state;
+  endtask
+
+  always @(held or pd) begin : delayed_switch
+    logic [33:0] state;
+    bit          powered;
+    real         wait_ns;
+    state = held;
+    powered = !pd;
+    wait_ns = (units(state) >= units(switched)) ? t_delay_rise_ns : t_delay_fall_ns;
+    fork
+      begin
+        #(wait_ns);
+        switch_cells(state, powered);
+      end
+    join_none
+  end
+
+  // Evaluate the load currents on a fixed grid
+  initial begin
+    string path;
+    if (!$value$plusargs("params=%s", path)) path = "model_params.txt";
+    load_parameters(path);
+    ioutp = 0.0;
+    ioutn = 0.0;
+    forever begin
+      #(STEP_NS);
+      ioutp = settled(start_p, target_p, $realtime) * (1.0 + vhi_sensitivity * droop($realtime));
+      ioutn = settled(start_n, target_n, $realtime) * (1.0 + vhi_sensitivity * droop($realtime));
+      -> sampled;
+    end
+  end
+
+endmodule
+
+// Macro: the segment decoder and register ahead of the core
+module leesteer_model (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic [7:0] code,
+    output real        ioutp,
+    output real        ioutn
+);
+
+  logic [33:0] sel;
+
+  leesteer_logic logic_core (.clk(clk), .pd(pd), .code(code), .sel(sel));
+
+  leesteer_core_model core (
+      .clk(clk), .pd(pd), .sel(sel), .ioutp(ioutp), .ioutn(ioutn));
+
+endmodule
