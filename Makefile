@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: all sine layout test measure-tests signoff sfdr crossings clean
+.PHONY: all sine layout test measure-tests signoff sfdr crossings model-params clean
 all: logic-cosim logic-netlist sine layout
 
 # Draw the source matrix
@@ -54,6 +54,11 @@ crossings: all
 	echo "crossings: linearity at $(CROSSING_WORST)"; \
 	$(SIGNOFF) sim benches/crossings.toml linearity --corner $(CROSSING_WORST) --samples 0 --out build/crossings_linearity -j 1 || status=1; \
 	exit $$status
+
+# Characterise the cells for the model, into the command bench's folder when signoff runs it
+MODEL_PARAMS_DIR = $(or $(SIGNOFF_DIR),build/model/typ)
+model-params: logic-cosim
+	$(PYTHON) -m model.characterise --out $(MODEL_PARAMS_DIR)/model_params.txt
 
 clean:
 	rm -rf build
