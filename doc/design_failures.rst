@@ -264,3 +264,16 @@ like the output stage of the kit's buf_1 that drives the select (15 MOS a driver
 101.9 ps and a skew of 8.1 ps at fast, and 678 s for a typical linearity record against 769 s
 for the stack version run beside it. The switch gates cross lower with it (0.62, 0.68 and 0.64
 of vhi at typ, slow and fast, against 0.71, 0.77 and 0.72).
+
+Cell characterisation operating points
+--------------------------------------
+The model's DC deck (benches/model/cells_dc.sp) reads each cell's output conductance as the
+difference of two operating points 20 mV apart, a few nA on 62.5 uA. ngspice starts every ``op``
+afresh with gmin stepping, even after an ``alter``. With reltol = 1e-7 the mid-scale point at the
+slow corner failed gmin and source stepping and fell back to a transient op, which took the deck
+from about 5 s to 26 s of CPU and gave a unary g_on of 39.5 nS against 38.2 nS and a g_off of
+1.3 nS against about 2 pS (scratch ``signoff sim`` runs of the model_cells command bench at slow,
+extracted matrix). The deck now runs at reltol = 1e-5 and abstol = 1e-14, where every point
+converges by gmin stepping at typ, slow, fast and ss, 1.08 V, 85 C, and the characteriser fails
+when a point falls back to a transient op. g_off stays at the solver's resolution (a few pS, of
+either sign), which is below what the model can use.
