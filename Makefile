@@ -69,4 +69,5 @@ clean:
 	rm -rf build
 
 include rtl/logic.mk
+include model/model.mk
 include flow/flow.mk
