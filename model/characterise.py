@@ -169,7 +169,7 @@ def cell_parameters(points, vdd):
     g_off = (current["outn_up"] - i_cell) / NUDGE
     sensitivity = float(np.mean((current["gate_down"] - i_cell) / (i_cell * -NUDGE)))
     return {"r_load": r_load, "v0": v0, "i_cell": i_cell, "g_on": g_on, "g_off": g_off,
-            "vhi_sensitivity": sensitivity}
+            "vhi_sensitivity_dc": sensitivity}
 
 
 def crossing(time, values, level, start, direction):
@@ -248,6 +248,26 @@ def vhi_recovery(time, vhi, edge, end, before=1e-9):
     return droop, (points[-1] - points[lowest]) / math.log(droop / residual), True
 
 
+def vhi_coupling(time, output, vhi, edges, ends, rest, settle=3e-9, margin=0.5e-9):
+    """Relative output change per volt of vhi, fitted to the tail of each step, then averaged.
+
+    The output's tail follows vhi's recovery, through the switches' V2 and the charge of their
+    source nodes. That coupling is several times the one that a DC change of the gate level gives,
+    so it is taken from the steps themselves. The rise and fall windows give different slopes, and
+    their mean is used.
+    """
+    slopes = []
+    for edge, end in zip(edges, ends):
+        grid = np.linspace(edge + settle, end - margin, 200)
+        check_density(time, grid[0], grid[-1], 20, f"the tail after {edge:.6g} s")
+        droop = np.interp(grid, time, vhi) - rest
+        if np.ptp(droop) < 1e-4:
+            raise MeasureError(f"vhi moves by under 0.1 mV in the tail after {edge:.6g} s")
+        slope, offset = np.polyfit(droop, np.interp(grid, time, output), 1)
+        slopes.append(slope / offset)
+    return float(np.mean(slopes)), slopes
+
+
 def step_parameters(table, vdd):
     """Delay, output and vhi time constants of the first full-scale rise and fall."""
     for name in STEP_COLUMNS:
@@ -264,7 +284,9 @@ def step_parameters(table, vdd):
     if rise_height <= 0 or fall_height >= 0:
         raise MeasureError("the output steps the wrong way (code 255 must steer the current to outp)")
     droop, tau_vhi, extrapolated = vhi_recovery(time, vhi, rise, fall)
-    return {"t_delay": t_delay, "tau_out": tau_out, "t_delay_fall": t_delay_fall,
+    coupling, slopes = vhi_coupling(time, output, vhi, (rise, fall), (fall, time[-1]),
+                                    float(np.interp(rise - 1e-9, time, vhi)))
+    return {"vhi_coupling": coupling, "vhi_coupling_rise": slopes[0], "vhi_coupling_fall": slopes[1],"t_delay": t_delay, "tau_out": tau_out, "t_delay_fall": t_delay_fall,
             "tau_out_fall": tau_out_fall, "vhi_droop_per_unit": droop / UNITS, "tau_vhi": tau_vhi,
             "step_ma": rise_height * 1e3, "droop_mv": droop * 1e3, "tau_vhi_extrapolated": extrapolated}
 
@@ -275,7 +297,8 @@ def parameter_lines(corner, vdd, temp, cells, steps):
              f"r_load {cells['r_load']:.9g}", f"v0 {cells['v0']:.9g}"]
     for name in ("i_cell", "g_on", "g_off"):
         lines += [f"{name}_{cell} {value:.9g}" for cell, value in enumerate(cells[name])]
-    lines.append(f"vhi_sensitivity {cells['vhi_sensitivity']:.9g}")
+    lines.append(f"vhi_sensitivity_dc {cells['vhi_sensitivity_dc']:.9g}")
+    lines.append(f"vhi_coupling {steps['vhi_coupling']:.9g}")
     if steps["tau_vhi_extrapolated"]:
         lines.append("# vhi stays short of 1/e of its droop before the next edge, so tau_vhi is extrapolated")
     for name in ("t_delay", "tau_out", "t_delay_fall", "tau_out_fall", "vhi_droop_per_unit", "tau_vhi"):
@@ -344,7 +367,8 @@ def main(argv=None):
     print(f"characterise: step deck took {step_seconds:.1f} s of CPU, rise {steps['step_ma']:.4f} mA "
           f"in {steps['t_delay'] * 1e12:.1f} ps (tau {steps['tau_out'] * 1e12:.1f} ps), fall in "
           f"{steps['t_delay_fall'] * 1e12:.1f} ps (tau {steps['tau_out_fall'] * 1e12:.1f} ps), "
-          f"vhi droop {steps['droop_mv']:.2f} mV (tau {steps['tau_vhi'] * 1e9:.2f} ns)")
+          f"vhi droop {steps['droop_mv']:.2f} mV (tau {steps['tau_vhi'] * 1e9:.2f} ns), output coupling "
+          f"{steps['vhi_coupling_rise']:.4f} and {steps['vhi_coupling_fall']:.4f} /V on rise and fall")
     if steps["tau_vhi_extrapolated"]:
         print("characterise: vhi stays short of 1/e of its droop before the falling edge, "
               "so its time constant is extrapolated from the end of the window")

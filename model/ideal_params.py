@@ -17,7 +17,7 @@ def ideal_parameters(vdd=1.2, r_load=50.0):
         "vdd": vdd,
         "r_load": r_load,
         "v0": vdd - r_load * full_scale / 2,
-        "vhi_sensitivity": 0.0,
+        "vhi_coupling": 0.0,
         "vhi_droop_per_unit": 0.0,
         "tau_vhi": 10e-9,
         "t_delay": 0.5e-9,

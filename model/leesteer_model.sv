@@ -19,7 +19,7 @@ module leesteer_core_model #(
   real i_cell [CELLS];
   real g_on [CELLS];
   real g_off [CELLS];
-  real vhi_sensitivity, vhi_droop_per_unit, tau_vhi_ns;
+  real vhi_coupling, vhi_droop_per_unit, tau_vhi_ns;
   real t_delay_rise_ns, t_delay_fall_ns, tau_rise_ns, tau_fall_ns;
   real delay_ns, tau_ns;
   event sampled;
@@ -48,7 +48,7 @@ module leesteer_core_model #(
       if (name == "vdd")                     vdd = value;
       else if (name == "r_load")             r_load = value;
       else if (name == "v0")                 v0 = value;
-      else if (name == "vhi_sensitivity")    vhi_sensitivity = value;
+      else if (name == "vhi_coupling")       vhi_coupling = value;
       else if (name == "vhi_droop_per_unit") vhi_droop_per_unit = value;
       else if (name == "tau_vhi")            tau_vhi_ns = value * 1e9;
       else if (name == "t_delay")            t_delay_rise_ns = value * 1e9;
@@ -156,8 +156,8 @@ module leesteer_core_model #(
     ioutn = 0.0;
     forever begin
       #(STEP_NS);
-      ioutp = settled(start_p, target_p, $realtime) * (1.0 + vhi_sensitivity * droop($realtime));
-      ioutn = settled(start_n, target_n, $realtime) * (1.0 + vhi_sensitivity * droop($realtime));
+      ioutp = settled(start_p, target_p, $realtime) * (1.0 + vhi_coupling * droop($realtime));
+      ioutn = settled(start_n, target_n, $realtime) * (1.0 + vhi_coupling * droop($realtime));
       -> sampled;
     end
   end

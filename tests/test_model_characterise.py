@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.waveform import MeasureError, Table, read_table, write_table  # noqa: E402
+from model import characterise  # noqa: E402
 from model.characterise import (CELLS, NUDGE, UNITS, cell_parameters, crossing, parse_points,  # noqa: E402
                                 step_parameters, step_timing, vhi_recovery)
 
@@ -162,7 +163,7 @@ def test_cell_parameters():
     assert cells["i_cell"] == pytest.approx(7.8e-6 * units, rel=1e-9)
     assert cells["g_on"] == pytest.approx(5e-9 * units, rel=1e-4)
     assert cells["g_off"] == pytest.approx(2e-11 * units, rel=1e-2)
-    assert cells["vhi_sensitivity"] == pytest.approx(-0.013, rel=1e-4)
+    assert cells["vhi_sensitivity_dc"] == pytest.approx(-0.013, rel=1e-4)
 
 
 def test_outputs_nudged_the_wrong_way_fail():
@@ -223,3 +224,27 @@ def test_command_without_corner_fails(tmp_path):
     assert completed.returncode != 0
     assert "SIGNOFF_HEADER is not set" in completed.stderr
     assert not (tmp_path / "p.txt").exists()
+
+
+@pytest.mark.parametrize("rise_slope, fall_slope", [(0.12, 0.04), (0.04, 0.12)])
+def test_vhi_coupling_known_slopes(rise_slope, fall_slope):
+    time = np.linspace(140e-9, 190e-9, 5001)
+    rest = 0.94
+    vhi = np.full_like(time, rest)
+    output = np.zeros_like(time)
+    for edge, end, level, slope in ((150e-9, 170e-9, 2e-3, rise_slope), (170e-9, 190e-9, -2e-3, fall_slope)):
+        inside = (time >= edge) & (time < end)
+        droop = -0.018 * np.exp(-(time[inside] - edge) / 18e-9)
+        vhi[inside] = rest + droop
+        output[inside] = level * (1 + slope * droop)
+    coupling, slopes = characterise.vhi_coupling(time, output, vhi, (150e-9, 170e-9), (170e-9, 190e-9), rest)
+    assert slopes[0] == pytest.approx(rise_slope, rel=1e-3)
+    assert slopes[1] == pytest.approx(fall_slope, rel=1e-3)
+    assert coupling == pytest.approx((rise_slope + fall_slope) / 2, rel=1e-3)
+
+
+def test_vhi_coupling_needs_a_droop():
+    time = np.linspace(140e-9, 190e-9, 5001)
+    with pytest.raises(MeasureError):
+        characterise.vhi_coupling(time, np.full_like(time, 2e-3), np.full_like(time, 0.94),
+                                  (150e-9, 170e-9), (170e-9, 190e-9), 0.94)
