@@ -11,20 +11,28 @@ ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 def bench_seconds(out_folder):
-    """Add up ngspice's analysis CPU time over every run folder, by configuration and bench."""
+    """Add up ngspice's analysis CPU time over every run folder, by configuration and bench.
+
+    A deck's run folder holds one ngspice log (run.log). A command bench's folder holds one
+    log for each deck that its script ran, so every log in the folder is added.
+    """
     table = {}
-    for log in sorted(out_folder.glob("**/run.log")):
-        parts = log.relative_to(out_folder).parts
+    folders = sorted({log.parent for log in out_folder.glob("**/run.log")}
+                     | {log.parent for log in out_folder.glob("**/command.log")})
+    for folder in folders:
+        parts = folder.relative_to(out_folder).parts
         if "spec" not in parts:
             continue
         where = parts.index("spec")
         if where + 2 >= len(parts):
             continue
         key = (parts[0], "/".join(parts[1:where]), parts[where + 1])
-        found = ANALYSIS.findall(log.read_text(errors="replace"))
+        times = [float(found[-1]) for found in
+                 (ANALYSIS.findall(log.read_text(errors="replace")) for log in sorted(folder.glob("*.log")))
+                 if found]
         runs, seconds, missing = table.get(key, (0, 0.0, 0))
-        if found:
-            table[key] = (runs + 1, seconds + float(found[-1]), missing)
+        if times:
+            table[key] = (runs + 1, seconds + sum(times), missing)
         else:
             table[key] = (runs + 1, seconds, missing + 1)
     return table
