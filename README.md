@@ -225,6 +225,71 @@ time with 50.6 s of wall time, of which the report took 0.3 s. The flow's 16 ste
 user and 2.3 s of system time between them, and the rest goes to the flow's make and Python runs
 around the steps.
 
+## Model
+
+model/leesteer_model.sv is a real-number SystemVerilog model of the macro for system
+simulation. Its top, leesteer_model, has the macro's pins (clk, pd, code[7:0]) and two real
+outputs, ioutp and ioutn, the currents in amperes drawn through the outp and outn loads. It runs
+the logic's own RTL (rtl/leesteer_logic.sv) ahead of leesteer_core_model, which stands for the
+drivers, the cells and the loads. The core reads its parameters at time 0 from the file named by
+the plusarg `+params=FILE` (default model_params.txt) and stops with a fatal error if any is
+missing.
+
+The core follows these equations:
+
+- The drivers' latch is open while clk is low and is cleared by pd, so the code that the register
+  takes on a rising edge reaches the cells on the next falling edge.
+- Each output draws I = (A + G (vdd - v0)) / (1 + G r_load), where A is the sum of the currents
+  i_cell of the cells steered to it, G is the sum of g_on over those cells and of g_off over the
+  others, and v0 is the output level at which the cells were characterised.
+- A change of the latched selects moves the outputs t_delay later (t_delay_fall when fewer units
+  are on) as a first-order step with the time constant tau_out (tau_out_fall).
+- Each switching edge pulls vhi down by vhi_droop_per_unit times the units that toggle, and the
+  droop decays with tau_vhi. Both outputs scale by (1 + vhi_coupling x droop).
+- While pd is high both outputs carry no current. The bias comes back at once when pd falls, so
+  the model does not show the wake-up time, which only the transistor benches give.
+
+The outputs are evaluated on a 78.125 ps grid (256 points an update period), and the event
+`core.sampled` marks each new value.
+
+| Parameter | Meaning | Measured by |
+|---|---|---|
+| i_cell_K (K = 0 to 33) | current of cell K steered to one output at v0 | benches/model/cells_dc.sp, a 0 V source in each cell's drain |
+| g_on_K, g_off_K | conductance that cell K presents to the output it is steered to, and to the other one | the same deck, each output raised by 20 mV |
+| r_load, v0 | one rsil load's resistance with 1 mA in it, and the mid-scale output level | the same deck |
+| t_delay, tau_out, t_delay_fall, tau_out_fall | clk pin's fall to 50 % of the differential step, and 10 to 90 % time over ln 9 | benches/model/steps.sp, the first full-scale rise and fall |
+| vhi_droop_per_unit, tau_vhi | vhi's drop over the rising full-scale edge over 255 units, and its time to recover to 1/e | the same deck |
+| vhi_coupling | relative change of the output per volt of vhi droop, fitted to the tail of each step from 3 ns after the edge, mean of rise and fall | the same deck |
+
+The DC deck also prints vhi_sensitivity_dc, the cells' relative current change for a 20 mV lower
+switch-gate level (0.013 per volt at typical). The output's tail after a step follows vhi about
+six times as strongly, because the switches' common-source nodes recharge as vhi recovers, so the
+model takes vhi_coupling from the steps. The rise and fall fits differ by a factor of about
+three (0.114 and 0.041 per volt at typical).
+
+model/characterise.py runs both decks on the corner's netlist (the extracted matrix, the other
+blocks as schematics) in the command bench's own folder. Two command benches use it:
+
+| Bench | Corners | What it runs | Rows |
+|---|---|---|---|
+| model_cells | typ, slow, fast | characterisation, then the model over the 256-code ramp, measured as the linearity bench is | model_inl, the project's own: the model's INL at most 0.5 LSB |
+| model | typ | characterisation, the sfdr record on the transistors (benches/sfdr.sp), and the same codes on the model | model_agreement (the specification's 3 dB on SFDR) and model_spur_agreement, the project's own: the largest spur with the ideal codes fitted out, within 3 dB |
+
+The second row is there because both SFDR figures sit near the record's 8-bit floor of 63.9 dBc,
+where a model with ideal cells would agree too. measure/spectrum.py fits the ideal codes, held
+over each update, to the record with a gain and a delay taken at the fundamental, and reports the
+largest spur of what is left from DC to 25 MHz. At typical the transistors' largest such spur is
+the third harmonic, and it comes from the vhi droop.
+
+The model fault, tests/faults/unary_cell_missing_unit.patch, leaves out the via from one unit's
+drain to its cell's track in layout/source_matrix.py, so the first unary cell, which switches in
+at code 8, carries seven units. It is aimed at model_inl.
+
+Two make targets use the model outside CI, and their results are recorded in the datasheet:
+
+    make model-spectra   # 4,096-update records at six frequencies from 1 to 24.4 MHz, each corner
+    make model-yield     # INL and DNL over 10,000 seeds, unit spread from the mismatch samples
+
 ## Simulation cost
 
 The long transient benches run with trapezoidal integration at reltol = 1e-3 and a 2 ns cap on
