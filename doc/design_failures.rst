@@ -277,3 +277,19 @@ extracted matrix). The deck now runs at reltol = 1e-5 and abstol = 1e-14, where 
 converges by gmin stepping at typ, slow, fast and ss, 1.08 V, 85 C, and the characteriser fails
 when a point falls back to a transient op. g_off stays at the solver's resolution (a few pS, of
 either sign), which is below what the model can use.
+
+Model spur against the transistors
+----------------------------------
+The first model scaled its outputs by the cells' DC sensitivity to the switch-gate level,
+0.013 per volt at typical, from a 20 mV lower gate level in the DC deck. On the sfdr record at
+typical its largest spur with the ideal codes fitted out was 88.8 dBc in bin 31, against the
+transistors' 84.8 dBc in bin 75, the third harmonic, so the two were 4.0 dB apart against the
+3 dB of model_spur_agreement. Model runs with the sensitivity scaled by ten brought the third
+harmonic up to 80.9 dBc, and a scaled output conductance or droop without the coupling did not,
+so the missing part was the vhi coupling. Fitting the output of the step deck against vhi over
+each step's tail gave 0.114 per volt on the rise and 0.041 per volt on the fall at typical,
+several times the DC figure, because the on switches' common-source nodes recharge from the
+outputs as vhi recovers. The characteriser now writes the mean of the two as vhi_coupling, which
+the model uses. The model's fitted-out spur became 86.2 dBc in bin 75, 1.4 dB from the
+transistors (scratch ``signoff sim signoff/leesteer.toml model_cells --corner typ`` and the
+transistor record of ``model --corner typ``, extracted matrix).

@@ -188,6 +188,35 @@ Cases of the review of the first cut
      - The README says that the mismatch figures come from the extracted array, where each drawn
        unit takes its own mismatch draw and only capacitance is added.
      - README results table.
+   * - C7
+     - A circuit slip aimed at the model's agreement can't fail it, because it moves the
+       transistor SFDR and the model SFDR together.
+     - Blocks the faults check
+     - The model_cells bench characterises every corner and plays the 256-code ramp into the
+       model, and the project's own row model_inl holds the model's INL to 0.5 LSB. The model
+       fault (a missing drain via, so the first unary cell has seven units) is aimed there. It
+       switches in at code 8, where the endpoint fit shows the whole lost LSB.
+     - faults check (unary_cell_missing_unit), and tests/test_model.py with a cell short of a
+       unit at each end of the code range.
+   * - C8
+     - The transistor SFDR at typical is 64.2 dBc against the record's 8-bit floor of 63.9 dBc,
+       so a model with ideal cells agrees within 3 dB and shows nothing.
+     - Risks model_agreement, which then measures the wrong thing
+     - measure/spectrum.py also reports the largest spur with the ideal codes fitted out (gain and
+       delay at the fundamental), and the project's own row model_spur_agreement holds the model
+       and the transistors to 3 dB on it. The first model took its vhi sensitivity from a DC
+       change of the gate level and left the transistors' third harmonic 4 dB apart. It now
+       takes the coupling from the tails of the full-scale steps.
+     - model bench at typical, and tests/test_measure_spectrum.py (a settled sine, which must
+       show no spur, and a known third harmonic).
+   * - C9
+     - Wake-up takes 173.5 ns at fast and 175.3 ns at ff, 1.08 V, 85 C against 200 ns, with the
+       precharge pulse set by an rhigh RC (37 ns at fast, 72 ns at slow).
+     - Minor
+     - Not changed. The margin to 200 ns is held by the wakeup row at every corner, and the
+       crossings are run by ``make crossings``. A pulse that ends on a level would make the margin
+       independent of the RC.
+     - wakeup at typ, slow and fast, and ``make crossings``.
 
 Review of the one-latch driver and the regulator
 ------------------------------------------------
