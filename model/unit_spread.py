@@ -12,14 +12,17 @@ def unit_sigma(nominal, samples):
 
     A cell of w units spreads by sigma / sqrt(w), so each cell's relative error is scaled by
     sqrt(w) before pooling. The nominal run's currents are taken out first, so gradients and
-    output conductance, which every sample shares, do not count as spread.
+    output conductance, which every sample shares, do not count as spread. Each sample's gain
+    (its full scale against the nominal one) is taken out too, because the bias generator's
+    mismatch moves every cell together and an endpoint fit does not see it.
     """
     if len(samples) < 2:
         raise ParameterError(f"a spread needs at least 2 samples, got {len(samples)}")
     scaled = []
     for sample in samples:
+        gain = sum(sample) / sum(nominal)
         for cell in range(CELLS):
-            error = sample[cell] / nominal[cell] - 1
+            error = sample[cell] / (gain * nominal[cell]) - 1
             scaled.append(error * math.sqrt(weight(cell)))
     mean = sum(scaled) / len(scaled)
     return math.sqrt(sum((value - mean) ** 2 for value in scaled) / (len(scaled) - 1))

@@ -104,10 +104,11 @@ def test_unit_sigma_known_spread():
     generator = np.random.default_rng(11)
     nominal = [weight(cell) * LSB_CURRENT for cell in range(34)]
     sigma = 0.01
-    samples = [[current * (1 + sigma / math.sqrt(weight(cell)) * generator.standard_normal())
-                for cell, current in enumerate(nominal)] for _ in range(200)]
+    gains = 1 + 0.01 * generator.standard_normal(200)
+    samples = [[gain * current * (1 + sigma / math.sqrt(weight(cell)) * generator.standard_normal())
+                for cell, current in enumerate(nominal)] for gain in gains]
     estimate = unit_sigma(nominal, samples)
-    print(f"unit sigma {estimate:.5f} against {sigma}")
+    print(f"unit sigma {estimate:.5f} against {sigma}, with a 1 % gain spread between samples")
     assert estimate == pytest.approx(sigma, rel=0.05)
     with pytest.raises(ParameterError):
         unit_sigma(nominal, samples[:1])
