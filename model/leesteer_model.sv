@@ -21,7 +21,6 @@ module leesteer_core_model #(
   real g_off [CELLS];
   real vhi_coupling, vhi_droop_per_unit, tau_vhi_ns;
   real t_delay_rise_ns, t_delay_fall_ns, tau_rise_ns, tau_fall_ns;
-  real delay_ns, tau_ns;
   event sampled;
 
   // Unit weight of each cell
@@ -132,20 +131,15 @@ module leesteer_core_model #(
     switched = state;
   endtask
 
-  always @(held or pd) begin : delayed_switch
-    logic [33:0] state;
-    bit          powered;
-    real         wait_ns;
-    state = held;
-    powered = !pd;
-    wait_ns = (units(state) >= units(switched)) ? t_delay_rise_ns : t_delay_fall_ns;
+  task automatic switch_later(input logic [33:0] state, input bit powered);
+    #((units(state) >= units(switched)) ? t_delay_rise_ns : t_delay_fall_ns);
+    switch_cells(state, powered);
+  endtask
+
+  always @(held or pd)
     fork
-      begin
-        #(wait_ns);
-        switch_cells(state, powered);
-      end
+      switch_later(held, !pd);
     join_none
-  end
 
   // Evaluate the load currents on a fixed grid
   initial begin
