@@ -383,7 +383,7 @@ before and after the matrix got its layout key), so the drawn matrix costs about
 
 ## Commands
 
-You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy and pytest,
+You need ngspice 45, Icarus Verilog 13 (for the logic benches and the model), Yosys with read_slang, Python 3 with NumPy and pytest,
 KLayout's Python module (`$PYTHON_EXE` on this machine), GNU time, the IHP SG13G2 kit under
 `$PDK_ROOT`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow),
 and `signoff`, the project's sign-off command.
@@ -405,6 +405,12 @@ Run the logic through the stock OpenROAD flow and print its routing and slack fi
 CPU-minute):
 
     make logic-flow
+
+Run the model's long spectra and its INL and DNL yield (a few minutes each, outside CI, results
+in build/model_targets and recorded in the datasheet):
+
+    make model-spectra
+    make model-yield
 
 Redraw the datasheet's plots (doc/datasheet.md) from a sign-off run, naming the run in LABEL
 (needs the packages in requirements-doc.txt, outside CI):
@@ -430,9 +436,10 @@ needs, calls `make test` and prints `signoff/pending`.
 | ip/ | one SPICE subcircuit for each block, with the sizing reason beside each device |
 | layout/ | the source matrix drawing script and the script that plots it |
 | rtl/ | the decoder, register and reset synchroniser, their Icarus benches, synthesis and the d_cosim wrapper |
+| model/ | the real-number SystemVerilog model, its testbenches, the characteriser and the model benches and targets |
 | flow/ | the OpenROAD flow script for the logic, its settings, constraints, track and routing set-up, and the timing report |
-| benches/ | the ngspice decks of the sign-off, their shared harness, `make_sine.py` (the sine code sources), the crossings configuration and the CPU report |
+| benches/ | the ngspice decks of the sign-off, the model's characterisation decks (benches/model), their shared harness, `make_sine.py` (the sine code sources), the crossings configuration and the CPU report |
 | measure/ | INL and DNL, coherent SFDR and settling, with `python3 -m measure.NAME --help` |
-| tests/ | pytest tests of the measurement code and the matrix placement, their input cases, and the planted faults |
+| tests/ | pytest tests of the measurement code, the model and its characteriser and the matrix placement, their input cases, and the planted faults |
 | signoff/ | the sign-off configurations of the macro and the drawn matrix, the specification's locked limits, and the open items |
 | doc/ | the datasheet and its plot script, the design review table, the design failures met so far, the simulator-setting comparison and the matrix plot |
