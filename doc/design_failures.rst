@@ -293,3 +293,74 @@ outputs as vhi recovers. The characteriser now writes the mean of the two as vhi
 the model uses. The model's fitted-out spur became 86.2 dBc in bin 75, 1.4 dB from the
 transistors (scratch ``signoff sim signoff/leesteer.toml model_cells --corner typ`` and the
 transistor record of ``model --corner typ``, extracted matrix).
+
+Switch gates crossing low
+-------------------------
+The one-latch driver's switch gates crossed at 0.62, 0.68 and 0.64 of vhi at typ, slow and fast
+(driver_check in the CI run of commit 43812e6, extracted matrix), about V2 plus a threshold, so
+both switches of a cell were nearly off at the crossing. The latch swings to vdd while the output
+stage sits on vhi. The NMOS pull-down of the falling gate turns on once its latch node passes
+Vt, but the PMOS of the rising gate only once the other latch node has fallen below
+vhi minus the PMOS threshold, so the falling gate started first. A scratch deck of the driver bank and the
+steering cells (vhi and vb2 from sources, the matrix as current sources, not kept) showed V2 of
+a unary cell falling by 190 mV at typ on every full-scale update.
+
+Three output stages were tried. The scratch figures are at typ unless a corner is named, and
+the driver_check figures come from ``signoff sim signoff/leesteer.toml driver_check --corner
+typ,slow,fast`` (extracted matrix).
+
+1. Cross-coupling at the output, each pull-down gated by the other switch gate instead of the
+   latch (15 MOS). The crossing rose to 0.82 to 0.95 of vhi over the sizes tried, but while a
+   gate is pulled up its pull-down is still on from the other gate, and that current took the
+   charge drawn from vhi on a full-scale update from 1.01 pC to 1.82 to 1.91 pC at every size
+   (scratch). That would raise the vhi droop and the drivers' average load on vhi, which the
+   headroom bench takes as 19 uA, so it was not kept.
+2. A stack under each pull-down, the latch node in series with a device gated by the other switch
+   gate, so the falling gate waits for the rising one and no current flows from vhi through the
+   stack. The NMOS keepers of the latch were removed to stay at 15 MOS, because the clock
+   device holds the low side while the latch is open. With the former PMOS (2 um) and pd cut
+   (3 um) and stacks of 0.5/0.13 um, driver_check gave crossings of 0.902, 0.918 and 0.892 of
+   vhi, but a skew of 24.4 ps at slow against the 20 ps row. The binary pairs crossed 17 ps
+   early at slow and 8 ps late at fast (scratch), because a pad loads its gate evenly over the
+   swing while a switch loads it mostly near the top, where this stage now crosses. Pads of
+   6.95, 5.95 and 4.0 um (from 6.8, 5.8 and 3.9 um) split that error and gave 1.6, 17.7 and
+   12.8 ps, too close to the row.
+3. The same stack with output PMOS of 3 um, a pd cut of 6 um and stack devices of 1/0.13 um,
+   so the gates rise faster through the region where the pads and switches differ. The binary
+   pairs then cross within about 6 ps of the unary ones at slow and fast (scratch). This is the
+   best of the three, on branch work that was not merged.
+
+The third version keeps 15 MOS. The table sets it against the driver of commit 43812e6, both run
+with the rest of commit 262213c (schematic drivers, extracted matrix). The figures before match
+the CI run of commit 43812e6.
+
+==============================  ======================  ======================
+Figure                          Before, typ/slow/fast   Now, typ/slow/fast
+==============================  ======================  ======================
+crossing_ratio                  0.621 / 0.681 / 0.640   0.896 / 0.910 / 0.881
+skew_ps                         1.6 / 6.5 / 8.1         2.1 / 8.0 / 8.2
+hold_margin_ps                  157.0 / 278.1 / 101.9   157.1 / 278.6 / 101.9
+delay_ps                        534.9 / 824.7 / 398.2   593.4 / 883.7 / 441.5
+pd_gate_mv                      0.07 / 0.03 / 0.19      0.11 / 0.06 / 0.30
+settle_ns and settle_fs_ns      1.62 / 1.97 / 1.41      1.46 / 1.89 / 1.04
+vhi_droop_mv                    23.6 / 24.0 / 24.5      26.2 / 26.5 / 27.2
+==============================  ======================  ======================
+
+The steps figures come from ``signoff sim signoff/leesteer.toml steps --corner typ,slow,fast``. The vhi droop grows by about 2.6 mV because the
+wider output devices add drain capacitance on vhi (about 11 % more charge from vhi on a
+full-scale update in the scratch deck). The wider pd cut loads the pd buffer twice as much, and
+``signoff sim signoff/leesteer.toml wakeup pd_current --corner fast`` gives 181.5 ns of wake-up and
+5.70 uA in power-down, against 181.4 ns and 5.73 uA in the CI run of commit 43812e6.
+
+``signoff sim signoff/leesteer.toml sfdr --corner typ`` with this driver gives an SFDR of 64.20
+dBc, the same as before, with the largest spur at 1.76 MHz. With the ideal codes fitted out
+(``python3 -m measure.spectrum`` on that record with ``--fitted``) the largest spur is the third
+harmonic (bin 75) at 82.4 dBc, against 84.7 dBc before, which is more than the 1 dB that was
+allowed for. The larger vhi droop and the later, sharper fall of the switch gates are the first
+suspects, and the model's vhi coupling makes the third harmonic grow with the droop.
+
+The third version was not adopted, for two reasons. Without the NMOS keepers the low side of each
+latch floats while clk is high (a scratch run at ff, 85 C drifts by about 4 mV in 10 ns), so a
+clock stopped high with pd low would leave the switch gates drifting, where the present driver
+holds its code. And its fitted-out spur is 2.3 dB worse. The driver of commit 43812e6 stays,
+and the item stays open in signoff/pending with the best crossing found.
