@@ -14,9 +14,9 @@ xbias iref vb1 vb2 vhi pgate vpass v2r v2r vdd 0 bias_gen
 xpd pd iref vb1 vb2 vhi pgate vpass vdd 0 power_down
 
 * load vhi with the drivers' average current
-* 19 uA stands for a full-scale sine near 5 MHz. A full-scale square wave at 25 MHz draws an
-* estimated 64 uA, which is not the load here.
-iload vhi 0 19u
+* 60 uA stands for a full-scale square wave at 25 MHz, every cell toggling each period, which
+* the whole macro draws at up to 56.9 uA (ss, 1.08 V, 85 C). A 5 MHz sine draws about a third.
+iload vhi 0 60u
 
 * one unary cell, switch on
 xsource v3 vb1 0 0 sg13_lv_nmos w=3u l=4u m=8 $ 8 unit sources, as in source_matrix
