@@ -37,9 +37,9 @@ meas tran vhi_start find v(xcore.vhi) at=209n
 meas tran vhi_end find v(xcore.vhi) at=369n
 
 * report the drivers' share of the pass current and the shift of vhi
-* The pass current is negative into its drain, hence the sign. The drift of vhi over the window
-* shows whether the decoupling still takes charge, which would bias the average.
-let driver_load_ua = (pass_static - pass_toggle) * 1e6
+* The drift of vhi over the window shows how much charge the decoupling still takes, which adds
+* about 0.4 uA to the average for each mV.
+let driver_load_ua = (pass_toggle - pass_static) * 1e6
 let vhi_shift_mv = (vhi_toggle - vhi_static) * 1e3
 let vhi_drift_mv = (vhi_end - vhi_start) * 1e3
 print driver_load_ua vhi_shift_mv vhi_drift_mv

@@ -264,3 +264,70 @@ like the output stage of the kit's buf_1 that drives the select (15 MOS a driver
 101.9 ps and a skew of 8.1 ps at fast, and 678 s for a typical linearity record against 769 s
 for the stack version run beside it. The switch gates cross lower with it (0.62, 0.68 and 0.64
 of vhi at typ, slow and fast, against 0.71, 0.77 and 0.72).
+
+vhi load of a full-scale square wave
+------------------------------------
+The headroom and vhi_loop benches loaded vhi with 19 uA, the drivers' average current for a
+full-scale sine near 5 MHz. The heaviest pattern is a full-scale square wave at 25 MHz (codes 0 and
+255 in turn), where every cell toggles at each falling clk edge and one switch gate of each cell
+is charged from vhi every 20 ns. One driver with its unary cell, run from a fixed vhi, draws 30.0,
+30.0, 31.6 and 32.2 fC a toggle at typ, slow, fast and ss, 1.08 V, 85 C, which gives 51 to 55 uA
+for 34 cells at 50 MHz (scratch transient, schematic). The binary cells' pads bring their gate
+load close to a unary cell's, so all 34 are counted alike. The vhi_toggle bench runs that pattern on
+the whole macro and takes the rise of the pass device's current over eight periods. Its figures are
+in the README's vhi regulator section. A first scratch run of the same pattern, with a meter in the
+drivers' vhi feed, gave 53.8, 53.1 and 55.1 uA at typ, slow and fast and 56.9 uA at ss, 1.08 V,
+85 C (extracted matrix). The benches now load vhi with 60 uA.
+
+With 60 uA the first servo let vhi sag by about 10 mV, and the cascode margin fell to 45.3 mV at
+slow, 41.4 mV at ss, 1.08 V, 85 C and 48.2 mV at typ and 1.08 V (``signoff sim
+signoff/leesteer.toml headroom vhi_loop --corner typ,slow,fast``, schematic). The servo error is
+the pair's offset needed to carry the pass current, and the pair was balanced at the bleed plus
+about 19 uA. Its DC gain to the pass current was the same as its gain at the 10 MHz crossover,
+so no more DC gain could be had without losing phase margin.
+
+Four attempts were made (same command and the crossings' one, schematic):
+
+1. The sense diode went from m = 3 to m = 4, so xa7 returned half the sense current and the pair
+   balanced at a higher pass current with the same gain. The cascode margin reached 50.3 mV at
+   slow and 45.5 mV at ss, 1.08 V, 85 C. The DC loop gain with the bleed alone fell to 0.2 dB
+   there, and with the pass mirror also raised to m = 36 the loop had no crossover left, so
+   vhi_stability had no figure.
+2. The pass mirror went to 16 times the diode (diode m = 2, or pass m = 48), with the return at
+   two thirds. Every cascode margin held at 51.0 mV or more, but the crossover rose to 16 MHz and
+   the phase margin with the bleed alone fell to 38.6 deg (34.8 deg with m = 48) at fast and
+   -20 C, against the 45 deg row.
+3. The same 16:1 mirror with xa7's gate taken through a low-pass near 0.2 MHz (300 kohm rhigh and
+   a PMOS capacitor to vdd). The DC gain stays that of attempt 2 and the crossover falls back to
+   9 MHz, with a phase margin of 57.3 deg at fast and -20 C and every cascode margin at 51.0 mV or
+   more. The pass device at fast, 1.08 V and 85 C was left 2.2 mV into its linear region with the
+   bleed alone, and the vhi droop on full-scale steps grew by about 1.5 mV.
+4. The return went to 0.7 of the sense current (xa7 of 7 um fingers) and the pass mirror to 18
+   times the diode (m = 36), still through the low-pass. This is the design kept.
+
+Attempt 4 against the first servo, both with 60 uA on vhi (``signoff sim signoff/leesteer.toml
+headroom vhi_loop --corner typ,slow,fast``, schematic, the crossing rows' own points). The pass
+margin is taken with the load on, and the phase margin is the lower of the two loads.
+
+===============================  ==================  ===============  =================
+Corner or crossing               Cascode margin, mV  Pass margin, mV  Phase margin, deg
+===============================  ==================  ===============  =================
+typ                              53.5 / 62.0         +149 / +141      61.7 / 57.5
+slow                             45.3 / 55.5         +36 / +26        67.8 / 64.8
+fast                             61.0 / 68.8         +248 / +240      59.4 / 55.3
+ss, 1.08 V, 85 C                 41.4 / 52.7         -88 / -102       114.3 / 156.1
+ff, 1.08 V, 85 C                 51.4 / 60.7         +14 / +5         66.3 / 62.0
+tt, 1.08 V, 27 C                 48.2 / 57.7         +35 / +25        65.8 / 61.7
+ff, 1.32 V, -20 C                51.7 / 58.3         +379 / +373      55.2 / 51.3
+===============================  ==================  ===============  =================
+
+The pass margins with load are lower than with the first servo, because that servo let vhi sag.
+Against the first servo with its 19 uA load they moved from +29.8 to +25.8 mV at slow and from
++7.4 to +5.0 mV at ff, 1.08 V, 85 C. With the bleed alone the pass device at ff, 1.08 V, 85 C keeps
++0.4 mV, against +4.1 mV before. At ss, 1.08 V, 85 C it sits 102 mV into its linear region, 5 mV
+deeper than before, and the loop there has 4.2 dB of DC gain with the bleed alone and a crossover
+near 1 MHz. The low-pass adds a slow part, with a time constant near 1 us, to the servo's answer
+to a change of load. For that long after the load steps up, vhi sits up to about 6 mV under its
+DC level, as it would with a servo of the crossover gain alone, so the DC margins above hold for a
+square wave that lasts longer than a few microseconds. Wake-up did not get longer at any corner, settling is unchanged, and the vhi
+droop on full-scale steps grew by about 1 mV. The README gives those figures.

@@ -95,6 +95,10 @@ The project's own rows, from the same run:
 | *_crossings_slow | margins and phase margin at slow, 85 C | as above | | see Crossings | |
 | *_crossings_fast | margins and phase margin at fast, 1.08 V | as above | | | see Crossings |
 
+The headroom and vhi_loop rows have moved since that run, because both benches now load vhi with
+the drivers' current for a full-scale square wave and the servo changed to carry it. The vhi
+regulator section gives their figures.
+
 The eight mismatch samples gave INL of 0.094, 0.131, 0.151, 0.102, 0.118, 0.120, 0.119 and
 0.099 LSB and DNL of 0.093, 0.096, 0.062, 0.065, 0.094, 0.101, 0.131 and 0.100 LSB.
 
@@ -109,16 +113,83 @@ The steps bench also prints the droop of vhi over the full-scale edges: 23.6, 24
 at typical, slow and fast. The driver_check bench puts the switch-gate crossing at 0.62, 0.68
 and 0.64 of vhi, with a driver delay of 535, 825 and 398 ps from the clk pin's falling edge.
 
-The headroom bench gives these operating points (V, one unary cell at full scale with 19 uA on
-vhi, schematic, same run):
+The headroom bench gives these operating points (V, one unary cell at full scale with 60 uA on
+vhi, schematic, `signoff sim signoff/leesteer.toml headroom vhi_loop --corner typ,slow,fast` on
+commit 10409d8):
 
 | Node | Typical | Slow | Fast |
 |---|---|---|---|
-| V2, switch source | 0.542 | 0.481 | 0.619 |
+| V2, switch source | 0.542 | 0.482 | 0.619 |
 | V3, source drain | 0.299 | 0.268 | 0.342 |
 | VB2 | 0.752 | 0.779 | 0.734 |
-| vhi | 0.935 | 0.946 | 0.936 |
-| V2r against V2t | 0.503 / 0.498 | 0.439 / 0.441 | 0.584 / 0.571 |
+| vhi | 0.935 | 0.947 | 0.935 |
+| V2r against V2t | 0.503 / 0.498 | 0.440 / 0.441 | 0.583 / 0.572 |
+
+## vhi regulator
+
+vhi, the drivers' high level, comes from a servo in bias_gen. A replica cell (a unit source on
+vb1, a cascode on vb2 and a binary-1 switch with its gate on vhi) gives the switch source V2r, and
+a follower on vb2 run far below threshold gives the target V2t, one cascode threshold under vb2
+plus a margin. An NMOS pair compares the two and drives a PMOS pass mirror from vdd, whose pass
+device is 18 times its diode. The sense side's diode returns 0.7 of its current to the mirror
+diode, so the pass mirror can be that large at a modest tail current. The return is taken
+through a low-pass near 0.2 MHz (0.14 to 0.27 MHz over the corners), so the DC gain to the pass
+current is 1.7 times the gain at the crossover. A 62.5 uA bleed keeps the pass device
+conducting while every driver is idle, and about 57 pF of MIM and thin-oxide capacitance decouple
+vhi.
+
+The drivers draw their switch-gate charge from vhi. The heaviest pattern is a full-scale square
+wave at 25 MHz (codes 0 and 255 in turn), where every cell toggles at each falling clk edge. The
+vhi_toggle bench runs that pattern on the whole macro and prints the rise of the pass device's
+current over eight periods (driver_load_ua) and the shift of the mean vhi. Its configuration
+includes the crossings, and it took 71 to 106 s of CPU a corner here, so it stays out of CI:
+
+    signoff sim benches/vhi_toggle.toml vhi_toggle --corner typ,slow,fast,ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_low_bcs,ff_hot_high_wcs --out build/vhi_toggle -j 2
+
+| Corner or crossing | driver_load_ua | Mean vhi shift |
+|---|---|---|
+| typical | 53.8 uA | -12.1 mV |
+| slow | 53.2 uA | -13.4 mV |
+| fast | 55.0 uA | -12.0 mV |
+| ss, 1.08 V, 85 C | 57.3 uA | -17.9 mV |
+| ff, 1.08 V, 85 C | 54.3 uA | -14.3 mV |
+| ff, 1.08 V, -20 C | 49.0 uA | -9.4 mV |
+| ss, 1.08 V, -20 C, passives bcs | 53.0 uA | -12.8 mV |
+| ff, 1.32 V, 85 C, passives wcs | 55.3 uA | -12.7 mV |
+
+These come from the command above on commit 10409d8 (extracted matrix), with the typical run
+repeated after a sign fix in the bench's last line. The mean shift of vhi includes the droop after
+each edge. The windows start 60 ns after the first toggle, before the servo's slow part has acted,
+so vhi still rises by 1 to 2.4 mV across them. For about a microsecond after the load steps up,
+vhi and the cascode margins therefore sit up to about 6 mV below the DC figures below. That is the
+difference between the DC load drops of the first servo and this one (14.9 against 9.2 mV at
+typical, 20.6 against 14.4 mV at ss, 1.08 V, 85 C, bleed alone against 60 uA in vhi_loop).
+
+The headroom and vhi_loop benches load vhi with 60 uA, above every figure of the table. A
+full-scale sine near 5 MHz draws about a third of that. The figures below come from `signoff sim
+signoff/leesteer.toml headroom vhi_loop --corner typ,slow,fast` on commit 10409d8 (schematic).
+The pass margin and the phase margin are given with the bleed alone and with the 60 uA load.
+
+| Figure (bench) | Typical | Slow | Fast |
+|---|---|---|---|
+| source margin (headroom) | 62.7 mV | 62.7 mV | 63.8 mV |
+| cascode margin (headroom) | 62.0 mV | 55.5 mV | 68.8 mV |
+| servo error V2r - V2t (headroom) | +5.5 mV | -0.8 mV | +11.9 mV |
+| pass margin, bleed / load (vhi_loop) | +138.4 / +141.0 mV | +23.0 / +25.8 mV | +237.0 / +240.0 mV |
+| phase margin, bleed / load (vhi_loop) | 57.5 / 62.9 deg | 64.8 / 70.7 deg | 55.3 / 59.0 deg |
+| DC loop gain, bleed / load (vhi_loop) | 44.9 / 40.7 dB | 37.6 / 32.8 dB | 44.3 / 42.2 dB |
+| crossover, bleed (vhi_loop) | 9.5 MHz | 9.0 MHz | 9.0 MHz |
+
+The rows' own `at` points from the same run keep the cascode margin at 52.7 mV or more (ss,
+1.08 V, 85 C) and the phase margin at 51.3 deg or more (ff, 1.32 V, -20 C, with the bleed alone).
+The pass margin with the load is +25.2 mV at tt and 1.08 V and +5.0 mV at ff, 1.08 V, 85 C.
+
+The servo's slow part changes neither settling nor wake-up for the worse. On the same commit the
+steps bench gives a vhi droop of 24.5, 24.5 and 25.6 mV at typical, slow and fast (against 23.6,
+24.0 and 24.5 mV before) with settle_ns unchanged at 1.61, 1.96 and 1.40 ns. Wake-up takes 150.0,
+149.9 and 179.3 ns, and the pd_current bench gives 5.74 uA at fast (extracted matrix, `signoff sim
+benches/crossings.toml steps wakeup --corner ...` and `signoff sim signoff/leesteer.toml pd_current
+--corner fast`).
 
 ## Crossings
 
@@ -129,24 +200,26 @@ their own points at each crossing. The sign-off configuration itself holds the s
 margins, the vhi loop and the pass device's margin at the slow corner at both ends of
 temperature and at the fast corner at 1.08 V.
 
-The margins, the pass margin, the phase margin and the loop gain come from `make crossings` on
-commit c0540b6 (headroom and vhi_loop, schematic). Wake-up, droop and settle_fs come from the same
-configuration's wakeup and steps benches rerun on commit 43812e6, whose drivers differ only in the
-latch's input devices (`signoff sim benches/crossings.toml wakeup steps --corner ...`, extracted
-matrix). The target exits non-zero, because the pass device's rows miss at ss, 1.08 V, 85 C.
+The margins, the pass margin, the phase margin and the loop gain come from `signoff sim
+benches/crossings.toml headroom vhi_loop --corner ...` on commit 10409d8, with 60 uA on vhi
+(schematic). Wake-up, droop and settle_fs come from the same configuration's wakeup and steps
+benches on the same commit (extracted matrix). The pass margin is taken with the load on, the
+phase margin is the lower of the two loads and the DC loop gain is the one with the load. The
+target exits non-zero, because the pass device's rows miss at ss, 1.08 V, 85 C.
 
 | Crossing | Source margin | Cascode margin | Pass margin | Phase margin | DC loop gain | Wake-up | vhi droop | settle_fs |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 65.1 mV | 52.9 mV | -96.8 mV, missed | 120.2 deg | 4.3 dB | 160.0 ns | 29.5 mV | 2.19 ns |
-| ff, 1.08 V, 85 C | 59.3 mV | 61.4 mV | +7.4 mV | 66.3 deg | 31.2 dB | 187.1 ns | 25.7 mV | 1.62 ns |
-| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 55.9 mV | +29.8 mV | 67.2 deg | 31.8 dB | 181.5 ns | 24.2 mV | 1.82 ns |
-| ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 68.0 mV | +242.3 mV | 60.0 deg | 39.7 dB | 88.5 ns | 24.2 mV | 1.37 ns |
-| ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +141.8 mV | 61.1 deg | 38.4 dB | 150.4 ns | 19.8 mV | 1.45 ns |
+| ss, 1.08 V, 85 C | 65.0 mV | 52.7 mV | -101.9 mV, missed | 156.1 deg | 4.7 dB | 159.4 ns | 28.8 mV | 2.19 ns |
+| ff, 1.08 V, 85 C | 59.3 mV | 60.7 mV | +5.0 mV | 62.0 deg | 32.5 dB | 180.4 ns | 26.6 mV | 1.62 ns |
+| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 56.3 mV | +25.8 mV | 63.7 deg | 32.8 dB | 179.4 ns | 24.8 mV | 1.82 ns |
+| ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 67.5 mV | +239.9 mV | 56.4 deg | 42.2 dB | 88.0 ns | 25.3 mV | 1.37 ns |
+| ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +138.8 mV | 57.1 deg | 40.1 dB | 144.1 ns | 20.4 mV | 1.45 ns |
 
 Linearity at ss, 1.08 V, 85 C on commit 43812e6 (`signoff sim benches/crossings.toml linearity
 --corner ss_hot_low --samples 0`, extracted matrix) gives a full scale of 1.971 mA, an INL of
-0.045 LSB, a DNL of 0.047 LSB and a smallest step of 0.986 LSB, without mismatch. Wake-up at ff, 1.08 V, 85 C is the closest to its limit, at 187.1 ns
-against 200 ns.
+0.045 LSB, a DNL of 0.047 LSB and a smallest step of 0.986 LSB, without mismatch. That run
+predates the servo of commit 10409d8. Wake-up at ff, 1.08 V, 85 C is the closest to its limit,
+at 180.4 ns against 200 ns.
 
 At ss, 1.08 V, 85 C the array needs vhi within about 48 mV of vdd, so the vhi pass device sits
 about 100 mV into its linear region. The loop still regulates there with a small DC gain, and both
@@ -361,7 +434,7 @@ needs, calls `make test` and prints `signoff/pending`.
 | layout/ | the source matrix drawing script and the script that plots it |
 | rtl/ | the decoder, register and reset synchroniser, their Icarus benches, synthesis and the d_cosim wrapper |
 | flow/ | the OpenROAD flow script for the logic, its settings, constraints, track and routing set-up, and the timing report |
-| benches/ | the ngspice decks of the sign-off, their shared harness, `make_sine.py` (the sine code sources), the crossings configuration and the CPU report |
+| benches/ | the ngspice decks of the sign-off, their shared harness, `make_sine.py` (the sine code sources), the crossings configuration, the square-wave load bench with its configuration and the CPU report |
 | measure/ | INL and DNL, coherent SFDR and settling, with `python3 -m measure.NAME --help` |
 | tests/ | pytest tests of the measurement code and the matrix placement, their input cases, and the planted faults |
 | signoff/ | the sign-off configurations of the macro and the drawn matrix, the specification's locked limits, and the open items |
