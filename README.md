@@ -189,7 +189,8 @@ steps bench gives a vhi droop of 24.5, 24.5 and 25.6 mV at typical, slow and fas
 24.0 and 24.5 mV before) with settle_ns unchanged at 1.61, 1.96 and 1.40 ns. Wake-up takes 150.0,
 149.9 and 179.3 ns, and the pd_current bench gives 5.74 uA at fast (extracted matrix, `signoff sim
 benches/crossings.toml steps wakeup --corner ...` and `signoff sim signoff/leesteer.toml pd_current
---corner fast`).
+--corner fast`). The sfdr bench at typical gives 64.20 dBc, as before (`signoff sim
+signoff/leesteer.toml sfdr --corner typ`, extracted matrix).
 
 ## Crossings
 
