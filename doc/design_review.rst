@@ -248,8 +248,13 @@ benches and scratch copies of them, one at a time.
        wave at 25 MHz draws an estimated 64 uA, which lowers the cascode margin to 44 mV at slow
        and 40 mV at ss, 1.08 V, 85 C.
      - Risks the saturation rows under that pattern
-     - Not fixed. It is listed in signoff/pending with the figures.
-     - Scratch runs of headroom and vhi_loop with 65 uA on vhi.
+     - Fixed. A whole-macro square wave draws 49.0 to 57.3 uA from vhi over the corners and
+       crossings (benches/vhi_toggle.sp), so headroom and vhi_loop now load vhi with 60 uA. The
+       servo returns 0.7 of its sense current through a 0.2 MHz low-pass, and the pass mirror is
+       18 to 1, which gives the DC gain to hold the margins at that load. For about 1 us after a
+       load step vhi sits up to 6 mV below its DC level.
+     - headroom and vhi_loop at every corner and crossing row, and ``signoff sim
+       benches/vhi_toggle.toml vhi_toggle``.
    * - D3
      - The first cut's CPU cost does not fit the 220 CPU-minute budget.
      - Risks landing on a 2-core machine
