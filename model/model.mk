@@ -20,13 +20,13 @@ model-agreement: logic-cosim
 # Long model spectra at six frequencies with each corner's parameters (outside CI)
 MODEL_TARGETS := build/model_targets
 model-spectra: all
-	$(SIGNOFF) sim signoff/leesteer.toml model_cells --corner typ,slow,fast --out $(MODEL_TARGETS)/corners -j 3
+	$(SIGNOFF) sim signoff/leesteer.toml model_cells --corner typ,slow,fast --out $(MODEL_TARGETS)/corners -j 2
 	$(PYTHON) -m model.targets spectra $(MODEL_TARGETS)/corners --out $(MODEL_TARGETS)/spectra
 
 # INL and DNL yield over 10,000 seeds, the unit spread from the mismatch samples' cell currents
 # (outside CI)
 model-yield: all
 	$(SIGNOFF) sim signoff/leesteer.toml model_cells --corner typ --out $(MODEL_TARGETS)/nominal -j 1
-	$(SIGNOFF) sim signoff/leesteer.toml model_cells --corner typ --samples 8 --out $(MODEL_TARGETS)/samples -j 4
+	$(SIGNOFF) sim signoff/leesteer.toml model_cells --corner typ --samples 8 --out $(MODEL_TARGETS)/samples -j 2
 	$(PYTHON) -m model.targets yield $(MODEL_TARGETS)/nominal $(MODEL_TARGETS)/samples --samples 8 \
 	  --seeds 10000 --out $(MODEL_TARGETS)/yield
