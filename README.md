@@ -48,70 +48,80 @@ and a half periods plus one driver delay.
 
 ## Results
 
-The typical, slow and fast columns come from the CI run of commit 43812e6 (`.ci/run` on a fresh
-clone with an empty HOME, 29 min 42 s on 8 cores, exit 0). `signoff run signoff/leesteer.toml`
-ended in SIGNOFF OPEN with 28 of 33 spec items met and both faults caught, and `signoff run
-signoff/source_matrix.toml` ended in SIGNOFF PASS.
+The typical, slow and fast columns come from the CI run of commit 0579100 (`.ci/run` on a fresh
+clone with an empty HOME, 33 min 43 s on 8 cores, exit 0). `signoff run signoff/leesteer.toml`
+ended in SIGNOFF OPEN with 34 of 35 spec items met and all three faults caught, and `signoff run
+signoff/source_matrix.toml` ended in SIGNOFF PASS. The one spec item missed is
+vhi_pass_saturation_crossings_slow at 85 C, which signoff/pending lists.
 
-Every whole-circuit bench (linearity, steps, sfdr, sfdr_1m, wakeup, pd_current, power and
-driver_check) simulates the extracted source matrix (capacitance only, 324 devices) with every
-other block as a schematic. signoff's table calls these rows "met on the schematic" because the
-other blocks are schematics, while its netlist folder holds source_matrix as "extracted by Magic".
-The mismatch rows run on the same netlist, so each of the 255 drawn units takes its own mismatch
-draw, where the schematic's cells of m = 1 to 8 took one draw for each cell. That adds only
-wiring capacitance and leaves the spread of each cell's current unchanged. headroom and vhi_loop
-build their own one-cell circuit and bias_gen, so they are schematic.
+Every whole-circuit bench (linearity, steps, sfdr, sfdr_1m, wakeup, pd_current, power,
+driver_check and the model's characterisation) simulates the extracted source matrix
+(capacitance only, 324 devices) with every other block as a schematic. signoff's table calls
+these rows "met on the schematic" because the other blocks are schematics, while its netlist
+folder holds source_matrix as "extracted by Magic". The mismatch rows run on the same netlist, so
+each of the 255 drawn units takes its own mismatch draw, where the schematic's cells of m = 1 to 8
+took one draw for each cell. That adds only wiring capacitance and leaves the spread of each
+cell's current unchanged. headroom and vhi_loop build their own one-cell circuit and bias_gen, so
+they are schematic. The model rows come from the real-number model with parameters from the same
+run's block simulations.
 
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| full_scale_typ, full_scale | full-scale current (linearity) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.029 mA | 1.968 mA | 2.084 mA |
-| monotonic | smallest step (linearity) | at least 0 LSB | 0.983 LSB | 0.980 LSB | 0.988 LSB |
-| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.048 LSB | 0.058 LSB | 0.039 LSB |
-| inl_mismatch | INL, worst of 8 samples (linearity) | at most 1.0 LSB | 0.151 LSB (sample 3) | not run | not run |
-| dnl_mismatch | DNL, worst of 8 samples (linearity) | at most 0.5 LSB | 0.131 LSB (sample 7) | not run | not run |
-| settle | worst code step to 0.5 LSB (steps) | at most 20 ns | 1.62 ns | 1.97 ns | 1.41 ns |
-| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.20 dBc | 64.15 dBc | 64.25 dBc |
-| wakeup | PD release to both outputs within 1 LSB (wakeup) | at most 200 ns | 159.3 ns | 161.9 ns | 181.4 ns |
-| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 5.73 uA |
+| full_scale_typ, full_scale | full-scale current (linearity) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.030 mA | 1.968 mA | 2.084 mA |
+| monotonic | smallest step (linearity) | at least 0 LSB | 0.984 LSB | 0.981 LSB | 0.990 LSB |
+| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.045 LSB | 0.061 LSB | 0.038 LSB |
+| inl_mismatch | INL, worst of 8 samples (linearity) | at most 1.0 LSB | 0.150 LSB (sample 3) | not run | not run |
+| dnl_mismatch | DNL, worst of 8 samples (linearity) | at most 0.5 LSB | 0.130 LSB (sample 7) | not run | not run |
+| settle | worst code step to 0.5 LSB (steps) | at most 20 ns | 1.61 ns | 1.96 ns | 1.40 ns |
+| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.20 dBc | 64.16 dBc | 64.24 dBc |
+| wakeup | PD release to both outputs within 1 LSB (wakeup) | at most 200 ns | 150.0 ns | 149.8 ns | 179.3 ns |
+| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 5.74 uA |
 | power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.18 mW | not run | not run |
-| vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 61.7 deg | 67.8 deg | 59.4 deg |
+| vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 57.5 deg | 64.8 deg | 55.3 deg |
+| model_agreement | model SFDR against transistor SFDR (model) | at most 3 dB at typ | 0.005 dB | not run | not run |
 | logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0 | 0, 0 | | |
-| logic_slack_slow, logic_slack_fast, logic_routing | worst slack, routing violations (logic_flow) | at least 0 ns, 0 | see Logic flow | | |
-| model_agreement | | | open, not built | | |
-| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.47 dBc | not run | not run |
-| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.62 ns | 1.97 ns | 1.41 ns |
+| logic_slack_slow, logic_slack_fast | worst setup or hold slack, 5 % derate (logic_flow) | at least 0 ns | 0.296 ns (slow Liberty), 0.124 ns (fast Liberty) | | |
+| logic_routing | detailed-routing violations (logic_flow) | 0 | 0 | | |
+| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.48 dBc | not run | not run |
+| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.61 ns | 1.96 ns | 1.40 ns |
+
+The model bench gave 64.197 dBc on the transistors and 64.201 dBc on the model, and with the
+ideal codes fitted out 84.42 dBc and 85.34 dBc, both in bin 75, the third harmonic.
 
 The project's own rows, from the same run:
 
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | iref_pin_in_pd | iref pin voltage in power-down (wakeup) | at most 1.08 V | 10.0 mV | 11.9 mV | 10.2 mV |
-| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 62.7 mV | 62.6 mV | 63.8 mV |
-| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 62.2 mV | 55.0 mV | 69.5 mV |
-| vhi_pass_saturation | pass device margin to saturation (vhi_loop) | at least 0 mV | 144.0 mV | 29.8 mV | 242.3 mV |
-| driver_skew | spread of the 34 crossings (driver_check) | at most 20 ps | 1.6 ps | 6.5 ps | 8.1 ps |
+| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 62.7 mV | 62.7 mV | 63.8 mV |
+| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 62.0 mV | 55.5 mV | 68.8 mV |
+| vhi_pass_saturation | pass device margin to saturation (vhi_loop) | at least 0 mV | 141.0 mV | 25.8 mV | 240.0 mV |
+| driver_skew | spread of the 34 crossings (driver_check) | at most 20 ps | 1.9 ps | 6.0 ps | 8.3 ps |
 | driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 157.0 ps | 278.1 ps | 101.9 ps |
 | driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.07 mV | 0.03 mV | 0.19 mV |
+| model_inl | the model's INL over the ramp (model_cells) | at most 0.5 LSB | 0.040 LSB | 0.049 LSB | 0.030 LSB |
+| model_spur_agreement | fitted-out spur, model against transistors (model) | at most 3 dB at typ | 0.93 dB | not run | not run |
 | *_crossings_slow | margins and phase margin at slow, 85 C | as above | | see Crossings | |
 | *_crossings_fast | margins and phase margin at fast, 1.08 V | as above | | | see Crossings |
 
-The headroom and vhi_loop rows have moved since that run, because both benches now load vhi with
-the drivers' current for a full-scale square wave and the servo changed to carry it. The vhi
-regulator section gives their figures.
+At the rows' own `at` points the same run gave a cascode margin of 52.7 mV at ss, 1.08 V, 85 C,
+a source margin of 59.3 mV at ff, 1.08 V, 85 C, and phase margins of 156.1 deg and 62.0 deg
+there. The pass device margin is +5.0 mV at ff, 1.08 V, 85 C and -101.9 mV at ss, 1.08 V, 85 C,
+the item that stays open.
 
-The eight mismatch samples gave INL of 0.094, 0.131, 0.151, 0.102, 0.118, 0.120, 0.119 and
-0.099 LSB and DNL of 0.093, 0.096, 0.062, 0.065, 0.094, 0.101, 0.131 and 0.100 LSB.
+The eight mismatch samples gave INL of 0.094, 0.131, 0.150, 0.100, 0.119, 0.117, 0.118 and
+0.100 LSB and DNL of 0.092, 0.096, 0.062, 0.064, 0.094, 0.101, 0.130 and 0.099 LSB.
 
 The power, 3.18 mW, splits into 2.44 mW for the outputs, 0.68 mW for bias (which also feeds the
 switch gates through vhi), 0.05 mW for the logic and 0.01 mW for the drivers' own supply. The
 power-down current splits into 2.85 uA for power_down, 1.15 uA through the outputs, 1.09 uA for
-the logic, and 0.51 and 0.13 uA for bias_gen and the drivers. Most of power_down's share is the
+the logic, and 0.53 and 0.13 uA for bias_gen and the drivers. Most of power_down's share is the
 servo tail's leakage through the pull-up that holds vpass at vdd. Both benches print the bench's
 input buffers and reference apart, and leave them out.
 
-The steps bench also prints the droop of vhi over the full-scale edges: 23.6, 24.0 and 24.5 mV
-at typical, slow and fast. The driver_check bench puts the switch-gate crossing at 0.62, 0.68
-and 0.64 of vhi, with a driver delay of 535, 825 and 398 ps from the clk pin's falling edge.
+The steps bench also prints the droop of vhi over the full-scale edges: 24.5, 24.5 and 25.6 mV
+at typical, slow and fast. The driver_check bench puts the switch-gate crossing at 0.62, 0.69
+and 0.64 of vhi, with a driver delay of 534, 823 and 398 ps from the clk pin's falling edge.
 
 The headroom bench gives these operating points (V, one unary cell at full scale with 60 uA on
 vhi, schematic, `signoff sim signoff/leesteer.toml headroom vhi_loop --corner typ,slow,fast` on
@@ -339,7 +349,25 @@ The DC deck also prints vhi_sensitivity_dc, the cells' relative current change f
 switch-gate level (0.013 per volt at typical). The output's tail after a step follows vhi about
 six times as strongly, because the switches' common-source nodes recharge as vhi recovers, so the
 model takes vhi_coupling from the steps. The rise and fall fits differ by a factor of about
-three (0.114 and 0.041 per volt at typical).
+three (0.121 and 0.041 per volt at typical).
+
+The characterised parameters of the CI run of commit 0579100 (extracted matrix, the other blocks
+as schematics):
+
+| Parameter | Typical | Slow | Fast |
+|---|---|---|---|
+| i_cell, unary (every unary cell alike without mismatch) | 63.685 uA | 61.768 uA | 65.393 uA |
+| i_cell, binary 0, 1, 2 | 7.885, 15.802, 31.708 uA | 7.623, 15.300, 30.729 uA | 8.119, 16.251, 32.582 uA |
+| output resistance of a unary cell, 1 / g_on | 25.8 Mohm | 26.4 Mohm | 25.6 Mohm |
+| r_load | 49.90 ohm | 48.09 ohm | 51.41 ohm |
+| t_delay, tau_out (rise) | 606 ps, 103 ps | 835 ps, 122 ps | 478 ps, 98 ps |
+| vhi droop over a full-scale edge, tau_vhi | 18.4 mV, 19.4 ns | 18.4 mV, 19.7 ns | 18.5 mV, 21.9 ns |
+| vhi_coupling (rise, fall, mean) | 0.121, 0.041, 0.081 per volt | 0.099, 0.025, 0.062 per volt | 0.160, 0.071, 0.116 per volt |
+
+g_off comes out at a few pS of either sign, the resolution of the DC solution, and the fall
+figures of delay and time constant lie within 2 ps of the rise ones. vhi recovers almost
+linearly, at about 0.65 mV/ns, and does not reach 1/e of its droop within the 20 ns before the
+next edge, so tau_vhi is extrapolated from the end of that window and the parameter file says so.
 
 model/characterise.py runs both decks on the corner's netlist (the extracted matrix, the other
 blocks as schematics) in the command bench's own folder. Two command benches use it:
@@ -353,7 +381,7 @@ The second row is there because both SFDR figures sit near the record's 8-bit fl
 where a model with ideal cells would agree too. measure/spectrum.py fits the ideal codes, held
 over each update, to the record with a gain and a delay taken at the fundamental, and reports the
 largest spur of what is left from DC to 25 MHz. At typical the transistors' largest such spur is
-the third harmonic, and it comes from the vhi droop.
+the third harmonic, which the model reproduces only through the vhi droop and its coupling.
 
 The model fault, tests/faults/unary_cell_missing_unit.patch, leaves out the via from one unit's
 drain to its cell's track in layout/source_matrix.py, so the first unary cell, which switches in
@@ -364,39 +392,51 @@ Two make targets use the model outside CI, and their results are recorded in the
     make model-spectra   # 4,096-update records at six frequencies from 1 to 24.4 MHz, each corner
     make model-yield     # INL and DNL over 10,000 seeds, unit spread from the mismatch samples
 
+On commit 0579100 every long record held an SFDR within 0.06 dB of its record's 8-bit floor
+(64.3 to 68.7 dBc), and all 10,000 seeds met both mismatch limits, with a worst INL of 0.311 LSB
+and a worst DNL of 0.202 LSB at a unit spread of 0.87 %. The datasheet gives the tables.
+
 ## Simulation cost
 
 The long transient benches run with trapezoidal integration at reltol = 1e-3 and a 2 ns cap on
-the time step, and the short ones keep gear at reltol = 1e-4. doc/simulator_settings.rst compares
-the two settings on the same netlist at typical and slow and over the mismatch samples. KLU is
-not used.
+the time step, and the linearity and sfdr decks also raise the charge tolerance to 1e-13 C. The
+short ones keep gear at reltol = 1e-4. doc/simulator_settings.rst compares each setting with the
+tighter one on the same netlist at typical and slow and over the mismatch samples. KLU is not
+used.
 
-CPU time of the CI run of commit 43812e6, from `benches/cpu_report.py`, which `make test` runs
-after the sign-off. The bench times are ngspice's analysis time from each run log (`rusage
+CPU time of the CI run of commit 0579100, from `benches/cpu_report.py`, which `make test` runs
+after the sign-off. The bench times are ngspice's analysis time from each run's logs (`rusage
 time`), and the total is the user and system time of each `signoff run`, from `/usr/bin/time`.
-The run had eight simulations at a time on eight cores.
+The run had eight simulations at a time on eight cores. A run costs more CPU time when all eight
+are busy: the model bench's transistor record, which ran nearly alone at the end, took 430 s
+against 695 s for each sfdr record with the same deck and time points.
 
 | Bench | Runs | CPU s | s a run |
 |---|---|---|---|
-| linearity | 11 | 8,205 | 746 |
-| sfdr | 3 | 2,358 | 786 |
-| sfdr_1m | 1 | 730 | 730 |
-| driver_check | 3 | 366 | 122 |
-| power | 1 | 208 | 208 |
-| wakeup | 3 | 191 | 64 |
-| steps | 3 | 134 | 45 |
-| vhi_loop | 6 | 48 | 8 |
-| pd_current | 1 | 28 | 28 |
-| matrix_drain (source_matrix) | 3 | 10 | 3 |
-| headroom, and the fault's reruns of it | 9 | under 1 | under 1 |
-| ngspice in all | | 12,280 | |
-| `signoff run signoff/leesteer.toml` | | 12,356 | |
-| `signoff run signoff/source_matrix.toml` | | 34 | |
+| linearity | 11 | 6,586 | 599 |
+| sfdr | 3 | 2,085 | 695 |
+| sfdr_1m | 1 | 720 | 720 |
+| model (characterisation and the transistor sfdr record) | 1 | 454 | 454 |
+| driver_check | 3 | 383 | 128 |
+| wakeup | 3 | 256 | 85 |
+| power | 1 | 213 | 213 |
+| steps | 3 | 210 | 70 |
+| model_cells | 3 | 92 | 31 |
+| vhi_loop | 6 | 79 | 13 |
+| the model fault's reruns of model_cells | 3 | 78 | 26 |
+| pd_current | 1 | 46 | 46 |
+| matrix_drain (source_matrix) | 3 | 12 | 4 |
+| headroom, and the other fault's reruns of it | 9 | under 1 | under 1 |
+| logic_flow (OpenROAD, not in the ngspice total) | 1 | about 55 | |
+| ngspice in all | | 11,215 | |
+| `signoff run signoff/leesteer.toml` | | 11,406 | |
+| `signoff run signoff/source_matrix.toml` | | 39 | |
 
-The whole sign-off took 206.5 CPU-minutes, within the budget of 220. Two earlier CI runs show how
-much the figure moves: commit 54b72e2 (a latch with a pass device on one side only) took
-208.7 CPU-minutes, and commit c0540b6 (a latch with a clock-over-data stack on each side) took
-233.4. The first cut's sign-off took 34,500 s (575 CPU-minutes).
+The whole sign-off took 190.8 CPU-minutes, within the budget of 220. The logic flow's time is the
+one measured with `/usr/bin/time` on `signoff sim signoff/leesteer.toml logic_flow` (43.3 s user
+and 11.1 s system on commit 0c5f0e8), since the CPU report has no log of its own for it. The
+previous CI run, of commit 43812e6, took 206.5 CPU-minutes without the model and the flow and
+with the default charge tolerance (746 s for each linearity record).
 
 ## Source matrix layout
 
@@ -499,8 +539,8 @@ both configurations, then the CPU report):
 `make test` ends with `signoff run signoff/leesteer.toml` and `signoff run
 signoff/source_matrix.toml`, and then prints the CPU time by bench and in total. Only a run whose
 last line reads SIGNOFF PASS is signed off. Today the macro's run ends in SIGNOFF OPEN, because
-the items listed in `signoff/pending` (the model, the datasheet, the rows that
-need them and the rows missed after three attempts) are open. CI (`.ci/run`) installs what it
+the items listed in `signoff/pending` are open: the pass device's margin at ss, 1.08 V, 85 C and
+the switch-gate crossing, each missed after three recorded attempts. CI (`.ci/run`) installs what it
 needs, calls `make test` and prints `signoff/pending`.
 
 ## Files

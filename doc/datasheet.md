@@ -46,43 +46,44 @@ have not been simulated.
 The logic's register samples the code on the rising clk edge. Each switch driver is a latch that
 is open while clk is low, so the new code reaches all current cells at once on the following
 falling clk edge. The latency is therefore one and a half clock periods plus the driver delay,
-which is 535 ps at typical, 825 ps at slow and 398 ps at fast, counted from the falling edge at
+which is 534 ps at typical, 823 ps at slow and 398 ps at fast, counted from the falling edge at
 the clk pin.
 
-Change the code on the falling clk edge, as the testbenches do. This gives the register 10 ns of
-setup and 10 ns of hold. The register's own setup and hold times come from the logic flow, which is
-not yet available, so no tighter figure can be given. Inside the macro the drivers' latch closes
-101.9 ps (fast) to 278.1 ps (slow) before the register's new selects reach it.
+Change the code on the falling clk edge, as the testbenches do. The logic was placed and routed
+by the stock OpenROAD flow with the code arriving up to 0.2 ns after the falling edge, and it
+has 9.00 ns of setup slack at the slow Liberty corner and 9.49 ns at the fast one from the code
+pins to the register, with a 5 % derate. Inside the macro the drivers' latch closes 101.9 ps
+(fast) to 278.1 ps (slow) before the register's new selects reach it.
 
-The full-scale steps and the steps across mid-scale settle to 0.5 LSB within 1.97 ns of the
+The full-scale steps and the steps across mid-scale settle to 0.5 LSB within 1.96 ns of the
 falling clk edge at each corner, well inside the 20 ns period.
 
 ![Full-scale steps](step.png)
 
 *Differential output over three full-scale steps (code 0 to 255 and back) and the step to
 mid-scale at 210 ns, with the error against each settled value and its 0.5 LSB band. From the
-steps bench at typical in the CI run of 43812e6, extracted array (the other blocks as
+steps bench at typical in the CI run of 0579100, extracted array (the other blocks as
 schematics).*
 
 ### Power-down and wake-up
 
 Assert pd to remove all bias currents. pd also resets the logic's register to code 0, holds the
 driver latches open and pulls all switch gates low. With the clock stopped and the
-reference switched off, the macro then draws 5.73 uA at the fast corner (1.32 V, 85 C). You
+reference switched off, the macro then draws 5.74 uA at the fast corner (1.32 V, 85 C). You
 may leave the reference on in power-down. The pin is then shunted to vss and stays at 10 to
 12 mV, and your source's 62.5 uA flows through the shunt.
 
 Keep clk running when you release pd, because the release passes through a two-flop synchroniser.
 Until the synchroniser lets go, the register holds code 0, so the current that comes up flows to
-outn. Both outputs are within 1 LSB of their mid-scale values 159.3 ns after the release at
-typical, 161.9 ns at slow and 181.4 ns at fast. These times are for a release just after a
+outn. Both outputs are within 1 LSB of their mid-scale values 150.0 ns after the release at
+typical, 149.8 ns at slow and 179.3 ns at fast. These times are for a release just after a
 rising clk edge, which makes the synchroniser wait the longest.
 
 ![Wake-up](wakeup.png)
 
 *Both outputs at code 128 after pd is released at 101 ns, with each output's 1 LSB band
 (7.8125 uA) around its settled value. The short marks every 20 ns come from the rising clk edges.
-From the wakeup bench at typical in the CI run of 43812e6, extracted array (the other blocks as
+From the wakeup bench at typical in the CI run of 0579100, extracted array (the other blocks as
 schematics).*
 
 ### Reference current
@@ -112,18 +113,64 @@ drivers' own supply. It has one vdd and one vss, shared by the logic and the ana
 
 *Endpoint-fit INL and DNL of each code without mismatch at typical, slow and fast, sampled just
 before each switching edge of a ramp at 50 MS/s. From the linearity bench in the CI run of
-43812e6, extracted array (the other blocks as schematics).*
+0579100, extracted array (the other blocks as schematics).*
 
 ![Output spectrum near 5 MHz](spectrum_5m.png)
 
 *Spectrum of the differential output for a full-scale sine at 4.88 MHz (25 cycles in 256
 updates), averaged over 32 points per update so that glitches and settling count, from DC to
 25 MHz with the DC bin left out. The dashed line marks the largest spur. From the sfdr bench at
-typical in the CI run of 43812e6, extracted array (the other blocks as schematics).*
+typical in the CI run of 0579100, extracted array (the other blocks as schematics).*
 
-The behavioural model is not yet available, so this datasheet does not yet show the model's INL
-and DNL at each corner, its SFDR and its agreement with the transistors, its mismatch yield over
-many seeds (model_yield.png) or its long spectra.
+### The model
+
+model/leesteer_model.sv is a real-number SystemVerilog model of the macro for system simulation.
+Instantiate leesteer_model with the pins clk, pd and code[7:0]. Its real outputs ioutp and ioutn
+are the currents in amperes drawn through the outp and outn loads. It reads its parameters at
+time 0 from the file given by `+params=FILE`. Make that file for the corner you want with
+`signoff sim signoff/leesteer.toml model_cells --corner CORNER`, which writes model_params.txt
+in the run folder from block simulations of that corner. The model holds each cell's current and
+output conductance against the 50 ohm loads, the clock-to-output delay, the output's settling and
+the droop of the switch-gate level, and it runs the logic's own RTL. It gives no wake-up
+transient, so its outputs carry current as soon as the logic's synchroniser lets go.
+
+The model's INL over the 256-code ramp is 0.040, 0.049 and 0.030 LSB at typical, slow and fast
+(model_cells in the CI run of 0579100), against 0.045, 0.061 and 0.038 LSB on the transistors.
+On the 4.88 MHz record at typical its SFDR is 64.201 dBc against 64.197 dBc on the transistors,
+and with the ideal codes fitted out its largest spur is 85.34 dBc against 84.42 dBc, both the
+third harmonic.
+
+Long records of 4,096 updates from the model, with each corner's parameters (`make
+model-spectra` on commit 0579100, parameters from `signoff sim ... model_cells` of the same
+commit):
+
+| Frequency (MHz) | SFDR typ / slow / fast (dBc) | 8-bit floor of the record (dBc) | Fitted-out spur typ / slow / fast (dBc) |
+|---|---|---|---|
+| 1.01 | 68.36 / 68.35 / 68.37 | 68.40 | 91.0 / 89.3 / 91.9 |
+| 4.99 | 68.69 / 68.69 / 68.68 | 68.67 | 85.1 / 87.9 / 80.9 |
+| 10.00 | 68.28 / 68.27 / 68.28 | 68.30 | 80.5 / 82.3 / 77.4 |
+| 15.00 | 66.99 / 66.98 / 67.00 | 67.03 | 77.8 / 79.5 / 75.1 |
+| 20.01 | 65.71 / 65.70 / 65.72 | 65.76 | 72.9 / 74.8 / 69.7 |
+| 24.40 | 64.33 / 64.32 / 64.33 | 64.38 | 71.1 / 73.0 / 67.3 |
+
+Every record holds the specification's 48 dBc, and none failed. The SFDR lies within 0.06 dB of
+the ideal 8-bit floor of its record, so the quantiser sets it. From 5 MHz up the largest spur with
+the ideal codes fitted out is the third harmonic (aliased above 8.3 MHz), which grows with
+frequency because more units toggle at each update and vhi droops further. It is largest at
+fast, where the vhi coupling is largest.
+
+Over 10,000 seeds at typical (`make model-yield` on commit 0579100) every seed met both of the
+specification's mismatch limits, so the model's yield is 100 % for INL at most 1.0 LSB and DNL at
+most 0.5 LSB. The unit spread, 0.87 % (one sigma), comes from the eight fixed-seed mismatch
+samples' cell currents, with each sample's common gain taken out. The INL has a mean of 0.131 LSB
+and a worst seed of 0.311 LSB, and the DNL a mean of 0.095 LSB and a worst seed of 0.202 LSB. The
+transistors' own eight samples gave INL of 0.094 to 0.150 LSB.
+
+![Model INL and DNL over seeds](model_yield.png)
+
+*Histograms of the model's INL and DNL over 10,000 seeds at typical, each unit drawn with the
+spread taken from the eight mismatch samples' cell currents. From `make model-yield` on commit
+0579100, model.*
 
 ![Source matrix](source_matrix.png)
 
@@ -133,69 +180,79 @@ from its GDS by layout/plot_source_matrix.py (no simulation).*
 
 ## Results
 
-The figures below come from the CI run of commit 43812e6 (`signoff run signoff/leesteer.toml`),
-which ended in SIGNOFF OPEN with 28 of 33 rows met and both planted faults caught. Corners are
-typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives worst case) and fast (ff, 1.32 V,
-85 C, passives best case). The Crossings column gives the rows that the same run also holds at
-85 C on the slow process (ss, 1.08 V) and at 1.08 V on the fast process (ff, 85 C). The other end
-of the slow crossing, -20 C, is the slow corner itself.
+The figures below come from the CI run of commit 0579100 (`signoff run signoff/leesteer.toml`),
+which ended in SIGNOFF OPEN with 34 of 35 spec items met and all three planted faults caught.
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives worst case) and fast
+(ff, 1.32 V, 85 C, passives best case). The Crossings column gives the rows that the same run
+also holds at 85 C on the slow process (ss, 1.08 V) and at 1.08 V on the fast process (ff, 85 C).
+The other end of the slow crossing, -20 C, is the slow corner itself.
 
 In the Source column, *extracted array* is the whole macro with the drawn source matrix simulated
 from its extracted netlist (capacitance only) and every other block as a schematic, and
-*schematic* is a one-cell bench built from schematics alone. signoff's own table marks all
-transistor rows "met on the schematic", because the blocks other than the matrix are schematics.
+*schematic* is a one-cell bench built from schematics alone. *Model* is the real-number model
+with its parameters from the same run's block simulations of that corner. signoff's own table
+marks all transistor rows "met on the schematic", because the blocks other than the matrix are
+schematics.
 
 | Row | Limit | Typical | Slow | Fast | Crossings | Source | Run |
 |---|---|---|---|---|---|---|---|
-| full_scale_typ (mA) | 1.9 to 2.1 | 2.029 | | | | extracted array | CI, 43812e6 |
-| full_scale (mA) | 1.8 to 2.2 | 2.029 | 1.968 | 2.084 | | extracted array | CI, 43812e6 |
-| monotonic, smallest step (LSB) | at least 0 | 0.983 | 0.980 | 0.988 | | extracted array | CI, 43812e6 |
-| settle, worst code step to 0.5 LSB (ns) | at most 20 | 1.62 | 1.97 | 1.41 | | extracted array | CI, 43812e6 |
-| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 64.20 | 64.15 | 64.25 | | extracted array | CI, 43812e6 |
-| inl, without mismatch (LSB) | at most 0.5 | 0.048 | 0.058 | 0.039 | | extracted array | CI, 43812e6 |
-| inl_mismatch, worst of 8 seeds (LSB) | at most 1.0 | 0.151 (sample 3) | | | | extracted array | CI, 43812e6 |
-| dnl_mismatch, worst of 8 seeds (LSB) | at most 0.5 | 0.131 (sample 7) | | | | extracted array | CI, 43812e6 |
-| wakeup, pd release to 1 LSB (ns) | at most 200 | 159.3 | 161.9 | 181.4 | | extracted array | CI, 43812e6 |
-| pd_current (uA) | at most 10, at fast | | | 5.73 | | extracted array | CI, 43812e6 |
-| power, full-scale sine (mW) | at most 7, at typical | 3.18 | | | | extracted array | CI, 43812e6 |
-| vhi_stability, phase margin (deg) | at least 45 | 61.7 | 67.8 | 59.4 | 120.2 (ss), 66.3 (ff) | schematic | CI, 43812e6 |
-| model_agreement, SFDR against transistors (dB) | at most 3, at typical | not measured | | | | model | none yet |
-| logic_bench, failures | 0 | 0 | | | | RTL in Icarus | CI, 43812e6 |
-| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 43812e6 |
-| logic_slack_slow, logic_slack_fast (ns) | at least 0 | not measured | | | | logic flow | none yet |
-| logic_routing, violations | 0 | not measured | | | | logic flow | none yet |
-| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.47 | | | | extracted array | CI, 43812e6 |
-| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 1.62 | 1.97 | 1.41 | | extracted array | CI, 43812e6 |
-| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | extracted array | CI, 43812e6 |
-| source_saturation, margin (mV) | at least 50 | 62.7 | 62.6 | 63.8 | 65.1 (ss), 59.3 (ff) | schematic | CI, 43812e6 |
-| cascode_saturation, margin (mV) | at least 50 | 62.2 | 55.0 | 69.5 | 52.9 (ss), 61.4 (ff) | schematic | CI, 43812e6 |
-| vhi_pass_saturation, margin (mV) | at least 0 | 144.0 | 29.8 | 242.3 | -96.8 (ss, missed), 7.4 (ff) | schematic | CI, 43812e6 |
-| driver_skew (ps) | at most 20 | 1.6 | 6.5 | 8.1 | | extracted array | CI, 43812e6 |
-| driver_hold (ps) | at least 20 | 157.0 | 278.1 | 101.9 | | extracted array | CI, 43812e6 |
-| driver_pd_gates (mV) | at most 10 | 0.07 | 0.03 | 0.19 | | extracted array | CI, 43812e6 |
+| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | extracted array | CI, 0579100 |
+| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.968 | 2.084 | | extracted array | CI, 0579100 |
+| monotonic, smallest step (LSB) | at least 0 | 0.984 | 0.981 | 0.990 | | extracted array | CI, 0579100 |
+| settle, worst code step to 0.5 LSB (ns) | at most 20 | 1.61 | 1.96 | 1.40 | | extracted array | CI, 0579100 |
+| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 64.20 | 64.16 | 64.24 | | extracted array | CI, 0579100 |
+| inl, without mismatch (LSB) | at most 0.5 | 0.045 | 0.061 | 0.038 | | extracted array | CI, 0579100 |
+| inl_mismatch, worst of 8 seeds (LSB) | at most 1.0 | 0.150 (sample 3) | | | | extracted array | CI, 0579100 |
+| dnl_mismatch, worst of 8 seeds (LSB) | at most 0.5 | 0.130 (sample 7) | | | | extracted array | CI, 0579100 |
+| wakeup, pd release to 1 LSB (ns) | at most 200 | 150.0 | 149.8 | 179.3 | | extracted array | CI, 0579100 |
+| pd_current (uA) | at most 10, at fast | | | 5.74 | | extracted array | CI, 0579100 |
+| power, full-scale sine (mW) | at most 7, at typical | 3.18 | | | | extracted array | CI, 0579100 |
+| vhi_stability, phase margin (deg) | at least 45 | 57.5 | 64.8 | 55.3 | 156.1 (ss), 62.0 (ff) | schematic | CI, 0579100 |
+| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 0.005 | | | | model and extracted array | CI, 0579100 |
+| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 0579100 |
+| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 0579100 |
+| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 0579100 |
+| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 0579100 |
+| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.48 | | | | extracted array | CI, 0579100 |
+| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 1.61 | 1.96 | 1.40 | | extracted array | CI, 0579100 |
+| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | extracted array | CI, 0579100 |
+| source_saturation, margin (mV) | at least 50 | 62.7 | 62.7 | 63.8 | 65.0 (ss), 59.3 (ff) | schematic | CI, 0579100 |
+| cascode_saturation, margin (mV) | at least 50 | 62.0 | 55.5 | 68.8 | 52.7 (ss), 60.7 (ff) | schematic | CI, 0579100 |
+| vhi_pass_saturation, margin (mV) | at least 0 | 141.0 | 25.8 | 240.0 | -101.9 (ss, missed), 5.0 (ff) | schematic | CI, 0579100 |
+| driver_skew (ps) | at most 20 | 1.9 | 6.0 | 8.3 | | extracted array | CI, 0579100 |
+| driver_hold (ps) | at least 20 | 157.0 | 278.1 | 101.9 | | extracted array | CI, 0579100 |
+| driver_pd_gates (mV) | at most 10 | 0.07 | 0.03 | 0.19 | | extracted array | CI, 0579100 |
+| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.040 | 0.049 | 0.030 | | model | CI, 0579100 |
+| model_spur_agreement, fitted-out spur (dB) | at most 3, at typical | 0.93 | | | | model and extracted array | CI, 0579100 |
 
-The mismatch rows are eight samples with fixed seeds at typical, untrimmed, in which each of the
-255 drawn units takes its own draw. The wake-up, step and linearity figures at the crossings come
-from `make crossings`, outside CI, and the Crossings section of the README lists them. The slowest
-wake-up there is 187.1 ns at ff, 1.08 V, 85 C.
+The headroom and vhi_loop benches load vhi with 60 uA, the drivers' current for a full-scale
+square wave at 25 MHz. The mismatch rows are eight samples with fixed seeds at typical,
+untrimmed, in which each of the 255 drawn units takes its own draw. The wake-up, step and
+linearity figures at the crossings come from `make crossings`, outside CI, and the Crossings
+section of the README lists them.
 
-The logic flow is not yet available, so the logic's slack at the slow and fast Liberty corners and
-its routing result are not given here.
+In the model bench the transistors gave an SFDR of 64.197 dBc and the model 64.201 dBc. With the
+ideal codes fitted out, the largest spur was 84.42 dBc on the transistors and 85.34 dBc on the
+model, both the third harmonic.
 
 ## Limitations
 
-- At ss, 1.08 V, 85 C the pass device of the switch-gate regulator (vhi) sits 96.8 mV into its
-  linear region, so vhi_pass_saturation stays open there. `make crossings` shows the loop still
-  regulating with about 4 dB of DC gain (commit c0540b6, schematic) and an INL of 0.045 LSB at
-  that crossing (commit 43812e6, extracted array), and both saturation margins of the array hold.
-- The regulator was sized for the switching current of a full-scale sine near 5 MHz (19 uA). A
-  full-scale square wave at 25 MHz draws an estimated 64 uA, which lowers the cascode margin to
-  44.1 mV at slow and 40.0 mV at ss, 1.08 V, 85 C against the 50 mV budget (scratch headroom runs
-  with 65 uA on vhi, schematic).
+- At ss, 1.08 V, 85 C the pass device of the switch-gate regulator (vhi) sits 101.9 mV into its
+  linear region, so vhi_pass_saturation stays open there. The loop still regulates with about
+  4 dB of DC gain (vhi_loop, schematic) and both saturation margins of the array hold (52.7 mV on
+  the cascode, CI run of 0579100).
+- The regulator holds the array's margins at DC with the 60 uA that a full-scale square wave at
+  25 MHz draws from vhi. Its extra DC gain acts below about 0.2 MHz, so for about 1 us after such
+  a load starts, vhi and the cascode margins sit up to about 6 mV below their DC values (scratch
+  runs of the vhi_toggle bench and of vhi_loop on commit 10409d8, extracted array and schematic).
+- The switch gates cross at 0.62 to 0.69 of vhi, so both switches of a cell are nearly off at the
+  crossing and the cell's common-source node dips on each switching. A higher crossing was
+  reached in three recorded attempts but not adopted, because the best one removed the latch
+  keepers and made the fitted-out third harmonic 2.3 dB worse.
 - Every rising clk edge moves both outputs together by a few uA for about 150 ps. At code 128 it
   is +1.2 uA then -1.4 uA at typical (wakeup bench, CI run of 43812e6, extracted array), which
-  makes the marks on the wake-up plot. Scratch runs of the whole macro with an earlier version of
-  the driver gave 3.4 uA at fast.
+  makes the marks on the wake-up plot.
+- The model gives no wake-up transient. Its bias returns at once when pd falls.
 
 ## Regenerating the plots
 
