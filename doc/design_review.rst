@@ -240,8 +240,10 @@ benches and scratch copies of them, one at a time.
      - Risks sfdr_5m and settle_fs
      - Partly fixed. The gate pull-downs went from L = 0.13 um to 0.3 um. With the final latch
        the crossing is 0.62, 0.68 and 0.64 of vhi at typ, slow and fast, and the CI run of commit
-       43812e6 gave 64.15 to 64.25 dBc of SFDR at the three corners. A crossing near 0.85 of vhi
-       needs a delayed pull-down and was not built, which is listed in signoff/pending.
+       43812e6 gave 64.15 to 64.25 dBc of SFDR at the three corners. Three attempts at a
+       delayed pull-down reached 0.88 to 0.91 of vhi, but the best one removed the latch keepers
+       and made the fitted-out third harmonic 2.3 dB worse, so it was not adopted, and the item
+       is listed in signoff/pending.
      - ``driver_check`` prints crossing_ratio; sfdr_5m and settle at every corner.
    * - D2
      - headroom and vhi_loop load vhi with 19 uA, a 5 MHz sine's share. A full-scale square
