@@ -294,6 +294,17 @@ the model uses. The model's fitted-out spur became 86.2 dBc in bin 75, 1.4 dB fr
 transistors (scratch ``signoff sim signoff/leesteer.toml model_cells --corner typ`` and the
 transistor record of ``model --corner typ``, extracted matrix).
 
+Model yield unit spread
+-----------------------
+The first unit spread of the yield target pooled each cell's error against the nominal run,
+scaled by the square root of its units, and gave 1.55 % from the eight mismatch samples at
+typical. The samples also differ in gain by up to 1.1 % (the bias generator's own mismatch moves
+every cell together), and the scaling multiplied that common part by up to 2.8. The model's mean
+INL over 10,000 seeds was then 0.221 LSB, against 0.094 to 0.151 LSB on the transistors' own
+samples. model/unit_spread.py now divides each sample by its own gain first, which gives 0.82 %
+on those samples and a mean INL of 0.124 LSB (``make model-yield`` on commit 54e9341, before the
+servo change), and tests/test_model.py holds a case with a 1 % gain spread between samples.
+
 Switch gates crossing low
 -------------------------
 The one-latch driver's switch gates crossed at 0.62, 0.68 and 0.64 of vhi at typ, slow and fast
