@@ -303,8 +303,8 @@ every cell together), and the scaling multiplied that common part by up to 2.8. 
 INL over 10,000 seeds was then 0.221 LSB, against 0.094 to 0.151 LSB on the transistors' own
 samples. model/unit_spread.py now divides each sample by its own gain first, which gives 0.82 %
 on those samples and a mean INL of 0.124 LSB (the yield step of ``make model-yield`` rerun on the
-same samples, circuit of commit 54e9341, before the
-servo change), and tests/test_model.py holds a case with a 1 % gain spread between samples.
+same samples, circuit of commit 54e9341, before the servo change), and tests/test_model.py holds
+a case with a 1 % gain spread between samples.
 
 Switch gates crossing low
 -------------------------
