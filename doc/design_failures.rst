@@ -377,7 +377,7 @@ latch floats while clk is high (a scratch run at ff, 85 C drifts by about 4 mV i
 clock stopped high with pd low would leave the switch gates drifting, where the present driver
 holds its code. And its fitted-out spur is 2.3 dB worse. The driver of commit 43812e6 stays,
 and the item stays open in signoff/pending with the best crossing found.
-=======
+
 vhi load of a full-scale square wave
 ------------------------------------
 The headroom and vhi_loop benches loaded vhi with 19 uA, the drivers' average current for a

@@ -280,3 +280,70 @@ benches and scratch copies of them, one at a time.
      - Minor
      - Both corrected. The d_cosim delay is now 100 ps.
      - README.
+
+Review of the second phase plan
+-------------------------------
+
+The plan's second phase (the switching core drawn, the I/Q pair on a shared reference with an
+input-format mode, and its simulation budget) was reviewed by hand calculation against the
+landed circuit and the design notes, and the plan was amended. Each case is covered by later
+work, as the last column says, except F4, whose fix is the held-code mismatch bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The random part of the I/Q full-scale difference is about 0.09 % (one sigma), so a 0.1 %
+       bound on the worst of 8 samples is about 1.1 sigma. All eight samples pass with a
+       probability near 0.1, and the median worst of eight is about 0.16 %.
+     - Blocks the pair's gain-match row
+     - The plan sets the untrimmed bound at 0.3 % (3 sigma) with image rejection of at least
+       55 dB from it, a gain trim for 0.05 % and 66 dB, and vss returned from both arrays to one
+       point.
+     - Later work: the pair's gain-match row over the 8 samples and the corners.
+   * - F2
+     - One vb1 diode of 40 units sized for one array would carry about 580 unit gates (about
+       74 pF) for the pair, so the 150 to 179 ns wake-up scales to about 265 to 320 ns, and the RC
+       precharge delivers under half of the charge needed. The per-channel ports had no bias for
+       each vhi servo's tail.
+     - Blocks the pair's wake-up row
+     - The plan doubles the shared diode, its feed and its precharge (80 units at 625 uA) and
+       adds pgate to each channel's ports.
+     - Later work: the pair's wake-up row at every corner.
+   * - F3
+     - With Q held at mid-scale, a disturbance on the shared vb1 or vb2 scales Q's 128 and 127
+       units alike, so Q's differential output moves by one unit's share and the isolation row
+       under-reads that path by about 48 dB.
+     - Blocks the meaning of the isolation row
+     - The plan holds Q at codes 0 and 255 for the shared-bias paths and at mid-scale for the
+       supplies and the clock, and each case names its input format.
+     - Later work: the isolation row.
+   * - F4
+     - A fresh whole-macro operating point restarts gmin stepping and costs about 2 to 4 s, so a
+       static mismatch bench of 256 fresh points a sample costs 8 to 17 minutes, more than the
+       ramp it replaces, and the total reaches 280 to 360 CPU-minutes.
+     - Blocks the 220 CPU-minute budget
+     - The mismatch bench is one warm-started DC sweep of the held codes with clk low. A swept
+       index is decoded in the bench into the 34 selects, which reach the drivers through the
+       kit's buf_1 cells. The codes are visited in a reflected Gray order, so one select moves at
+       a time, in two half steps.
+     - ``mismatch`` bench (inl_mismatch, dnl_mismatch), its comparison with ``linearity`` in
+       the simulator settings notes, and the README's CPU table.
+   * - F5
+     - Only about 64/0.3 um unary switches bring the vhi pass device into saturation at ss,
+       1.08 V, 85 C. That fourfold gate charge gave 60 mV of droop, 11.8 to 15.2 ns of settling
+       and 55 ps of skew in the recorded trial, and the square-wave load on vhi then grows to
+       150 to 200 uA while headroom and vhi_loop apply 60 uA.
+     - Blocks vhi_pass_saturation_crossings_slow without breaking cascode_saturation,
+       settle_fs or driver_skew
+     - The plan co-sizes the switches with the drivers (about four times the drive), about
+       140 pF of vhi decoupling, the precharge, the measured square-wave load and the servo,
+       with the cascode margin held after a burst as well.
+     - Later work: the pass, cascode, settle_fs and skew rows at every corner and crossing on
+       the extracted switching core.
