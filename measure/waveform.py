@@ -60,7 +60,7 @@ class Table:
         return name if minus is None else f"{name}-{minus}"
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -74,8 +74,8 @@ def read_table(path):
     if not rows:
         raise MeasureError(f"{path} is empty")
     names = rows[0][1].split()
-    if names[0].lower() != "time":
-        raise MeasureError(f"{path}: the first column is '{names[0]}', not time "
+    if names[0].lower() != scale:
+        raise MeasureError(f"{path}: the first column is '{names[0]}', not {scale} "
                            "(write it with wr_singlescale and wr_vecnames)")
 
     # parse the rows

@@ -140,3 +140,101 @@ def test_errors_reject_bad_ramps(current):
 def test_short_ramp_rejected():
     with pytest.raises(MeasureError):
         ramp_figures(ramp()[:2])
+
+
+# Held codes from a DC sweep
+
+def gray_order(count):
+    # reflected Gray order of the three low bits, backwards in every other group of eight
+    order = []
+    for group in range(count // 8):
+        within = [0, 1, 3, 2, 6, 7, 5, 4]
+        order += [8 * group + code for code in (within if group % 2 == 0 else within[::-1])]
+    return np.array(order)
+
+
+def write_sweep(path, current, scale="v-sweep", order=None):
+    # whole sweep points hold the codes in the given order, half points lie between them
+    order = np.arange(len(current)) if order is None else order
+    sweep = np.arange(0, len(order) - 0.5 + 1e-9, 0.5)
+    index = np.floor(sweep + 1e-9).astype(int)
+    following = np.minimum(index + 1, len(order) - 1)
+    fraction = sweep - index
+    level = current[order[index]] + fraction * (current[order[following]] - current[order[index]])
+    code = np.where(fraction == 0, order[index], order[index] + 0.5)
+    outp = (255 * UNIT + level) / 2
+    outn = (255 * UNIT - level) / 2
+    write_table(path, [scale, "v(code)", "i(vsensep)", "i(vsensen)"], [sweep, code, outp, outn])
+    return path
+
+
+def held_args(path):
+    return [path, "--plus", "i(vsensep)", "--minus", "i(vsensen)", "--held", "v(code)"]
+
+
+def test_held_codes_give_the_ramp_figures(tmp_path):
+    current = ramp(bow=0.3, offsets={128: 0.4})
+    code, figures, _ = run_cli(*held_args(write_sweep(tmp_path / "sweep.txt", current)))
+    assert code == 0
+    assert figures["inl_lsb"] == pytest.approx(ramp_figures(current)["inl_lsb"], abs=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(0.4, abs=0.002)
+    assert figures["full_scale_ma"] == pytest.approx(255 * UNIT * 1e3, rel=1e-6)
+
+
+def test_held_codes_in_gray_order_are_sorted_by_code(tmp_path):
+    current = ramp(offsets={40: -0.6})
+    path = write_sweep(tmp_path / "sweep.txt", current, order=gray_order(256))
+    code, figures, _ = run_cli(*held_args(path))
+    assert code == 0
+    assert figures["step_min_lsb"] == pytest.approx(0.4, abs=0.002)
+    assert figures["dnl_lsb"] == pytest.approx(0.6, abs=0.002)
+
+
+def test_held_sweep_that_stops_early_fails(tmp_path):
+    # a sweep cut short by a point that did not converge
+    current = ramp()[:200]
+    code, _, stderr = run_cli(*held_args(write_sweep(tmp_path / "sweep.txt", current)))
+    assert code != 0
+    assert "every code" in stderr
+
+
+def test_held_sweep_with_a_repeated_code_fails(tmp_path):
+    order = np.arange(256)
+    order[17] = 16
+    path = write_sweep(tmp_path / "sweep.txt", ramp(), order=order)
+    code, _, stderr = run_cli(*held_args(path))
+    assert code != 0
+    assert "miss [17], repeat [16]" in stderr
+
+
+def test_held_point_between_codes_fails(tmp_path):
+    path = write_sweep(tmp_path / "sweep.txt", ramp())
+    lines = path.read_text().splitlines()
+    fields = lines[21].split()
+    fields[1] = "1.0250000000e+01"
+    lines[21] = " " + "  ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, _, stderr = run_cli(*held_args(path))
+    assert code != 0
+    assert "not a whole code" in stderr
+
+
+def test_held_needs_a_sweep_scale(tmp_path):
+    path = write_sweep(tmp_path / "sweep.txt", ramp(), scale="time")
+    code, _, stderr = run_cli(*held_args(path))
+    assert code != 0
+    assert "not v-sweep" in stderr
+
+
+def test_held_takes_no_ramp_timing(tmp_path):
+    path = write_sweep(tmp_path / "sweep.txt", ramp())
+    code, _, stderr = run_cli(*held_args(path), "--start", SAMPLE)
+    assert code != 0
+    assert "takes no --start" in stderr
+
+
+def test_ramp_needs_start_and_period(tmp_path):
+    path = write_ramp(tmp_path / "ramp.txt", ramp())
+    code, _, stderr = run_cli(path, "--plus", "i(vsensep)", "--minus", "i(vsensen)")
+    assert code != 0
+    assert "--start and --period" in stderr
