@@ -1,4 +1,4 @@
-* Leesteer wake-up from power-down
+* Leesteer wake-up after power-down and after a pd pulse
 
 .param vdd=1.2
 .include harness.inc
@@ -20,17 +20,19 @@ vcode5 code_src5 0 0
 vcode6 code_src6 0 0
 vcode7 code_src7 0 {vdd}
 
-* release pd at 101 ns
-* The release lands just after the rising edge at 100 ns, so the reset synchroniser waits
-* the longest, and wake_ns counts from the start of the pd_src edge.
-vpd pd_src 0 pwl(0 {vdd} 101.0n {vdd} 101.1n 0)
+* release pd at 101 ns, then pulse it for 40 ns from 541 ns
+* Each release lands just after a rising edge (100 and 580 ns), so the reset synchroniser waits
+* the longest, and each wake-up counts from the start of the pd_src edge. The running level is
+* averaged over the four periods before the pulse (460 to 540 ns). Both windows leave room to
+* time a wake-up well past 200 ns.
+vpd pd_src 0 pwl(0 {vdd} 101.0n {vdd} 101.1n 0 541.0n 0 541.1n {vdd} 581.0n {vdd} 581.1n 0)
 
 .options method=trap reltol=1e-3
 .save i(vsensep) i(vsensen) v(iref)
 .meas tran iref_pd_v find v(iref) at=95n
-.meas tran iref_run_v find v(iref) at=600n
+.meas tran iref_run_v find v(iref) at=535n
 .control
-tran 0.5n 601.0n 0 2n
+tran 0.5n 881.0n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat i(vsensep) i(vsensen)

@@ -19,8 +19,11 @@ ARGUMENTS = {
                   "--count", "4"],
     "spectrum": ["--column", "v(outp)", "--start", "0", "--period", "1n", "--samples", "8",
                  "--cycles", "1", "--points", "1"],
-    "settling": ["--column", "v(outp)", "--edges", "1n", "--window", "2n", "--final", "1n",
-                 "--tolerance", "0.01"],
+    "settling": ["--column", "v(outp)", "--edges", "1n,3n,5n,7n", "--codes", "255,0,255,0",
+                 "--window", "2n", "--final", "1n", "--tolerance", "0.01"],
+    "wakeup": ["--plus", "v(outp)", "--minus", "v(outn)", "--code", "128", "--level", "6n,8n",
+               "--release", "1n", "--window", "8n", "--name", "wake_ns", "--hold", "1n",
+               "--tolerance", "0.01"],
 }
 
 FAULTS = [
@@ -64,11 +67,10 @@ def test_ngspice_layout():
     assert np.array_equal(table.column("vsensep#branch"), table.column("I(vsensep)"))
 
     # expect 50 ohm times 2 pF, delayed by half the 50 ps ramp
-    settle, final = settling_time(table.time, table.column("v(outp)"), 1e-9, 4e-9, 0.5e-9, 1e-3)
+    settle = settling_time(table.time, table.column("v(outp)"), 1e-9, 4e-9, 1.1, 0.5e-9, 1e-3)
     expected = 25e-12 + 100e-12 * np.log(0.1 / 1e-3)
-    print(f"settled in {settle * 1e12:.1f} ps to {final:.4f} V, expected {expected * 1e12:.1f} ps")
+    print(f"settled in {settle * 1e12:.1f} ps to 1.1 V, expected {expected * 1e12:.1f} ps")
     assert settle == pytest.approx(expected, abs=10e-12)
-    assert final == pytest.approx(1.1, abs=1e-4)
 
 
 def test_interval_averages_exact():
