@@ -18,8 +18,11 @@ xpu2 vpass pdb vdd vdd sg13_lv_pmos w=1u l=0.13u $ pass gate to vdd
 xpl vhi pd vss vss sg13_lv_nmos w=0.5u l=2u $ weak vhi pull-down once the pass device is off
 
 * release delay, about 40 ns
+* The delay node is charged at once when pd is asserted, so the precharge pulse after release
+* lasts as long after a short pd as after a long one.
 xrd pdr pd vss rhigh w=0.5u l=20u $ about 60 kohm
 xcd vss pdr vss vss sg13_lv_nmos w=10u l=10u $ gate capacitor, about 0.8 pF
+xrs pdr pdb vdd vdd sg13_lv_pmos w=2u l=0.13u $ charges the capacitor to 90 % in about 4 ns at typ
 xi3 pdrb pdr vss vss sg13_lv_nmos w=0.5u l=0.13u $ squares the RC edge
 xi4 pdrb pdr vdd vdd sg13_lv_pmos w=1u l=0.13u $ squares the RC edge
 
