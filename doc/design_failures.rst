@@ -444,3 +444,53 @@ to a change of load. For that long after the load steps up, vhi sits up to about
 DC level, as it would with a servo of the crossover gain alone, so the DC margins above hold for a
 square wave that lasts longer than a few microseconds. Wake-up did not get longer at any corner, settling is unchanged, and the vhi
 droop on full-scale steps grew by about 1 mV. The README gives those figures.
+
+Wake-up and steps judged against their own final values
+-------------------------------------------------------
+The wakeup and steps measures compared each output with the average of its own window's end and
+returned 0 ns when the output never left the band. A macro whose bias never started, or whose
+reset synchroniser never released, kept both outputs near 0 mA after the release, so its final
+value was 0 mA and the wakeup row was met with 0 ns.
+
+``measure.wakeup`` now takes the running level from four clock periods at code 128 (460 to
+540 ns) and checks it before timing anything. The two outputs must sum to between 1.8 and
+2.2 mA, the full_scale row's limits, and their difference must lie within 0.5 LSB of one LSB,
+with the LSB taken as that sum over 255. Each release is then timed against that level, and a run
+fails when an output never leaves the 1 LSB band after a release or is not back in it 20 ns
+before its window ends. ``measure.settling`` judges each step against the mean level of the other
+windows at the same code, so every code must be held at least twice. The code 0 and 255 levels
+give full scale, which must lie within the same limits, and every other level must lie within
+0.5 LSB of the line through those two.
+
+Precharge cut short by a short pd
+---------------------------------
+The precharge pulse of power_down lasts while the release delay node pdr discharges through its
+rhigh resistor into pd. The node was charged through the same resistor when pd was asserted, so
+a pd pulse of a few time constants or less left it part-charged, and the precharge after the
+release was short or missing. Scratch runs of the wakeup deck with its internal nodes saved, on
+commit 449bc02, showed pdr at 0.60 V at typ and 0.76 V at fast when a 40 ns pd ended, and a
+precharge of 0 and 6.1 ns in place of 54.7 and 36.5 ns.
+
+A PMOS from vdd to pdr, gated by pdb, now charges the node within about 4 ns of pd, so the
+resistor alone sets the pulse. On the wakeup bench, which releases pd after a long power-down and
+then pulses it for 40 ns on the running macro, both outputs were back within 1 LSB of the level
+before the pulse after these times (extracted matrix, the other blocks as schematics). The
+first column comes from ``signoff sim signoff/leesteer.toml wakeup --corner typ,slow,fast`` on
+commit 6b4c644 with ip/power_down.sp of commit 7d4d8ca, the second from the same command on
+commit 6b4c644.
+
+======  =====================  =====================
+Corner  Before, long / 40 ns   After, long / 40 ns
+======  =====================  =====================
+typ     150.1 / 175.6 ns       149.3 / 131.5 ns
+slow    149.8 / 161.6 ns       150.0 / 152.9 ns
+fast    179.3 / 190.4 ns       179.3 / 179.3 ns
+======  =====================  =====================
+
+At fast, pulses of 20, 70 and 120 ns gave 179.2 to 179.3 ns as well (scratch copies of the deck
+with the pulse start moved, same commit). In power-down the capacitor's gate leakage, about
+0.37 uA at fast, is now fed from vdd through the PMOS, where the pd pin's driver fed it through
+the resistor before. The pd_current bench therefore gives 6.11 uA at fast against 5.74 uA, of
+which power_down's share is 3.22 uA against 2.85 uA, while the supply current with the bench's
+pd buffer moves by 0.02 uA (``signoff sim signoff/leesteer.toml pd_current --corner fast``
+on the same two trees).
