@@ -494,3 +494,13 @@ the resistor before. The pd_current bench therefore gives 6.11 uA at fast agains
 which power_down's share is 3.22 uA against 2.85 uA, while the supply current with the bench's
 pd buffer moves by 0.02 uA (``signoff sim signoff/leesteer.toml pd_current --corner fast``
 on the same two trees).
+
+At the crossings (``signoff sim benches/crossings.toml wakeup --corner
+ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_low_bcs,ff_hot_high_wcs`` on commit 6b4c644) the long
+power-down gives the same wake-up as before within 0.5 ns except at ff, 1.32 V, 85 C with wcs
+passives, where it rises from 88.0 to 116.0 ns. There the high rhigh makes the pulse the longest
+of the fast crossings (60.6 ns), and the full charge of the delay node lengthens it by 1.9 ns.
+vb1 then ends the precharge about 2 mV above its final level instead of below it, so the outputs
+overshoot by up to 35 uA and return into the band from above (scratch runs of the wakeup deck
+with the internal nodes saved, on commit 6b4c644 with and without the new PMOS). After the 40 ns
+pulse the same crossing gives 119.2 ns against 191.0 ns before.
