@@ -497,8 +497,9 @@ on the same two trees).
 
 At the crossings (``signoff sim benches/crossings.toml wakeup --corner
 ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_low_bcs,ff_hot_high_wcs`` on commit 6b4c644) the long
-power-down gives the same wake-up as before within 0.5 ns except at ff, 1.32 V, 85 C with wcs
-passives, where it rises from 88.0 to 116.0 ns. There the high rhigh makes the pulse the longest
+power-down gives the wake-up of the README's Crossings section within 0.5 ns, except at ff,
+1.32 V, 85 C with wcs passives, where it rises from 88.0 ns (also on commit 6b4c644 with
+ip/power_down.sp of commit 7d4d8ca) to 116.0 ns. There the high rhigh makes the pulse the longest
 of the fast crossings (60.6 ns), and the full charge of the delay node lengthens it by 1.9 ns.
 vb1 then ends the precharge about 2 mV above its final level instead of below it, so the outputs
 overshoot by up to 35 uA and return into the band from above (scratch runs of the wakeup deck
