@@ -501,7 +501,7 @@ power-down gives the wake-up of the README's Crossings section within 0.5 ns, ex
 1.32 V, 85 C with wcs passives, where it rises from 88.0 ns (also on commit 6b4c644 with
 ip/power_down.sp of commit 7d4d8ca) to 116.0 ns. There the high rhigh makes the pulse the longest
 of the fast crossings (60.6 ns), and the full charge of the delay node lengthens it by 1.9 ns.
-vb1 then ends the precharge about 2 mV above its final level instead of below it, so the outputs
-overshoot by up to 35 uA and return into the band from above (scratch runs of the wakeup deck
+vb1 then rises about 2 mV above its final level after the pulse instead of approaching it from
+below, so the outputs overshoot by up to 35 uA and return into the band from above (scratch runs of the wakeup deck
 with the internal nodes saved, on commit 6b4c644 with and without the new PMOS). After the 40 ns
 pulse the same crossing gives 119.2 ns against 191.0 ns before.
