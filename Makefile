@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: all sine layout test measure-tests signoff sfdr crossings datasheet-plots clean
+.PHONY: all sine layout test measure-tests signoff sfdr crossings held-codes datasheet-plots clean
 all: logic-cosim logic-netlist sine layout
 
 # Draw the source matrix
@@ -54,6 +54,11 @@ crossings: all
 	echo "crossings: linearity at $(CROSSING_WORST)"; \
 	$(SIGNOFF) sim benches/crossings.toml linearity --corner $(CROSSING_WORST) --samples 0 --out build/crossings_linearity -j 1 || status=1; \
 	exit $$status
+
+# Hold every code in one DC sweep at typical, the static reference of the linearity ramp
+# The target sits outside CI. Compare its inl_lsb and dnl_lsb with the linearity bench's.
+held-codes: all
+	$(SIGNOFF) sim benches/held_codes.toml held_codes --corner typ --samples 0 --out build/held_codes -j 1
 
 # Redraw the datasheet's plots from a sign-off run (requirements-doc.txt)
 # LABEL names the run in every title. YIELD is the model's yield CSV, and YIELD_LABEL its run.

@@ -505,3 +505,47 @@ vb1 then rises about 2 mV above its final level after the pulse instead of appro
 below, so the outputs overshoot by up to 35 uA and return into the band from above (scratch runs of the wakeup deck
 with the internal nodes saved, on commit 6b4c644 with and without the new PMOS). After the 40 ns
 pulse the same crossing gives 119.2 ns against 191.0 ns before.
+
+Mismatch samples as a DC sweep
+------------------------------
+The eight mismatch samples run the 256-code linearity ramp, about 10 CPU-minutes each. A static
+bench that holds the codes in one warm-started DC sweep was built to replace it
+(benches/held_codes.sp). A swept index is decoded in the bench into the 34 selects, which reach
+the drivers through the kit's buf_1 cells, and clk is held low, so every driver latch is open and
+follows its select. At typical without mismatch the sweep of 511 points took 40 s of analysis
+with one gmin stepping (the first point) and agreed with the ramp within 0.01 LSB (see the
+simulator settings notes). On the mismatch samples it failed, and the samples stay on the ramp.
+
+Newton iteration from the previous point fails when a select flips, and the point falls back to
+gmin stepping (about 3 to 5 s each) or to the transient operating point (tens of seconds). These
+attempts were made, each on scratch copies of the deck at typical (extracted matrix, the other
+blocks as schematics, commit d829697 unless named):
+
+1. One point a code in binary order (every select that changes moves at once) fell back at
+   each of the 16 points after the first, over codes 0 to 16. The reflected Gray order, where
+   exactly one select moves between codes, still fell back at each of 31 points. ``itl2`` raised
+   to 2,000 did not converge either (68,320 iterations over 16 points of sample 1), so Newton
+   cycles rather than converging slowly.
+2. Each move taken in two half steps in Gray order converged at typical without mismatch with no
+   fallback in 511 points. On mismatch sample 1 it fell back at 7 of the 15 points after the
+   first over codes 0 to 7, and at 6 of 16 over the first eight thermometer flips. The whole
+   sample had taken 28 gmin steppings and 7 transient operating points after 13 CPU-minutes
+   without finishing. Quarter and eighth steps over codes 0 to 7 still fell back 6 and 5 times.
+   At slow without mismatch the first point already needed the transient operating point, and
+   the sweep had taken 29 gmin steppings and 2 transient operating points after 8 CPU-minutes.
+3. Convergence settings did not help on the points of codes 0 to 7 of sample 1: ``gshunt`` of
+   1e-11 and 1e-9, ``reltol`` of 1e-3, ``abstol`` of 1e-8, ``vntol`` of 1e-4 and ``gminfactor``
+   of 100 each left 6 or 7 fallbacks. With vhi held by a voltage source (a diagnosis only, not a
+   bench) 2 fell back, so most failures come through the vhi servo. The likely cause is its pass
+   device in weak inversion, which sees the drivers' crowbar current in the Newton iterates of a
+   flip, with no voltage limiting in the compiled models. The servo of the burst repair (no
+   low-pass on the current return) still fell back once in the first 32 points of sample 2 and
+   8 times in sample 1 before that run was stopped, once to the transient operating point.
+
+A transient that holds each code with clk low, one select moving at a time, was tried as well.
+With holds of 5 and 20 ns its INL was 0.26 to 0.40 and 0.15 to 0.26 LSB against 0.040 LSB static,
+because the levels after a thermometer flip sit up to 0.15 LSB off for more than 20 ns, so it
+measures a dynamic error that neither the ramp nor the specification's row asks for.
+
+The sweep stays as ``make held-codes``, the static reference of the ramp at typical, and the
+mismatch bench runs the ramp.

@@ -287,7 +287,7 @@ Review of the second phase plan
 The plan's second phase (the switching core drawn, the I/Q pair on a shared reference with an
 input-format mode, and its simulation budget) was reviewed by hand calculation against the
 landed circuit and the design notes, and the plan was amended. Each case is covered by later
-work, as the last column says, except F4, whose fix is the held-code mismatch bench.
+work, as the last column says, except F4, which is open.
 
 .. list-table::
    :header-rows: 1
@@ -329,12 +329,13 @@ work, as the last column says, except F4, whose fix is the held-code mismatch be
        static mismatch bench of 256 fresh points a sample costs 8 to 17 minutes, more than the
        ramp it replaces, and the total reaches 280 to 360 CPU-minutes.
      - Blocks the 220 CPU-minute budget
-     - The mismatch bench is one warm-started DC sweep of the held codes with clk low. A swept
-       index is decoded in the bench into the 34 selects, which reach the drivers through the
-       kit's buf_1 cells. The codes are visited in a reflected Gray order, so one select moves at
-       a time, in two half steps.
-     - ``mismatch`` bench (inl_mismatch, dnl_mismatch), its comparison with ``linearity`` in
-       the simulator settings notes, and the README's CPU table.
+     - Not fixed. A warm-started DC sweep of the held codes with clk low was built, with the
+       codes in a reflected Gray order so that one select moves at a time, in two half steps. It
+       agrees with the ramp within 0.01 LSB at typical without mismatch in 40 s, but on a
+       mismatch sample Newton fails at most select flips and the fallbacks cost more than the
+       ramp. The samples stay on the ramp, and the item is listed in signoff/pending.
+     - ``make held-codes``, the design failures notes (Mismatch samples as a DC sweep), the
+       simulator settings notes and the README's CPU table.
    * - F5
      - Only about 64/0.3 um unary switches bring the vhi pass device into saturation at ss,
        1.08 V, 85 C. That fourfold gate charge gave 60 mV of droop, 11.8 to 15.2 ns of settling

@@ -392,3 +392,44 @@ fitted out by at most 0.38 dB. Each change is under 1 % of its row's limit or ma
 CPU time per record fell by about 45 %, so the linearity and sfdr decks use chgtol = 1e-13.
 sfdr_1m, steps, wakeup and power keep the default, because they were not compared at slow and
 over the samples.
+
+Held codes against the ramp
+---------------------------
+
+The mismatch bench runs the same deck and measure as the linearity bench (the 256-code ramp at
+50 MS/s), so without mismatch its figures equal linearity's at every corner by construction, and
+each sample is simulated as the linearity samples were before. The held-code DC sweep that was
+meant to replace it (``make held-codes``) was compared with the ramp on the same netlist at
+typical, without mismatch (commit d829697, extracted matrix, the other blocks as schematics):
+
+.. list-table:: held codes against the ramp, typical (LSB, mA)
+   :header-rows: 1
+
+   * - Figure
+     - Ramp (linearity)
+     - Held codes (DC sweep)
+     - Difference
+   * - inl_lsb
+     - 0.04519
+     - 0.04025
+     - 0.0049
+   * - dnl_lsb
+     - 0.04876
+     - 0.04154
+     - 0.0072
+   * - step_min_lsb
+     - 0.98444
+     - 0.99067
+     - 0.0062
+   * - full_scale_ma
+     - 2.02960
+     - 2.02956
+     - 0.00004
+
+The ramp's figures come from ``signoff sim signoff/leesteer.toml linearity --corner typ --samples
+0`` (377 s of CPU), and the sweep's from ``signoff sim`` of the held-code deck at the same corner
+(511 points, 40 s of analysis), the deck then being the mismatch bench of that commit. The ramp
+reads each code just before the next falling clk edge, so the differences are most likely its
+settling tails. At slow and on a mismatch sample the sweep did not finish in
+a useful time, so those two comparisons were not made. The design failures notes give the
+attempts.

@@ -169,7 +169,7 @@ xcore sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 
 dc vindex 0 255 0.5
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.dat v(code) i(vsensep) i(vsensen)
+wrdata held_codes.dat v(code) i(vsensep) i(vsensen)
 rusage time
 .endc
 .end
