@@ -21,8 +21,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 from measure.linearity import ramp_errors, ramp_figures  # noqa: E402
-from measure.settling import settling_time  # noqa: E402
+from measure.settling import code_levels, final_values, reference, settling_time  # noqa: E402
 from measure.spectrum import check_record, record_sfdr, transient_sfdr  # noqa: E402
+from measure.wakeup import running_level, wake_time  # noqa: E402
 from measure.waveform import (MeasureError, check_density, interval_averages,  # noqa: E402
                               read_table, run, sample)
 
@@ -43,17 +44,26 @@ SFDR_SAMPLES = 256
 SFDR_CYCLES = 25
 SFDR_POINTS = 32
 
-# Full-scale edges of the steps bench and its 0.5 LSB band (one unit current, differential)
-STEP_EDGES = [150e-9, 170e-9, 190e-9]
+# Judge the steps as the steps bench's post line does, and plot the three full-scale edges
+STEP_EDGES = [150e-9, 170e-9, 190e-9, 210e-9, 230e-9, 250e-9, 270e-9, 290e-9]
+STEP_CODES = [255, 0, 255, 127, 128, 127, 128, 0]
+STEP_BEFORE = 0
 STEP_WINDOW = 20e-9
 STEP_FINAL = 2e-9
 STEP_BAND = 7.8125e-6
+STEP_FULL_SCALE = (1.8e-3, 2.2e-3)
+STEP_SHOWN = (145e-9, 215e-9)
 
-# pd release of the wakeup bench and its 1 LSB band on each output
-WAKE_EDGE = 101e-9
-WAKE_WINDOW = 500e-9
-WAKE_FINAL = 100e-9
+# Judge the wake-up as the wakeup bench's post line does, both releases at code 128
+WAKE_CODE = 128
+WAKE_LEVEL = (460e-9, 540e-9)
+WAKE_RELEASES = [(101e-9, 439e-9, "wake_ns"), (581e-9, 300e-9, "pulse_wake_ns")]
+WAKE_PULSE = (541e-9, 581e-9)
+WAKE_HOLD = 20e-9
 WAKE_BAND = 7.8125e-6
+WAKE_FULL_SCALE = (1.8e-3, 2.2e-3)
+WAKE_DIFFERENCE = 0.5
+WAKE_SHOWN = (81e-9, 881e-9)
 
 # The specification's limits of the mismatch run, drawn on the yield histograms
 INL_LIMIT = 1.0
@@ -193,31 +203,50 @@ def plot_spectrum(run_dir, out_dir, label):
     return save(figure, out_dir, "spectrum_5m.png")
 
 
+def step_settling(table, values):
+    """Settling time and level of every edge, each judged against its code's other windows."""
+    held = [STEP_BEFORE] + STEP_CODES
+    finals = final_values(table.time, values, STEP_EDGES, STEP_WINDOW, STEP_FINAL, True)
+    code_levels(finals, held, STEP_FULL_SCALE, True)
+    edges = []
+    for number, (edge, start, code) in enumerate(zip(STEP_EDGES, held, STEP_CODES)):
+        level = reference(finals, held, number + 1)
+        settle = settling_time(table.time, values, edge, STEP_WINDOW, level, STEP_FINAL,
+                               STEP_BAND)
+        edges.append((edge, settle, level, {start, code} == {0, 255}))
+        log(f"steps typ: edge at {edge * 1e9:.0f} ns (code {start} to {code}) settles in "
+            f"{settle * 1e9:.3f} ns to {level * 1e3:.4f} mA")
+    return edges
+
+
 def plot_step(run_dir, out_dir, label):
     table = read_bench(run_dir, "steps", "typ")
     values = table.signal(PLUS, MINUS)
-    first, last = STEP_EDGES[0] - 5e-9, STEP_EDGES[-1] + STEP_WINDOW + 5e-9
+    first, last = STEP_SHOWN
     check_density(table.time, first, last, 20, "the step plot")
     shown = (table.time >= first) & (table.time <= last)
+
+    # Settle every edge and compare with the run
+    edges = step_settling(table, values)
+    worst = max(settle for _, settle, _, full in edges if full)
+    check_against_run(run_dir, "steps", "typ", "settle_ns",
+                      max(settle for _, settle, _, _ in edges) * 1e9, digits=4)
+    check_against_run(run_dir, "steps", "typ", "settle_fs_ns", worst * 1e9, digits=4)
 
     figure, (wave_axes, error_axes) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                                                    gridspec_kw={"height_ratios": [3, 2]})
     wave_axes.plot(table.time[shown] * 1e9, values[shown] * 1e3, color=COLOURS["typ"],
                    linewidth=1.0)
 
-    # Show each edge's error against its settled value
-    worst = 0.0
-    for edge in STEP_EDGES:
-        settle, final = settling_time(table.time, values, edge, STEP_WINDOW, STEP_FINAL, STEP_BAND)
-        worst = max(worst, settle)
+    # Show each full-scale edge's error against its code's level
+    for edge, settle, level, full in edges:
+        if not full:
+            continue
         inside = (table.time >= edge) & (table.time <= edge + STEP_WINDOW)
-        error = np.clip((values[inside] - final) * 1e6, -60, 60)
+        error = np.clip((values[inside] - level) * 1e6, -60, 60)
         error_axes.plot(table.time[inside] * 1e9, error, color=COLOURS["typ"], linewidth=1.0)
         error_axes.axvline((edge + settle) * 1e9, color=COLOURS["slow"], linewidth=0.6,
                            linestyle="--")
-        log(f"steps typ: edge at {edge * 1e9:.0f} ns settles in {settle * 1e9:.3f} ns "
-            f"to {final * 1e3:.4f} mA")
-    check_against_run(run_dir, "steps", "typ", "settle_fs_ns", worst * 1e9, digits=4)
     band = STEP_BAND * 1e6
     error_axes.axhspan(-band, band, color=COLOURS["fast"], alpha=0.25, linewidth=0,
                        label="0.5 LSB band")
@@ -237,49 +266,84 @@ def plot_step(run_dir, out_dir, label):
     return save(figure, out_dir, "step.png")
 
 
+def wake_times(table, outputs, levels):
+    """Worst wake-up of the two outputs after each release, against the running level."""
+    times = []
+    for release, window, name in WAKE_RELEASES:
+        worst = 0.0
+        for (column, output), level in zip(outputs, levels):
+            wake = wake_time(table.time, table.signal(column), level, release, window, WAKE_HOLD,
+                             WAKE_BAND)
+            if release + wake > WAKE_LEVEL[0] and release < WAKE_LEVEL[1]:
+                raise MeasureError(f"{output} is back within the band {wake * 1e9:.2f} ns after "
+                                   f"the release at {release * 1e9:.0f} ns, inside the running "
+                                   "level's window")
+            log(f"wakeup typ: {output} within 1 LSB {wake * 1e9:.2f} ns after the release at "
+                f"{release * 1e9:.0f} ns")
+            worst = max(worst, wake)
+        times.append((release, name, worst))
+    return times
+
+
 def plot_wakeup(run_dir, out_dir, label):
     table = read_bench(run_dir, "wakeup", "typ")
-    first, last = WAKE_EDGE - 20e-9, WAKE_EDGE + WAKE_WINDOW
+    first, last = WAKE_SHOWN
     check_density(table.time, first, last, 20, "the wake-up plot")
     shown = (table.time >= first) & (table.time <= last)
 
+    # Take the code-128 level and time both releases against it
+    outputs = [(PLUS, "outp"), (MINUS, "outn")]
+    level_plus, level_minus, lsb = running_level(table.time, table.signal(PLUS),
+                                                 table.signal(MINUS), WAKE_LEVEL, WAKE_CODE,
+                                                 WAKE_FULL_SCALE, WAKE_DIFFERENCE)
+    levels = (level_plus, level_minus)
+    log(f"wakeup typ: running level {level_plus * 1e3:.4f} and {level_minus * 1e3:.4f} mA, "
+        f"LSB {lsb * 1e6:.3f} uA")
+    times = wake_times(table, outputs, levels)
+    for _, name, wake in times:
+        check_against_run(run_dir, "wakeup", "typ", name, wake * 1e9, digits=4)
+
     figure, (wave_axes, zoom_axes) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
 
-    # Settle each output against its own final value
-    worst = 0.0
-    for column, name, colour in ((PLUS, "outp", COLOURS["typ"]), (MINUS, "outn", COLOURS["slow"])):
+    # Draw both outputs with their level bands
+    for (column, output), level, colour in zip(outputs, levels, (COLOURS["typ"], COLOURS["slow"])):
         values = table.signal(column)
-        settle, final = settling_time(table.time, values, WAKE_EDGE, WAKE_WINDOW, WAKE_FINAL,
-                                      WAKE_BAND)
-        worst = max(worst, settle)
-        log(f"wakeup typ: {name} within 1 LSB {settle * 1e9:.2f} ns after release, "
-            f"at {final * 1e3:.4f} mA")
         for axes in (wave_axes, zoom_axes):
             axes.plot(table.time[shown] * 1e9, values[shown] * 1e3, color=colour, linewidth=1.0,
-                      label=name)
-        zoom_axes.axhspan((final - WAKE_BAND) * 1e3, (final + WAKE_BAND) * 1e3, color=colour,
+                      label=output)
+        zoom_axes.axhspan((level - WAKE_BAND) * 1e3, (level + WAKE_BAND) * 1e3, color=colour,
                           alpha=0.15, linewidth=0)
-    check_against_run(run_dir, "wakeup", "typ", "wake_ns", worst * 1e9, digits=4)
-    middle = float(np.mean([interval_averages(table.time, table.signal(column),
-                                              [last - WAKE_FINAL, last])[0]
-                            for column in (PLUS, MINUS)]))
+    middle = (level_plus + level_minus) / 2
     zoom_axes.set_ylim((middle - 6 * WAKE_BAND) * 1e3, (middle + 6 * WAKE_BAND) * 1e3)
 
-    # Mark the release and the wake-up time
+    # Shade power-down and the level's window, and mark each release and wake-up
     for axes in (wave_axes, zoom_axes):
-        axes.axvline(WAKE_EDGE * 1e9, color="0.4", linewidth=0.6, linestyle=":")
-        axes.axvline((WAKE_EDGE + worst) * 1e9, color=COLOURS["fast"], linewidth=0.8,
-                     linestyle="--")
+        for start, end in ((first, WAKE_RELEASES[0][0]), WAKE_PULSE):
+            asserted = axes.axvspan(start * 1e9, end * 1e9, color="0.85", linewidth=0,
+                                    label="pd high")
+        for release, _, wake in times:
+            axes.axvline(release * 1e9, color="0.4", linewidth=0.6, linestyle=":")
+            axes.axvline((release + wake) * 1e9, color=COLOURS["fast"], linewidth=0.8,
+                         linestyle="--")
         axes.grid(True, linewidth=0.3)
-    wave_axes.annotate("pd released", (WAKE_EDGE * 1e9, 0), xytext=(4, 4),
-                       textcoords="offset points", fontsize=7)
-    wave_axes.legend(fontsize=7, loc="center right", frameon=False)
+    window = zoom_axes.axvspan(WAKE_LEVEL[0] * 1e9, WAKE_LEVEL[1] * 1e9, facecolor="none",
+                               edgecolor="0.5", hatch="//", linewidth=0, label="level window")
+    for (release, _, wake), text in zip(times, ("a long power-down", "a 40 ns pd pulse")):
+        wave_axes.annotate(f"{wake * 1e9:.1f} ns after\n{text}", ((release + wake) * 1e9, 0.6),
+                           xytext=(4, 0), textcoords="offset points", fontsize=7, va="center")
+
+    # Label the panels
+    lines = wave_axes.get_lines()[:2]
+    wave_axes.legend(handles=lines + [asserted], fontsize=7, loc="lower right", frameon=False)
+    zoom_axes.legend(handles=[window], fontsize=7, loc="lower right", frameon=False)
     wave_axes.set_ylabel("current (mA)")
     zoom_axes.set_ylabel("near mid-scale (mA)")
     zoom_axes.set_xlabel("time (ns)")
     zoom_axes.set_xlim(first * 1e9, last * 1e9)
-    wave_axes.set_title(f"Wake-up at code 128, both outputs within 1 LSB (bands) "
-                        f"{worst * 1e9:.1f} ns after release\n{label}, typical", fontsize=9)
+    wave_axes.set_title(f"Wake-up at code 128, both outputs within 1 LSB of the running level "
+                        f"(bands)\n{times[0][2] * 1e9:.1f} ns after a long power-down, "
+                        f"{times[1][2] * 1e9:.1f} ns after a 40 ns pd pulse\n{label}, typical",
+                        fontsize=9)
     figure.tight_layout()
     return save(figure, out_dir, "wakeup.png")
 
