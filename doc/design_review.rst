@@ -348,3 +348,51 @@ work, as the last column says, except F4, which is open.
        with the cascode margin held after a burst as well.
      - Later work: the pass, cascode, settle_fs and skew rows at every corner and crossing on
        the extracted switching core.
+
+Review of the corners, layout and model landing
+-----------------------------------------------
+
+The landing that closed the corners, drew the source matrix and brought the model, the logic's
+flow and the datasheet was reviewed as netlists, benches and measurement scripts, and rerun outside
+CI on records and cases that the benches do not use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The wake-up and step measures compared each output with its own final value and returned 0
+       when the output never left the band. A macro whose bias never starts, or whose reset
+       synchroniser never releases, keeps both outputs near 0 mA and passed wakeup with 0 ns.
+     - Blocks wakeup (the row could not fail)
+     - Fixed. measure/wakeup.py times each release against the code-128 level of the same run
+       (460 to 540 ns), after checking that the outputs sum to 1.8 to 2.2 mA and differ by
+       1 +- 0.5 LSB, and fails when an output never leaves the band or is not back in it. The
+       steps measure judges each edge against the mean level of the other windows at the same
+       code, with the code 0 and 255 levels giving the full scale.
+     - Measure tests on a flat record and on a record that settles to the wrong level, and the
+       planted fault iref_shunt_on_delayed_pd, which the wakeup row catches at typ, slow and
+       fast.
+   * - E2
+     - The precharge pulse came from an RC charged from pd, so a short pd gave a short
+       precharge. After 40 to 70 ns of pd on a running macro the outputs came back within 1 LSB
+       only after up to 175.3 ns at typ, 190.4 ns at fast and 190.3 ns at ff, 1.08 V, 85 C.
+     - Risks wakeup (9.6 ns left)
+     - Fixed. A PMOS gated by pdb charges the delay node at once when pd is asserted, so the
+       pulse after release is as long after a short pd as after a long one.
+     - The row wakeup_after_pulse (a 40 ns pd from a running macro, at most 200 ns) at every
+       corner.
+   * - E3
+     - The pending reason of the pass device's saturation at ss, 1.08 V, 85 C gave -96.8 mV as
+       the best of three attempts, where the third attempt (switches four times wider) reached
+       +10.4 mV.
+     - Minor (the reason was untrue)
+     - Fixed. The reason now gives +10.4 mV and why it was not kept (settle_ns of 11.8 and
+       15.2 ns, 60 mV of vhi droop and 55 ps of skew with drivers and decoupling not resized).
+       The switching core sized as a whole is later work.
+     - The row vhi_pass_saturation_crossings_slow, and steps and driver_check at every corner.
