@@ -529,8 +529,8 @@ blocks as schematics, commit d829697 unless named):
 2. Each move taken in two half steps in Gray order converged at typical without mismatch with no
    fallback in 511 points. On mismatch sample 1 it fell back at 7 of the 15 points after the
    first over codes 0 to 7, and at 6 of 16 over the first eight thermometer flips. The whole
-   sample had taken 28 gmin steppings and 7 transient operating points after 13 CPU-minutes
-   without finishing. Quarter and eighth steps over codes 0 to 7 still fell back 6 and 5 times.
+   sample had taken 34 gmin steppings and 10 transient operating points after 22 CPU-minutes
+   without finishing, where the ramp takes about 10. Quarter and eighth steps over codes 0 to 7 still fell back 6 and 5 times.
    At slow without mismatch the first point already needed the transient operating point, and
    the sweep had taken 29 gmin steppings and 2 transient operating points after 8 CPU-minutes.
 3. Convergence settings did not help on the points of codes 0 to 7 of sample 1: ``gshunt`` of
