@@ -11,7 +11,8 @@ from measure.waveform import (MeasureError, check_density, interval_averages, qu
 # Sine phases in rad, searched on a 2.5e-7 rad grid over one repeat of the floor (2 pi / 256)
 PHASE_5M = 0.01153  # middle of the span giving the best floor, 63.89 dBc (the worst phase gives 58.39)
 PHASE_1M = 0.01153  # 5 cycles reorder the 25-cycle codes, so the same span and floor apply
-RECORD_PHASES = {(256, 25): PHASE_5M, (256, 5): PHASE_1M}
+PHASE_10M = 0.01153  # 51 cycles reorder them too
+RECORD_PHASES = {(256, 25): PHASE_5M, (256, 5): PHASE_1M, (256, 51): PHASE_10M}
 
 
 def record_phase(samples, cycles, phase=None):

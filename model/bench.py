@@ -21,6 +21,7 @@ RECORD_START = 250e-9
 RECORD_LEAD = 8
 SAMPLES = 256
 CYCLES = 25
+CYCLES_10M = 51
 
 
 def run_folder():
@@ -45,11 +46,11 @@ def ramp_linearity(table_path):
     return ramp_figures(current)
 
 
-def record_figures(table_path, label):
+def record_figures(table_path, label, cycles=CYCLES):
     table = read_table(table_path)
     values = table.signal("i(vsensep)", "i(vsensen)")
-    sfdr = transient_sfdr(table.time, values, RECORD_START, PERIOD, SAMPLES, CYCLES)
-    fitted = transient_fitted_spur(table.time, values, RECORD_START, PERIOD, SAMPLES, CYCLES)
+    sfdr = transient_sfdr(table.time, values, RECORD_START, PERIOD, SAMPLES, cycles)
+    fitted = transient_fitted_spur(table.time, values, RECORD_START, PERIOD, SAMPLES, cycles)
     print(f"{label}: sfdr {sfdr['sfdr_dbc']:.3f} dBc (bin {sfdr['spur_bin']}), fitted-out spur "
           f"{fitted['fitted_spur_dbc']:.3f} dBc (bin {fitted['fitted_spur_bin']}), delay "
           f"{fitted['fitted_delay_points'] * PERIOD / 32 * 1e12:.0f} ps", flush=True)
@@ -66,44 +67,67 @@ def cells_bench(folder):
         result(name, figures[name])
 
 
-def agreement_bench(folder):
-    """Characterise, then run the sfdr record on the transistors and on the model."""
-    parameters = characterise_corner(folder)
-
-    # run the transistor record as the sfdr bench does
+def transistor_record(folder, deck, name):
+    """Run one record deck on the corner's netlist in the bench's folder."""
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    print("model agreement: running the sfdr record on the transistors", flush=True)
-    deck = characterise.build_deck(ROOT / "benches" / "sfdr.sp",
-                                   [header, netlist, characterise.stdcell_library()])
-    _, seconds = characterise.run_ngspice(deck, folder, "sfdr")
-    print(f"model agreement: transistor record took {seconds:.0f} s of CPU", flush=True)
-    transistor_sfdr, transistor_fitted = record_figures(folder / "sfdr.dat", "transistors")
+    print(f"model agreement: running {deck.name} on the transistors", flush=True)
+    text = characterise.build_deck(deck, [header, netlist, characterise.stdcell_library()])
+    _, seconds = characterise.run_ngspice(text, folder, name)
+    print(f"model agreement: {deck.name} took {seconds:.0f} s of CPU", flush=True)
+    return folder / f"{name}.dat", seconds
 
-    # play the same codes into the model, the record's tail first
-    codes = list(sine_codes(SAMPLES, CYCLES))
-    table = run_codes(folder, parameters, codes[-RECORD_LEAD:] + codes, "model_sfdr")
-    model_sfdr, model_fitted = record_figures(table, "model")
 
-    result("transistor_sfdr_dbc", transistor_sfdr["sfdr_dbc"])
-    result("model_sfdr_dbc", model_sfdr["sfdr_dbc"])
-    result("sfdr_delta_db", abs(model_sfdr["sfdr_dbc"] - transistor_sfdr["sfdr_dbc"]))
-    result("transistor_fitted_spur_dbc", transistor_fitted["fitted_spur_dbc"])
-    result("model_fitted_spur_dbc", model_fitted["fitted_spur_dbc"])
-    result("fitted_spur_delta_db", abs(model_fitted["fitted_spur_dbc"] - transistor_fitted["fitted_spur_dbc"]))
-    result("transistor_cpu_s", seconds)
+def compare_record(folder, parameters, deck, name, cycles, label):
+    """The same sine record on the transistors and on the model, the record's tail played first."""
+    table, seconds = transistor_record(folder, deck, name)
+    transistor = record_figures(table, f"transistors, {label}", cycles)
+    codes = list(sine_codes(SAMPLES, cycles))
+    table = run_codes(folder, parameters, codes[-RECORD_LEAD:] + codes, f"model_{name}")
+    model = record_figures(table, f"model, {label}", cycles)
+    return transistor, model, seconds
+
+
+def agreement_results(transistor, model, suffix=""):
+    (transistor_sfdr, transistor_fitted), (model_sfdr, model_fitted) = transistor, model
+    result(f"transistor_sfdr{suffix}_dbc", transistor_sfdr["sfdr_dbc"])
+    result(f"model_sfdr{suffix}_dbc", model_sfdr["sfdr_dbc"])
+    result(f"sfdr_delta{suffix}_db", abs(model_sfdr["sfdr_dbc"] - transistor_sfdr["sfdr_dbc"]))
+    result(f"transistor_fitted_spur{suffix}_dbc", transistor_fitted["fitted_spur_dbc"])
+    result(f"model_fitted_spur{suffix}_dbc", model_fitted["fitted_spur_dbc"])
+    result(f"fitted_spur_delta{suffix}_db",
+           abs(model_fitted["fitted_spur_dbc"] - transistor_fitted["fitted_spur_dbc"]))
+
+
+def agreement_bench(folder):
+    """Characterise, then run the sfdr record and the one near 10 MHz on the transistors and the model."""
+    parameters = characterise_corner(folder)
+    near_5m = compare_record(folder, parameters, ROOT / "benches" / "sfdr.sp", "sfdr", CYCLES, "4.88 MHz")
+    near_10m = compare_record(folder, parameters, ROOT / "benches" / "model" / "sfdr_10m.sp", "sfdr_10m",
+                              CYCLES_10M, "9.96 MHz")
+    agreement_results(*near_5m[:2])
+    agreement_results(*near_10m[:2], suffix="_10m")
+    result("transistor_cpu_s", near_5m[2])
+    result("transistor_10m_cpu_s", near_10m[2])
+
+
+def agreement_10m_bench(folder):
+    """Characterise, then run the record near 10 MHz alone, for the corners outside the sign-off."""
+    parameters = characterise_corner(folder)
+    near_10m = compare_record(folder, parameters, ROOT / "benches" / "model" / "sfdr_10m.sp", "sfdr_10m",
+                              CYCLES_10M, "9.96 MHz")
+    agreement_results(*near_10m[:2], suffix="_10m")
+    result("transistor_10m_cpu_s", near_10m[2])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench", description=__doc__)
-    parser.add_argument("bench", choices=("cells", "agreement"))
+    parser.add_argument("bench", choices=("cells", "agreement", "agreement_10m"))
     options = parser.parse_args(argv)
     folder = run_folder()
+    benches = {"cells": cells_bench, "agreement": agreement_bench, "agreement_10m": agreement_10m_bench}
     try:
-        if options.bench == "cells":
-            cells_bench(folder)
-        else:
-            agreement_bench(folder)
+        benches[options.bench](folder)
     except (MeasureError, ParameterError, SimulationError, KeyError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1

@@ -19,7 +19,7 @@ CELLS = 34
 UNITS = 255
 NUDGE = 0.02
 RISE_EDGE = 150e-9
-FALL_EDGE = 170e-9
+FALL_EDGE = 250e-9
 EDGE_SEARCH = 2e-9
 
 SECTIONS = ("load", "mid", "outp_up", "outn_up", "gate_down")
@@ -216,60 +216,77 @@ def step_timing(time, values, edge, end, before=3e-9, settle=10e-9):
     return t50 - edge, (t90 - t10) / math.log(9), height
 
 
-def vhi_recovery(time, vhi, edge, end, before=1e-9):
-    """Droop of vhi after the edge, and the time its lowest point takes to recover to 1/e.
+def ring(time, tau, frequency):
+    """Unit droop of a damped pole pair that starts flat: e^(-t/tau) (cos wt + sin wt / (w tau))."""
+    omega = 2 * math.pi * frequency
+    return np.exp(-time / tau) * (np.cos(omega * time) + np.sin(omega * time) / (omega * tau))
 
-    Where vhi is still short of 1/e at the end, the time constant is that of the exponential
-    through the lowest point and the end, and the third value returned is True.
+
+def vhi_response(time, vhi, edge, end, start=0.5e-9, points=400):
+    """Droop, envelope time constant and ring frequency of vhi after one full-scale edge.
+
+    The servo answers a step of load with a damped pole pair, so vhi drops at the edge, recovers,
+    overshoots and settles. The shape is fitted from start after the edge up to end.
     """
-    check_density(time, edge, end, 10, f"vhi after {edge:.6g} s")
-    start_level = float(np.interp(edge - before, time, vhi))
-    inside = (time > edge) & (time < end)
-    points = np.concatenate(([edge], time[inside], [end]))
-    levels = np.interp(points, time, vhi)
-    lowest = int(np.argmin(levels))
-    droop = start_level - levels[lowest]
-    if droop <= 0:
-        raise MeasureError(f"vhi does not fall after {edge:.6g} s")
+    check_density(time, edge, end, 20, f"vhi after {edge:.6g} s")
+    rest = float(np.interp(edge - 1e-9, time, vhi))
+    after = np.linspace(start, end - edge, points)
+    droop = np.interp(edge + after, time, vhi) - rest
+    if -droop.min() < 1e-3:
+        raise MeasureError(f"vhi falls by under 1 mV after {edge:.6g} s")
 
-    # find the 1/e point
-    target = start_level - droop / math.e
-    recovered = np.flatnonzero(levels[lowest:] >= target)
-    if len(recovered):
-        after = lowest + recovered[0]
-        fraction = (target - levels[after - 1]) / (levels[after] - levels[after - 1])
-        t_recovered = points[after - 1] + fraction * (points[after] - points[after - 1])
-        return droop, t_recovered - points[lowest], False
+    # search log grids of tau and frequency, closing in around the best point
+    log_tau = np.log(np.array([1e-9, 500e-9]))
+    log_frequency = np.log(np.array([0.2e6, 100e6]))
+    best = None
+    for _ in range(5):
+        taus = np.exp(np.linspace(*log_tau, 41))
+        frequencies = np.exp(np.linspace(*log_frequency, 41))
+        for tau in taus:
+            shapes = np.array([ring(after, tau, frequency) for frequency in frequencies])
+            heights = -(shapes @ droop) / np.einsum("ij,ij->i", shapes, shapes)
+            errors = np.sqrt(np.mean((droop + heights[:, None] * shapes) ** 2, axis=1))
+            index = int(np.argmin(errors))
+            if best is None or errors[index] < best[0]:
+                best = (errors[index], heights[index], tau, frequencies[index])
+        tau_step = (log_tau[1] - log_tau[0]) / 40 * 3
+        frequency_step = (log_frequency[1] - log_frequency[0]) / 40 * 3
+        log_tau = np.log(best[2]) + np.array([-tau_step, tau_step])
+        log_frequency = np.log(best[3]) + np.array([-frequency_step, frequency_step])
+    error, height, tau, frequency = best
+    if error > 0.05 * height:
+        raise MeasureError(f"vhi after {edge:.6g} s is no damped ring: the fit is {error * 1e3:.3g} mV "
+                           f"off a {height * 1e3:.3g} mV droop")
+    return {"droop": height, "tau": tau, "frequency": frequency, "error": error, "rest": rest}
 
-    # extrapolate a slow recovery from the end of the window
-    residual = start_level - levels[-1]
-    if residual > 0.9 * droop or points[-1] - points[lowest] < 0.25 * (end - edge):
-        raise MeasureError(f"vhi does not recover from its {droop * 1e3:.3g} mV droop before {end:.6g} s")
-    return droop, (points[-1] - points[lowest]) / math.log(droop / residual), True
 
+def vhi_rate_coupling(time, output, vhi, edges, ends, rest, level, settle=3e-9, margin=0.5e-9):
+    """Relative output change per V/s of vhi's slope, fitted to the tail of each step.
 
-def vhi_coupling(time, output, vhi, edges, ends, rest, settle=3e-9, margin=0.5e-9):
-    """Relative output change per volt of vhi, fitted to the tail of each step, then averaged.
-
-    The output's tail follows vhi's recovery, through the switches' V2 and the charge of their
-    source nodes. That coupling is several times the one that a DC change of the gate level gives,
-    so it is taken from the steps themselves. The rise and fall windows give different slopes, and
-    their mean is used.
+    While vhi recovers, the switches' common-source nodes follow it, and charging them draws
+    extra current through the switches. The level part of the coupling is the DC deck's, so only
+    the rate is fitted here, to both tails at once.
     """
-    slopes = []
+    slopes, offsets, tails = [], [], []
     for edge, end in zip(edges, ends):
-        grid = np.linspace(edge + settle, end - margin, 200)
+        grid = np.linspace(edge + settle, end - margin, 400)
         check_density(time, grid[0], grid[-1], 20, f"the tail after {edge:.6g} s")
         droop = np.interp(grid, time, vhi) - rest
-        if np.ptp(droop) < 1e-4:
-            raise MeasureError(f"vhi moves by under 0.1 mV in the tail after {edge:.6g} s")
-        slope, offset = np.polyfit(droop, np.interp(grid, time, output), 1)
-        slopes.append(slope / offset)
-    return float(np.mean(slopes)), slopes
+        rate = np.gradient(droop, grid)
+        if np.ptp(droop) < 1e-3:
+            raise MeasureError(f"vhi moves by under 1 mV in the tail after {edge:.6g} s")
+        final = float(np.interp(end - margin, time, output))
+        relative = np.interp(grid, time, output) / final - 1 - level * droop
+        slopes.append(rate)
+        offsets.append(relative)
+        tails.append(float(rate @ relative / (rate @ rate)))
+    rate = np.concatenate(slopes)
+    relative = np.concatenate(offsets)
+    return float(rate @ relative / (rate @ rate)), tails
 
 
-def step_parameters(table, vdd):
-    """Delay, output and vhi time constants of the first full-scale rise and fall."""
+def step_parameters(table, vdd, level_coupling):
+    """Delay and output time constant of the full-scale rise and fall, and vhi's answer to them."""
     for name in STEP_COLUMNS:
         table.column(name)
     time = table.time
@@ -283,12 +300,17 @@ def step_parameters(table, vdd):
     t_delay_fall, tau_out_fall, fall_height = step_timing(time, output, fall, time[-1])
     if rise_height <= 0 or fall_height >= 0:
         raise MeasureError("the output steps the wrong way (code 255 must steer the current to outp)")
-    droop, tau_vhi, extrapolated = vhi_recovery(time, vhi, rise, fall)
-    coupling, slopes = vhi_coupling(time, output, vhi, (rise, fall), (fall, time[-1]),
-                                    float(np.interp(rise - 1e-9, time, vhi)))
-    return {"vhi_coupling": coupling, "vhi_coupling_rise": slopes[0], "vhi_coupling_fall": slopes[1],"t_delay": t_delay, "tau_out": tau_out, "t_delay_fall": t_delay_fall,
-            "tau_out_fall": tau_out_fall, "vhi_droop_per_unit": droop / UNITS, "tau_vhi": tau_vhi,
-            "step_ma": rise_height * 1e3, "droop_mv": droop * 1e3, "tau_vhi_extrapolated": extrapolated}
+
+    # vhi's ring after the rise, every cell toggling
+    response = vhi_response(time, vhi, rise, fall)
+    coupling, tails = vhi_rate_coupling(time, output, vhi, (rise, fall), (fall, time[-1]),
+                                        response["rest"], level_coupling)
+    return {"t_delay": t_delay, "tau_out": tau_out, "t_delay_fall": t_delay_fall,
+            "tau_out_fall": tau_out_fall, "vhi_droop_per_cell": response["droop"] / CELLS,
+            "tau_vhi": response["tau"], "f_vhi": response["frequency"],
+            "vhi_rate_coupling": coupling, "vhi_rate_coupling_rise": tails[0],
+            "vhi_rate_coupling_fall": tails[1], "step_ma": rise_height * 1e3,
+            "droop_mv": response["droop"] * 1e3, "ring_error_mv": response["error"] * 1e3}
 
 
 def parameter_lines(corner, vdd, temp, cells, steps):
@@ -297,11 +319,9 @@ def parameter_lines(corner, vdd, temp, cells, steps):
              f"r_load {cells['r_load']:.9g}", f"v0 {cells['v0']:.9g}"]
     for name in ("i_cell", "g_on", "g_off"):
         lines += [f"{name}_{cell} {value:.9g}" for cell, value in enumerate(cells[name])]
-    lines.append(f"vhi_sensitivity_dc {cells['vhi_sensitivity_dc']:.9g}")
-    lines.append(f"vhi_coupling {steps['vhi_coupling']:.9g}")
-    if steps["tau_vhi_extrapolated"]:
-        lines.append("# vhi stays short of 1/e of its droop before the next edge, so tau_vhi is extrapolated")
-    for name in ("t_delay", "tau_out", "t_delay_fall", "tau_out_fall", "vhi_droop_per_unit", "tau_vhi"):
+    lines.append(f"vhi_coupling {cells['vhi_sensitivity_dc']:.9g}")
+    for name in ("t_delay", "tau_out", "t_delay_fall", "tau_out_fall", "vhi_droop_per_cell", "tau_vhi",
+                 "f_vhi", "vhi_rate_coupling"):
         lines.append(f"{name} {steps[name]:.9g}")
     return lines
 
@@ -363,15 +383,14 @@ def main(argv=None):
     # run the first full-scale steps of the whole macro
     deck = build_deck(DECKS / "steps.sp", [header, netlist, stdcell_library()])
     _, step_seconds = run_ngspice(deck, folder, "steps")
-    steps = step_parameters(read_table(folder / "steps.dat"), vdd)
+    steps = step_parameters(read_table(folder / "steps.dat"), vdd, cells["vhi_sensitivity_dc"])
     print(f"characterise: step deck took {step_seconds:.1f} s of CPU, rise {steps['step_ma']:.4f} mA "
           f"in {steps['t_delay'] * 1e12:.1f} ps (tau {steps['tau_out'] * 1e12:.1f} ps), fall in "
-          f"{steps['t_delay_fall'] * 1e12:.1f} ps (tau {steps['tau_out_fall'] * 1e12:.1f} ps), "
-          f"vhi droop {steps['droop_mv']:.2f} mV (tau {steps['tau_vhi'] * 1e9:.2f} ns), output coupling "
-          f"{steps['vhi_coupling_rise']:.4f} and {steps['vhi_coupling_fall']:.4f} /V on rise and fall")
-    if steps["tau_vhi_extrapolated"]:
-        print("characterise: vhi stays short of 1/e of its droop before the falling edge, "
-              "so its time constant is extrapolated from the end of the window")
+          f"{steps['t_delay_fall'] * 1e12:.1f} ps (tau {steps['tau_out_fall'] * 1e12:.1f} ps)")
+    print(f"characterise: vhi droop {steps['droop_mv']:.2f} mV ringing at {steps['f_vhi'] / 1e6:.2f} MHz "
+          f"with tau {steps['tau_vhi'] * 1e9:.2f} ns ({steps['ring_error_mv']:.3f} mV rms off the fit), "
+          f"rate coupling {steps['vhi_rate_coupling_rise'] * 1e9:.3f} and "
+          f"{steps['vhi_rate_coupling_fall'] * 1e9:.3f} ns on rise and fall")
 
     # write the parameter file
     out.write_text("\n".join(parameter_lines(corner, vdd, temp, cells, steps)) + "\n")

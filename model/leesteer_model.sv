@@ -19,7 +19,7 @@ module leesteer_core_model #(
   real i_cell [CELLS];
   real g_on [CELLS];
   real g_off [CELLS];
-  real vhi_coupling, vhi_droop_per_unit, tau_vhi_ns;
+  real vhi_coupling, vhi_rate_coupling_ns, vhi_droop_per_cell, tau_vhi_ns, omega_vhi;
   real t_delay_rise_ns, t_delay_fall_ns, tau_rise_ns, tau_fall_ns;
   event sampled;
 
@@ -48,8 +48,10 @@ module leesteer_core_model #(
       else if (name == "r_load")             r_load = value;
       else if (name == "v0")                 v0 = value;
       else if (name == "vhi_coupling")       vhi_coupling = value;
-      else if (name == "vhi_droop_per_unit") vhi_droop_per_unit = value;
+      else if (name == "vhi_rate_coupling")  vhi_rate_coupling_ns = value * 1e9;
+      else if (name == "vhi_droop_per_cell") vhi_droop_per_cell = value;
       else if (name == "tau_vhi")            tau_vhi_ns = value * 1e9;
+      else if (name == "f_vhi")              omega_vhi = 2.0 * 3.14159265358979 * value * 1e-9;
       else if (name == "t_delay")            t_delay_rise_ns = value * 1e9;
       else if (name == "t_delay_fall")       t_delay_fall_ns = value * 1e9;
       else if (name == "tau_out")            tau_rise_ns = value * 1e9;
@@ -57,8 +59,8 @@ module leesteer_core_model #(
       else                                   found += store_cell(name, value) - 1;
     end
     $fclose(handle);
-    if (found != 10 + 3 * CELLS)
-      $fatal(1, "model: %s holds %0d of the %0d parameters", path, found, 10 + 3 * CELLS);
+    if (found != 12 + 3 * CELLS)
+      $fatal(1, "model: %s holds %0d of the %0d parameters", path, found, 12 + 3 * CELLS);
   endtask
 
   function automatic int store_cell(input string name, input real value);
@@ -92,6 +94,10 @@ module leesteer_core_model #(
     return total;
   endfunction
 
+  function automatic int cells(input logic [33:0] state);
+    return $countones(state);
+  endfunction
+
   // Latch the selects while clk is low, as the drivers do
   logic [33:0] held = '0;
   always_latch
@@ -99,9 +105,11 @@ module leesteer_core_model #(
     else if (!clk) held = sel;
 
   // Output and vhi state since the last switching edge
+  // vhi's droop is the real part of the phasor (droop_re, droop_im) at droop_edge_ns, which
+  // decays with tau_vhi and turns at omega_vhi, the servo's damped pole pair.
   real start_p = 0.0, start_n = 0.0, target_p = 0.0, target_n = 0.0;
   real edge_ns = 0.0, edge_tau_ns = 1.0;
-  real droop_start = 0.0, droop_edge_ns = 0.0;
+  real droop_re = 0.0, droop_im = 0.0, droop_edge_ns = 0.0;
   logic [33:0] switched = '0;
 
   function automatic real settled(input real start, input real target, input real now);
@@ -109,16 +117,32 @@ module leesteer_core_model #(
   endfunction
 
   function automatic real droop(input real now);
-    return droop_start * $exp(-(now - droop_edge_ns) / tau_vhi_ns);
+    real elapsed = now - droop_edge_ns;
+    return $exp(-elapsed / tau_vhi_ns) *
+           (droop_re * $cos(omega_vhi * elapsed) - droop_im * $sin(omega_vhi * elapsed));
+  endfunction
+
+  function automatic real droop_quadrature(input real now);
+    real elapsed = now - droop_edge_ns;
+    return $exp(-elapsed / tau_vhi_ns) *
+           (droop_re * $sin(omega_vhi * elapsed) + droop_im * $cos(omega_vhi * elapsed));
   endfunction
 
   // Switch the cells one clock-to-output delay after the latch
   task automatic switch_cells(input logic [33:0] state, input bit powered);
-    real now, before_p, before_n, after_p, after_n;
+    real now, before_p, before_n, after_p, after_n, toggled, carried_re, carried_im;
     now = $realtime;
     before_p = settled(start_p, target_p, now);
     before_n = settled(start_n, target_n, now);
-    droop_start = droop(now) - vhi_droop_per_unit * units(state ^ switched);
+
+    // Add a droop for each toggling cell's gate charge
+    // One cell's droop is -D e^(-t/tau) (cos wt + sin wt / (w tau)), which starts flat and is
+    // the real part of -D (1 - j / (w tau)) e^((j w - 1/tau) t).
+    toggled = vhi_droop_per_cell * cells(state ^ switched);
+    carried_re = droop(now);
+    carried_im = droop_quadrature(now);
+    droop_re = carried_re - toggled;
+    droop_im = carried_im + toggled / (omega_vhi * tau_vhi_ns);
     droop_edge_ns = now;
     after_p = powered ? node_current(state, 1'b1) : 0.0;
     after_n = powered ? node_current(state, 1'b0) : 0.0;
@@ -142,16 +166,23 @@ module leesteer_core_model #(
     join_none
 
   // Evaluate the load currents on a fixed grid
+  // The rate of vhi is the droop's change over one grid step, so the drop at an edge takes
+  // its whole charge from the outputs in the step that follows it.
   initial begin
     string path;
+    real level, previous, scale;
     if (!$value$plusargs("params=%s", path)) path = "model_params.txt";
     load_parameters(path);
     ioutp = 0.0;
     ioutn = 0.0;
+    previous = 0.0;
     forever begin
       #(STEP_NS);
-      ioutp = settled(start_p, target_p, $realtime) * (1.0 + vhi_coupling * droop($realtime));
-      ioutn = settled(start_n, target_n, $realtime) * (1.0 + vhi_coupling * droop($realtime));
+      level = droop($realtime);
+      scale = 1.0 + vhi_coupling * level + vhi_rate_coupling_ns * (level - previous) / STEP_NS;
+      previous = level;
+      ioutp = settled(start_p, target_p, $realtime) * scale;
+      ioutn = settled(start_n, target_n, $realtime) * scale;
       -> sampled;
     end
   end

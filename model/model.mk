@@ -3,7 +3,12 @@
 MODEL_BUILD := build/model
 MODEL_DIR = $(or $(SIGNOFF_DIR),$(MODEL_BUILD)/typ)
 
-.PHONY: model-params model-cells model-agreement model-spectra model-yield
+.PHONY: model-params model-cells model-agreement model-agreement-10m model-corners model-spectra model-yield model-sine
+
+# Regenerate the code source of the model's record near 10 MHz with the other sine sources
+sine: model-sine
+model-sine:
+	$(PYTHON) benches/make_sine.py --cycles 51 benches/sine_10m.inc
 
 # Characterise the cells for the model, into the command bench's folder when signoff runs it
 model-params: logic-cosim
@@ -13,15 +18,24 @@ model-params: logic-cosim
 model-cells: logic-cosim
 	@$(PYTHON) -m model.bench cells
 
-# Characterise, then run the sfdr record on the transistors and the model (bench model)
+# Characterise, then run the records near 5 and 10 MHz on the transistors and the model (bench model)
 model-agreement: logic-cosim
 	@$(PYTHON) -m model.bench agreement
+
+# Characterise, then run the record near 10 MHz alone (bench model_10m of benches/model_corners.toml)
+model-agreement-10m: logic-cosim
+	@$(PYTHON) -m model.bench agreement_10m
 
 # Long model spectra at six frequencies with each corner's parameters (outside CI)
 MODEL_TARGETS := build/model_targets
 model-spectra: all
 	$(SIGNOFF) sim signoff/leesteer.toml model_cells --corner typ,slow,fast --out $(MODEL_TARGETS)/corners -j 2
 	$(PYTHON) -m model.targets spectra $(MODEL_TARGETS)/corners --out $(MODEL_TARGETS)/spectra
+
+# The record near 10 MHz on the transistors and the model at slow and fast (outside CI, about
+# 7 CPU-minutes a corner)
+model-corners: all
+	$(SIGNOFF) sim benches/model_corners.toml model_10m --corner slow,fast --out $(MODEL_TARGETS)/agreement_10m -j 2
 
 # INL and DNL yield over 10,000 seeds, the unit spread from the mismatch samples' cell currents
 # (outside CI)

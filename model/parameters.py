@@ -3,8 +3,8 @@
 import math
 
 CELLS = 34
-SCALARS = ("vdd", "r_load", "v0", "vhi_coupling", "vhi_droop_per_unit", "tau_vhi",
-           "t_delay", "t_delay_fall", "tau_out", "tau_out_fall")
+SCALARS = ("vdd", "r_load", "v0", "vhi_coupling", "vhi_rate_coupling", "vhi_droop_per_cell",
+           "tau_vhi", "f_vhi", "t_delay", "t_delay_fall", "tau_out", "tau_out_fall")
 NAMES = SCALARS + tuple(f"{kind}_{cell}" for kind in ("i_cell", "g_on", "g_off")
                         for cell in range(CELLS))
 
