@@ -222,11 +222,11 @@ def ring(time, tau, frequency):
     return np.exp(-time / tau) * (np.cos(omega * time) + np.sin(omega * time) / (omega * tau))
 
 
-def vhi_response(time, vhi, edge, end, start=0.5e-9, points=400):
-    """Droop, envelope time constant and ring frequency of vhi after one full-scale edge.
+def vhi_response(time, vhi, edge, end, start=0.2e-9, points=400):
+    """Droop, envelope time constant and ring frequency of vhi after the cells switch at edge.
 
-    The servo answers a step of load with a damped pole pair, so vhi drops at the edge, recovers,
-    overshoots and settles. The shape is fitted from start after the edge up to end.
+    The servo answers a step of load with a damped pole pair, so vhi drops as the cells switch,
+    recovers, overshoots and settles. The shape is fitted from start after the edge up to end.
     """
     check_density(time, edge, end, 20, f"vhi after {edge:.6g} s")
     rest = float(np.interp(edge - 1e-9, time, vhi))
@@ -234,6 +234,8 @@ def vhi_response(time, vhi, edge, end, start=0.5e-9, points=400):
     droop = np.interp(edge + after, time, vhi) - rest
     if -droop.min() < 1e-3:
         raise MeasureError(f"vhi falls by under 1 mV after {edge:.6g} s")
+    if abs(droop[-1]) > 0.2 * -droop.min():
+        raise MeasureError(f"vhi does not recover from its {-droop.min() * 1e3:.3g} mV droop before {end:.6g} s")
 
     # search log grids of tau and frequency, closing in around the best point
     log_tau = np.log(np.array([1e-9, 500e-9]))
@@ -301,8 +303,8 @@ def step_parameters(table, vdd, level_coupling):
     if rise_height <= 0 or fall_height >= 0:
         raise MeasureError("the output steps the wrong way (code 255 must steer the current to outp)")
 
-    # vhi's ring after the rise, every cell toggling
-    response = vhi_response(time, vhi, rise, fall)
+    # vhi's ring after the cells switch on the rise, every cell toggling
+    response = vhi_response(time, vhi, rise + t_delay, fall)
     coupling, tails = vhi_rate_coupling(time, output, vhi, (rise, fall), (fall, time[-1]),
                                         response["rest"], level_coupling)
     return {"t_delay": t_delay, "tau_out": tau_out, "t_delay_fall": t_delay_fall,

@@ -15,16 +15,17 @@ sys.path.insert(0, str(ROOT))
 
 from measure.waveform import MeasureError, Table, read_table, write_table  # noqa: E402
 from model import characterise  # noqa: E402
-from model.characterise import (CELLS, NUDGE, UNITS, cell_parameters, crossing, parse_points,  # noqa: E402
-                                step_parameters, step_timing, vhi_recovery)
+from model.characterise import (CELLS, NUDGE, cell_parameters, crossing, parse_points,  # noqa: E402
+                                ring, step_parameters, step_timing, vhi_rate_coupling, vhi_response)
 
 VDD = 1.2
 FULL_SCALE = 2e-3
 CLOCK_RISE = 150.05e-9
-CLOCK_FALL = 170.05e-9
+CLOCK_FALL = 250.05e-9
+LEVEL = 0.013
 
 
-def simulator_grid(stop=189.5e-9):
+def simulator_grid(stop=349.5e-9):
     """Non-uniform points, 2 to 8 ps apart near the edges and 0.5 ns apart elsewhere, fixed seed."""
     generator = np.random.default_rng(5)
     coarse = np.arange(0.0, stop, 0.5e-9)
@@ -48,18 +49,24 @@ def clock_pin(time):
     return level
 
 
-def synthetic_steps(rise_start, rise_tau, fall_start, fall_tau, droop=18e-3, vhi_tau=6e-9):
-    """Output steps of -FULL_SCALE to +FULL_SCALE and back, and a vhi droop at the first edge."""
+def ringing_vhi(time, droop, tau, frequency, edges=(CLOCK_RISE,), rest=0.94):
+    """vhi dropping by droop 0.5 ns after each edge and ringing back, as the servo answers."""
+    vhi = np.full_like(time, rest)
+    for edge in edges:
+        after = time >= edge + 0.5e-9
+        vhi[after] -= droop * ring(time[after] - edge - 0.5e-9, tau, frequency)
+    return vhi
+
+
+def synthetic_steps(rise_start, rise_tau, fall_start, fall_tau, droop=18e-3, vhi_tau=20e-9,
+                    vhi_frequency=10e6, rate_coupling=0.0):
+    """Output steps of -FULL_SCALE to +FULL_SCALE and back, with vhi ringing 0.5 ns after both edges."""
     time = simulator_grid()
     output = first_order(time, -FULL_SCALE, 2 * FULL_SCALE, CLOCK_RISE + rise_start, rise_tau)
     falling = first_order(time, FULL_SCALE, -2 * FULL_SCALE, CLOCK_FALL + fall_start, fall_tau)
     output = np.where(time < CLOCK_FALL + fall_start, output, falling)
-    vhi = np.full_like(time, 0.94)
-    lowest = CLOCK_RISE + 0.8e-9
-    after = time >= lowest
-    drop = (time > CLOCK_RISE + 0.5e-9) & ~after
-    vhi[drop] = 0.94 - droop * (time[drop] - CLOCK_RISE - 0.5e-9) / 0.3e-9
-    vhi[after] = 0.94 - droop * np.exp(-(time[after] - lowest) / vhi_tau)
+    vhi = ringing_vhi(time, droop, vhi_tau, vhi_frequency, (CLOCK_RISE, CLOCK_FALL))
+    output *= 1 + LEVEL * (vhi - 0.94) + rate_coupling * np.gradient(vhi, time)
     plus = (FULL_SCALE + output) / 2
     minus = (FULL_SCALE - output) / 2
     table = Table("synthetic", ["time", "i(vsensep)", "i(vsensen)", "v(xcore.vhi)", "v(clk)"],
@@ -81,15 +88,50 @@ def test_step_timing(start, tau):
 
 
 def test_rise_and_fall_kept_apart():
-    table = synthetic_steps(0.6e-9, 100e-12, 0.4e-9, 300e-12, droop=24e-3, vhi_tau=5e-9)
-    figures = step_parameters(table, VDD)
+    table = synthetic_steps(0.6e-9, 100e-12, 0.4e-9, 300e-12, droop=24e-3, vhi_tau=15e-9, vhi_frequency=8e6)
+    figures = step_parameters(table, VDD, LEVEL)
     print(figures)
     assert figures["t_delay"] == pytest.approx(0.6e-9 + 100e-12 * math.log(2), rel=0.01)
     assert figures["tau_out"] == pytest.approx(100e-12, rel=0.01)
     assert figures["t_delay_fall"] == pytest.approx(0.4e-9 + 300e-12 * math.log(2), rel=0.01)
     assert figures["tau_out_fall"] == pytest.approx(300e-12, rel=0.01)
-    assert figures["vhi_droop_per_unit"] == pytest.approx(24e-3 / UNITS, rel=0.01)
-    assert figures["tau_vhi"] == pytest.approx(5e-9, rel=0.01)
+    assert figures["vhi_droop_per_cell"] == pytest.approx(24e-3 / CELLS, rel=0.01)
+    assert figures["tau_vhi"] == pytest.approx(15e-9, rel=0.01)
+    assert figures["f_vhi"] == pytest.approx(8e6, rel=0.01)
+    assert abs(figures["vhi_rate_coupling"]) < 2e-11
+
+
+@pytest.mark.parametrize("droop, tau, frequency", [(18e-3, 22e-9, 10.4e6), (9e-3, 12e-9, 20e6)])
+def test_vhi_ring_known(droop, tau, frequency):
+    time = simulator_grid()
+    vhi = ringing_vhi(time, droop, tau, frequency)
+    response = vhi_response(time, vhi, CLOCK_RISE + 0.5e-9, CLOCK_FALL)
+    print(f"ring: {response['droop'] * 1e3:.3f} mV, {response['tau'] * 1e9:.2f} ns, "
+          f"{response['frequency'] / 1e6:.3f} MHz")
+    assert response["droop"] == pytest.approx(droop, rel=0.01)
+    assert response["tau"] == pytest.approx(tau, rel=0.01)
+    assert response["frequency"] == pytest.approx(frequency, rel=0.01)
+    assert response["rest"] == pytest.approx(0.94, abs=1e-9)
+
+
+def test_vhi_that_never_recovers_fails():
+    time = simulator_grid()
+    vhi = np.where(time < CLOCK_RISE + 0.5e-9, 0.94, 0.92)
+    with pytest.raises(MeasureError, match="does not recover"):
+        vhi_response(time, vhi, CLOCK_RISE, CLOCK_FALL)
+
+
+def test_vhi_that_does_not_ring_fails():
+    time = simulator_grid()
+    pulse = (time > CLOCK_RISE + 0.5e-9) & (time < CLOCK_RISE + 50e-9)
+    with pytest.raises(MeasureError, match="no damped ring"):
+        vhi_response(time, np.where(pulse, 0.92, 0.94), CLOCK_RISE, CLOCK_FALL)
+
+
+def test_flat_vhi_fails():
+    time = simulator_grid()
+    with pytest.raises(MeasureError, match="under 1 mV"):
+        vhi_response(time, np.full_like(time, 0.94), CLOCK_RISE, CLOCK_FALL)
 
 
 def test_output_of_wrong_sign_fails():
@@ -97,32 +139,14 @@ def test_output_of_wrong_sign_fails():
     swapped = Table("swapped", ["time", "i(vsensep)", "i(vsensen)", "v(xcore.vhi)", "v(clk)"],
                     table.data[:, [0, 2, 1, 3, 4]])
     with pytest.raises(MeasureError, match="wrong way"):
-        step_parameters(swapped, VDD)
-
-
-def test_vhi_that_never_recovers_fails():
-    time = simulator_grid()
-    vhi = np.where(time < CLOCK_RISE + 0.5e-9, 0.94, 0.92)
-    with pytest.raises(MeasureError, match="does not recover"):
-        vhi_recovery(time, vhi, CLOCK_RISE, CLOCK_FALL)
-    creeping = np.where(time < CLOCK_RISE + 0.5e-9, 0.94, 0.92 + 1e-3 * (time - CLOCK_RISE) / 20e-9)
-    with pytest.raises(MeasureError, match="does not recover"):
-        vhi_recovery(time, creeping, CLOCK_RISE, CLOCK_FALL)
-
-
-def test_slow_vhi_recovery_extrapolated():
-    table = synthetic_steps(0.5e-9, 120e-12, 0.5e-9, 120e-12, droop=20e-3, vhi_tau=40e-9)
-    droop, tau, extrapolated = vhi_recovery(table.time, table.column("v(xcore.vhi)"), CLOCK_RISE, CLOCK_FALL)
-    assert extrapolated
-    assert droop == pytest.approx(20e-3, rel=1e-3)
-    assert tau == pytest.approx(40e-9, rel=0.01)
+        step_parameters(swapped, VDD, LEVEL)
 
 
 def test_missing_clock_edge_fails():
     table = synthetic_steps(0.5e-9, 120e-12, 0.5e-9, 120e-12)
     table.data[:, 4] = VDD
     with pytest.raises(MeasureError, match="crossing"):
-        step_parameters(table, VDD)
+        step_parameters(table, VDD, LEVEL)
 
 
 def test_crossing_direction():
@@ -211,9 +235,9 @@ def test_garbled_step_table_fails(tmp_path):
 
 def test_step_table_cut_short_fails():
     table = synthetic_steps(0.5e-9, 120e-12, 0.5e-9, 120e-12)
-    short = Table("short", table.names, table.data[table.time < 172e-9])
+    short = Table("short", table.names, table.data[table.time < 255e-9])
     with pytest.raises(MeasureError):
-        step_parameters(short, VDD)
+        step_parameters(short, VDD, LEVEL)
 
 
 def test_command_without_corner_fails(tmp_path):
@@ -226,25 +250,32 @@ def test_command_without_corner_fails(tmp_path):
     assert not (tmp_path / "p.txt").exists()
 
 
-@pytest.mark.parametrize("rise_slope, fall_slope", [(0.12, 0.04), (0.04, 0.12)])
-def test_vhi_coupling_known_slopes(rise_slope, fall_slope):
-    time = np.linspace(140e-9, 190e-9, 5001)
-    rest = 0.94
-    vhi = np.full_like(time, rest)
-    output = np.zeros_like(time)
-    for edge, end, level, slope in ((150e-9, 170e-9, 2e-3, rise_slope), (170e-9, 190e-9, -2e-3, fall_slope)):
-        inside = (time >= edge) & (time < end)
-        droop = -0.018 * np.exp(-(time[inside] - edge) / 18e-9)
-        vhi[inside] = rest + droop
-        output[inside] = level * (1 + slope * droop)
-    coupling, slopes = characterise.vhi_coupling(time, output, vhi, (150e-9, 170e-9), (170e-9, 190e-9), rest)
-    assert slopes[0] == pytest.approx(rise_slope, rel=1e-3)
-    assert slopes[1] == pytest.approx(fall_slope, rel=1e-3)
-    assert coupling == pytest.approx((rise_slope + fall_slope) / 2, rel=1e-3)
+@pytest.mark.parametrize("rise_rate, fall_rate", [(1.2e-9, 0.6e-9), (0.6e-9, 1.2e-9)])
+def test_vhi_rate_coupling_known(rise_rate, fall_rate):
+    time = simulator_grid()
+    vhi = ringing_vhi(time, 18e-3, 22e-9, 10e6, (CLOCK_RISE, CLOCK_FALL))
+    rate = np.gradient(vhi, time)
+    coupling = np.where(time < CLOCK_FALL, rise_rate, fall_rate)
+    level = np.where(time < CLOCK_FALL, FULL_SCALE, -FULL_SCALE)
+    output = level * (1 + LEVEL * (vhi - 0.94) + coupling * rate)
+    joint, tails = vhi_rate_coupling(time, output, vhi, (CLOCK_RISE, CLOCK_FALL), (CLOCK_FALL, time[-1]),
+                                     0.94, LEVEL)
+    print(f"rate coupling {tails[0] * 1e9:.4f} and {tails[1] * 1e9:.4f} ns, joint {joint * 1e9:.4f} ns")
+    assert tails[0] == pytest.approx(rise_rate, rel=0.01)
+    assert tails[1] == pytest.approx(fall_rate, rel=0.01)
+    assert min(rise_rate, fall_rate) < joint < max(rise_rate, fall_rate)
 
 
-def test_vhi_coupling_needs_a_droop():
-    time = np.linspace(140e-9, 190e-9, 5001)
-    with pytest.raises(MeasureError):
-        characterise.vhi_coupling(time, np.full_like(time, 2e-3), np.full_like(time, 0.94),
-                                  (150e-9, 170e-9), (170e-9, 190e-9), 0.94)
+def test_rate_coupling_through_the_step_parameters():
+    table = synthetic_steps(0.5e-9, 120e-12, 0.5e-9, 120e-12, rate_coupling=1.1e-9)
+    figures = step_parameters(table, VDD, LEVEL)
+    assert figures["vhi_rate_coupling"] == pytest.approx(1.1e-9, rel=0.01)
+    assert figures["vhi_rate_coupling_rise"] == pytest.approx(1.1e-9, rel=0.01)
+    assert figures["vhi_rate_coupling_fall"] == pytest.approx(1.1e-9, rel=0.01)
+
+
+def test_vhi_rate_coupling_needs_a_droop():
+    time = simulator_grid()
+    with pytest.raises(MeasureError, match="under 1 mV"):
+        vhi_rate_coupling(time, np.full_like(time, 2e-3), np.full_like(time, 0.94),
+                          (CLOCK_RISE, CLOCK_FALL), (CLOCK_FALL, time[-1]), 0.94, LEVEL)
