@@ -61,6 +61,8 @@ module leesteer_core_model #(
     $fclose(handle);
     if (found != 12 + 3 * CELLS)
       $fatal(1, "model: %s holds %0d of the %0d parameters", path, found, 12 + 3 * CELLS);
+    if (tau_vhi_ns <= 0.0 || omega_vhi <= 0.0)
+      $fatal(1, "model: %s gives vhi no damped ring (tau_vhi and f_vhi must be positive)", path);
   endtask
 
   function automatic int store_cell(input string name, input real value);

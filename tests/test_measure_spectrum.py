@@ -100,11 +100,16 @@ def test_glitch_area(delay):
     assert abs(sampled - 40.0) > 3
 
 
-@pytest.mark.parametrize("cycles", [25, 5])
+@pytest.mark.parametrize("cycles", [25, 5, 51])
 def test_quantiser_floor(cycles):
     floor = quantiser_floor(SAMPLES, cycles)
     print(f"{cycles} cycles: floor {floor['floor_dbc']:.3f} dBc, held {floor['held_floor_dbc']:.3f} dBc")
     assert floor["floor_dbc"] == pytest.approx(STATED_FLOOR, abs=0.05)
+
+
+def test_ten_megahertz_codes_reorder_the_sfdr_record():
+    assert sorted(sine_codes(SAMPLES, 51)) == sorted(sine_codes(SAMPLES, 25))
+    assert list(sine_codes(SAMPLES, 51)) != list(sine_codes(SAMPLES, 25))
 
 
 def test_staircase_reads_held_floor():

@@ -16,6 +16,7 @@ from model.ideal_params import LSB_CURRENT, ideal_parameters  # noqa: E402
 from model.parameters import ParameterError, read_parameters, weight  # noqa: E402
 from model.simulate import SimulationError, run_codes  # noqa: E402
 from model.unit_spread import unit_sigma  # noqa: E402
+from measure.waveform import read_table  # noqa: E402
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
@@ -71,6 +72,73 @@ def test_output_conductance_bends_the_transfer(tmp_path):
     print(f"bent: inl {figures['inl_lsb']:.4f} LSB, expected {expected:.4f}")
     assert expected > 0.05
     assert figures["inl_lsb"] == pytest.approx(expected, rel=0.01)
+
+
+def ring(time, tau, frequency):
+    omega = 2 * math.pi * frequency
+    return np.exp(-time / tau) * (np.cos(omega * time) + np.sin(omega * time) / (omega * tau))
+
+
+def ring_slope(time, tau, frequency):
+    omega = 2 * math.pi * frequency
+    return -np.exp(-time / tau) * (omega + 1 / (omega * tau ** 2)) * np.sin(omega * time)
+
+
+def total_scale(tmp_path, values, code, name):
+    """The model's total output over its final value, after the code steps up from 0 at SWITCH."""
+    parameters = write_parameters(tmp_path / f"{name}.txt", values)
+    table = read_table(run_codes(tmp_path, parameters, [0] * 6 + [code] * 10, name))
+    total = table.column("i(vsensep)") + table.column("i(vsensen)")
+    return table.time, total / total[-1]
+
+
+# Code 6 of the sequence reaches the pins at 190 ns and the cells at the clock fall at 210 ns.
+SWITCH = 210e-9 + 0.5e-9
+
+
+@needs_icarus
+def test_droop_counts_toggled_cells(tmp_path):
+    values = ideal_parameters()
+    values.update(vhi_droop_per_cell=1e-3, tau_vhi=20e-9, f_vhi=10e6, vhi_coupling=1.0)
+    instants = SWITCH + np.array([10e-9, 25e-9, 45e-9])
+    scales = {}
+    for code, cells in ((7, 3), (8, 1)):
+        time, scale = total_scale(tmp_path, values, code, f"code{code}")
+        scales[code] = np.interp(instants, time, scale) - 1
+        expected = -1e-3 * cells * ring(instants - SWITCH, 20e-9, 10e6)
+        print(f"code {code}: droop {scales[code] * 1e3} mV, expected {expected * 1e3} mV")
+        assert scales[code] == pytest.approx(expected, rel=0.01)
+
+    # Three binary cells of 7 units draw three times the droop of one unary cell of 8 units
+    assert scales[7] / scales[8] == pytest.approx(3, rel=0.01)
+
+
+@needs_icarus
+def test_rate_coupling_follows_the_slope(tmp_path):
+    values = ideal_parameters()
+    values.update(vhi_droop_per_cell=0.5e-3, tau_vhi=20e-9, f_vhi=10e6, vhi_rate_coupling=1e-9)
+    time, scale = total_scale(tmp_path, values, 255, "rate")
+    droop = 34 * 0.5e-3
+    instants = SWITCH + np.array([8e-9, 20e-9, 40e-9])
+    expected = -1e-9 * droop * ring_slope(instants - SWITCH, 20e-9, 10e6)
+    found = np.interp(instants, time, scale) - 1
+    print(f"rate coupling: {found} against {expected}")
+    assert found == pytest.approx(expected, rel=0.02)
+
+    # The drop at the edge takes back the charge that the recovery gives, so the sum is near zero
+    inside = (time > SWITCH - 2e-9) & (time < SWITCH + 150e-9)
+    charge = np.sum(scale[inside] - 1) * (time[1] - time[0])
+    print(f"net charge {charge:.3e} s against {1e-9 * droop:.3e} s for the drop alone")
+    assert abs(charge) < 0.02 * 1e-9 * droop
+
+
+@needs_icarus
+def test_parameters_without_a_ring_fail(tmp_path):
+    values = ideal_parameters()
+    values["f_vhi"] = 0.0
+    parameters = write_parameters(tmp_path / "flat.txt", values)
+    with pytest.raises(SimulationError):
+        run_codes(tmp_path, parameters, range(4), "ramp")
 
 
 @needs_icarus
