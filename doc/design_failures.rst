@@ -444,3 +444,71 @@ to a change of load. For that long after the load steps up, vhi sits up to about
 DC level, as it would with a servo of the crossover gain alone, so the DC margins above hold for a
 square wave that lasts longer than a few microseconds. Wake-up did not get longer at any corner, settling is unchanged, and the vhi
 droop on full-scale steps grew by about 1 mV. The README gives those figures.
+
+Model spur off its fitting record
+---------------------------------
+The model of commit 449bc02 scaled both outputs by 1 + vhi_coupling x droop, with the droop a
+single exponential per toggled unit and vhi_coupling the mean of level fits to the tails of the
+full-scale rise and fall. That term agreed with the sfdr record at typical (85.34 against
+84.42 dBc with the ideal codes fitted out), which it had been chosen on. On a record of 51 cycles
+in 256 updates (9.96 MHz) at typical the transistors gave 74.89 dBc and the model 80.49 dBc, both
+in bin 103, the third harmonic, so the model was 5.6 dB short (scratch transistor run of the
+model bench's netlist and scratch model runs, extracted matrix).
+
+The residuals of both records were compared before anything was changed. Every bin of the
+fitted-out residual but the third harmonic agreed between model and transistors in magnitude and
+phase, so the static cell errors were right. The third harmonic differed in phase as well, by about
+110 deg on the 4.88 MHz record, where the magnitudes happened to agree. The transistors' own vhi,
+saved in the same records, showed three faults in the model's droop and coupling:
+
+- A least-squares fit of vhi to one response per update, scaled by what toggles, left half the
+  residual when scaled by toggled cells (145 and 250 uV rms on the two records) as when scaled by
+  toggled units (281 and 331 uV). The fit gave 0.51 to 0.55 mV a cell, against 0.54 mV from the
+  full-scale step (18.4 mV over 34 cells), because a binary cell's driver draws the gate charge of
+  a unary one.
+- After one full-scale edge held for 400 ns (scratch deck), vhi recovers in about 30 ns,
+  overshoots by 2.0 mV near 45 ns and settles by 80 ns, the same on the rise and the fall. This is
+  the servo's damped pole pair, not an exponential. The model's droop had half the transistors'
+  second harmonic content at 2f (1.53 against 1.91 mV at 4.88 MHz) and twice their mean.
+- Over the tails of that edge a fit of the output to the level and the rate of vhi left 4 to 6
+  times less residual than a fit to the level alone, with the same figures on the rise and the
+  fall. A level fit alone moved from -0.03 to +0.10 per volt with the window, which is why the
+  rise and fall of the 20 ns step deck had given 0.121 and 0.041 per volt. The switches'
+  common-source nodes follow vhi, and charging them draws C dV/dt through the on switches (about
+  65 fF a unary cell for the 1.06 ns found below).
+
+With the transistors' own vhi put into the old coupling, no level coupling matched both records
+(about 0.07 per volt at 4.88 MHz and 0.13 per volt at 9.96 MHz), while a rate coupling alone
+matched both at 1.1 to 1.2 ns. The model now adds for each edge a droop of vhi_droop_per_cell
+times the cells that toggle, shaped as the pole pair of tau_vhi and f_vhi, and scales both outputs
+by 1 + vhi_coupling x droop + vhi_rate_coupling x d(droop)/dt. The characteriser fits the pole
+pair to vhi after the rise of the steps deck, which now holds each full-scale step for 100 ns,
+takes the level coupling from the DC deck's 20 mV lower gate level and fits the rate coupling to
+both step tails with that level fixed. Two other sources of the coupling were tried first:
+
+1. Level and rate both fitted to the tails (0.034 per volt and 1.46 ns at typical) gave 80.8 dBc
+   at 4.88 MHz, 3.6 dB past the transistors. The free level took up a slow tail that is not vhi's
+   (the output sits 0.3 uA low 50 to 80 ns after the edge while vhi is 1.5 mV high).
+2. A scratch variant of the DC deck that ramps the gate level by 20 mV over 20 ns gave 0.004 per
+   volt and 0.82 ns (0.92 ns falling, 0.75 ns rising), and with them the model was 3.1 and 2.7 dB
+   short at 4.88 and 9.96 MHz.
+
+The figures of the kept model come from ``signoff sim signoff/leesteer.toml model --corner typ``
+and ``signoff sim benches/model_corners.toml model_10m --corner slow`` started on commit e393751
+and ``--corner fast`` on commit af59c55, which adds only a parameter check to the model (extracted
+matrix, the other blocks as schematics). ``make model-corners`` runs the last two. Fitted-out
+spurs in dBc:
+
+==========================  ===========  =====  =====  ========
+Record and corner           Transistors  Model  Delta  Bin
+==========================  ===========  =====  =====  ========
+4.88 MHz, typ               84.42        84.80  0.38   75
+9.96 MHz, typ               74.89        75.83  0.93   103
+9.96 MHz, slow              74.66        75.00  0.35   103
+9.96 MHz, fast              75.47        77.94  2.47   103
+==========================  ===========  =====  =====  ========
+
+At fast the step tails give a rate coupling of 0.90 ns, while the record would be matched near
+1.4 ns, so the fast figure keeps the least margin. The model's INL over the ramp moved to 0.047,
+0.056 and 0.037 LSB at typical, slow and fast (``make model-spectra`` on af59c55), against the
+transistors' 0.045, 0.061 and 0.038 LSB.
