@@ -494,10 +494,9 @@ both step tails with that level fixed. Two other sources of the coupling were tr
    short at 4.88 and 9.96 MHz.
 
 The figures of the kept model come from ``signoff sim signoff/leesteer.toml model --corner typ``
-and ``signoff sim benches/model_corners.toml model_10m --corner slow`` started on commit e393751
-and ``--corner fast`` on commit af59c55, which adds only a parameter check to the model (extracted
-matrix, the other blocks as schematics). ``make model-corners`` runs the last two. Fitted-out
-spurs in dBc:
+and ``signoff sim benches/model_corners.toml model_10m --corner slow`` and ``--corner fast`` on
+commit 9cf7b75 (extracted matrix, the other blocks as schematics). ``make model-corners`` runs the
+last two. Fitted-out spurs in dBc:
 
 ==========================  ===========  =====  =====  ========
 Record and corner           Transistors  Model  Delta  Bin

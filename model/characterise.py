@@ -16,7 +16,6 @@ from measure.waveform import MeasureError, check_density, interval_averages, rea
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 CELLS = 34
-UNITS = 255
 NUDGE = 0.02
 RISE_EDGE = 150e-9
 FALL_EDGE = 250e-9
