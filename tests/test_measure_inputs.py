@@ -21,6 +21,9 @@ ARGUMENTS = {
                  "--cycles", "1", "--points", "1"],
     "settling": ["--column", "v(outp)", "--edges", "1n", "--window", "2n", "--final", "1n",
                  "--tolerance", "0.01"],
+    "burst": ["--margin", "v(outp)", "--load", "v(outn)", "--first", "3n", "--last", "4n",
+              "--period", "1n", "--lead", "0.5n", "--after", "2n", "--load-min", "0.1",
+              "--load-max", "1"],
 }
 
 FAULTS = [
