@@ -42,7 +42,8 @@ signoff:
 sfdr: all
 	$(SIGNOFF) sim signoff/leesteer.toml sfdr --corner typ
 
-# Run the short benches at the supply and temperature crossings, then linearity at the worst one
+# Run the short benches and the burst at the supply and temperature crossings, then linearity at
+# the worst one
 # The target sits outside CI. Linearity runs even when a short bench misses, and the target
 # still fails at the end.
 CROSSINGS = ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_low_bcs,ff_hot_high_wcs
@@ -51,6 +52,8 @@ crossings: all
 	@status=0; \
 	echo "crossings: short benches at $(CROSSINGS)"; \
 	$(SIGNOFF) sim benches/crossings.toml headroom vhi_loop wakeup steps --corner $(CROSSINGS) --out build/crossings -j 2 || status=1; \
+	echo "crossings: burst at $(CROSSINGS)"; \
+	$(SIGNOFF) sim benches/crossings.toml burst --corner $(CROSSINGS) --out build/crossings_burst -j 2 || status=1; \
 	echo "crossings: linearity at $(CROSSING_WORST)"; \
 	$(SIGNOFF) sim benches/crossings.toml linearity --corner $(CROSSING_WORST) --samples 0 --out build/crossings_linearity -j 1 || status=1; \
 	exit $$status
