@@ -41,16 +41,13 @@ cwire_v2r v2r vss 10f $ estimate
 * vhi servo amplifier
 * xa2 drives the pass mirror, so a rise of v2sense cuts the pass current and vhi falls. xa7 returns
 * 0.7 of the sense side's current to vpass, so the diode carries 0.3 of xa2's current and the pass
-* mirror can be 18 times the diode. xa7 takes its gate through a low-pass near 0.2 MHz. Below it the
-* returned current adds to the signal and the DC gain to the pass current is 1.7 times the crossover
-* gain, which holds vhi from the bleed alone to the full driver load. Above it the loop crosses near
-* 10 MHz as a plain mirror would, and the phase margin keeps clear of the vpass pole.
+* mirror can be 18 times the diode. The returned current adds to the signal at every frequency, so
+* the gain at the crossover equals the DC gain and a step of driver load leaves no slow tail on vhi.
+* The decoupling is sized for that gain, which keeps the crossover near 10 MHz.
 xa1 vmir v2sense vtail vss sg13_lv_nmos w=10u l=0.5u m=6 $ sense input, lowest Vt at L = 0.5u, wide so that vtail stays at 0.13 V at ss and -20 C
 xa2 vpass v2t vtail vss sg13_lv_nmos w=10u l=0.5u m=6 $ target input
 xa10 vmir vmir vdd vdd sg13_lv_pmos w=10u l=2u m=3 $ sense side diode
-xa7 vpass vslow vdd vdd sg13_lv_pmos w=7u l=2u m=3 $ 0.7 of the sense current, fingers as xa10
-xr7 vmir vslow vss rhigh w=0.5u l=100u $ about 300 kohm
-xc7 vdd vslow vdd vdd sg13_lv_pmos w=10u l=4u m=5 $ about 2 pF to vdd, so xa7 holds its Vsg when vdd moves
+xa7 vpass vmir vdd vdd sg13_lv_pmos w=7u l=2u m=3 $ 0.7 of the sense current, fingers as xa10
 xa4 vpass vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=2 $ pass mirror diode
 
 * amplifier tail
@@ -63,7 +60,7 @@ xa3 vtail vtb vss vss sg13_lv_nmos w=20u l=2u m=12 $ tail, about 47 uA, W/L = 10
 * The pass device runs in weak inversion, where its saturation voltage is lowest (about 4 kT/q).
 xa5 vhi vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=36 $ pass, 18 times the diode; PMOS over 15u a finger models wrongly
 xa6 vhi vb1 vss vss sg13_lv_nmos w=3u l=4u m=8 $ bleed, 62.5 uA, off with vb1 in power-down
-xcdec vhi vss cap_cmim w=70u l=70u $ vhi decoupling, about 7.5 pF
-xcmos vss vhi vss vss sg13_lv_nmos w=10u l=4u m=100 $ thin-oxide decoupling, about 50 pF at 1 V, placed under the MIM capacitor
+xcdec vhi vss cap_cmim w=85u l=85u $ vhi decoupling, about 11 pF
+xcmos vss vhi vss vss sg13_lv_nmos w=10u l=4u m=180 $ thin-oxide decoupling, about 90 pF at 1 V, placed under the MIM capacitor
 cwire_vhi vhi vss 100f $ vhi route to 34 drivers, estimate
 .ends bias_gen
