@@ -11,8 +11,8 @@ cref vdd iref 1p
 
 * clock, power-down low, code 0 up to 130 ns, then 255 and 0 in turn every period
 * Every cell toggles at each falling clk edge from 150 ns to 450 ns, and code 0 then holds for 2 us.
-* The lowest margin comes one period after the first toggle with either servo, so 16 toggles are
-* enough to hold it.
+* The lowest margin comes within four periods of the first toggle at every corner and crossing,
+* and a burst of 50 toggles gave the same figure, so 16 toggles hold it.
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 vpd pd_src 0 0
 vcode0 code_src0 0 pulse(0 {vdd} 130n 100p 100p 19.9n 40n 8)
@@ -30,6 +30,8 @@ vcode7 code_src7 0 pulse(0 {vdd} 130n 100p 100p 19.9n 40n 8)
 tran 0.5n 2452n 0 2n
 
 * take the lowest cascode margin of the 31 unary cells at each time point
+* measure.burst then reads it 0.5 ns before each falling clk edge, when the outputs are read. The
+* few nanoseconds after each edge are left out, because the switching glitch drops V2 there.
 let lowest = @n.xcore.xarray.xsteer.xc3.nsg13_lv_nmos[vds] - @n.xcore.xarray.xsteer.xc3.nsg13_lv_nmos[vdss]
 let margin = @n.xcore.xarray.xsteer.xc4.nsg13_lv_nmos[vds] - @n.xcore.xarray.xsteer.xc4.nsg13_lv_nmos[vdss]
 let lowest = (lowest + margin - abs(lowest - margin)) / 2
