@@ -444,3 +444,80 @@ to a change of load. For that long after the load steps up, vhi sits up to about
 DC level, as it would with a servo of the crossover gain alone, so the DC margins above hold for a
 square wave that lasts longer than a few microseconds. Wake-up did not get longer at any corner, settling is unchanged, and the vhi
 droop on full-scale steps grew by about 1 mV. The README gives those figures.
+
+Cascode margin after a full-scale burst
+---------------------------------------
+The servo of the previous section returned its sense current through a 0.2 MHz low-pass, so its
+gain at the crossover was 1/1.7 of its DC gain. When the drivers' load on vhi stepped up, vhi
+first fell to the level that the crossover gain holds and then recovered over about 1 us as the
+low-pass caught up. The DC rows, which load vhi with 60 uA, never see that part.
+
+The burst bench (benches/burst.sp) runs the whole macro through 16 toggles of a full-scale square
+wave at 25 MHz and then holds code 0 for 2 us. It takes the lowest cascode margin (vds - vdsat)
+of the 31 unary cells 0.5 ns before each falling clk edge, when the outputs are read. The first
+run of it, with a burst of 50 toggles (1 us) on the servo with the low-pass, gave these figures
+(``signoff sim`` of a scratch copy of the bench with 25 code pulses and a 3.15 us stop, typ and
+slow, circuit of commit 449bc02, extracted matrix):
+
+* Before the burst the margin was 69.8 mV at typ and 64.1 mV at slow.
+* It was lowest one period after the first toggle, at 62.4 mV and 56.5 mV.
+* At slow it then rose with the low-pass, from 57.6 mV after three periods to 60.9 mV at the end
+  of the burst.
+* After the burst vhi overshot and the margin reached 67.6 mV at slow, and it had still not come
+  back to 64.1 mV 2 us later.
+
+The lowest point therefore lies above the 50 mV of the headroom budget at those corners, because
+vhi is near the top of its recovery when the outputs are read. Still, the servo held vhi about
+4 mV lower during the first microsecond than it did later, and the margin dipped 7.5 mV.
+
+The servo now takes xa7's gate straight from the sense diode, so the returned current acts at
+every frequency and the crossover gain equals the DC gain. That gain is 1.7 times the former
+crossover gain. With the former decoupling it raised the crossover at fast to 12.7 MHz and left
+38.9 deg of phase margin (vhi_loop on a scratch copy of commit 4e23e80 with the former
+capacitors), so the vhi decoupling grew by the same factor to keep the crossover near 9 MHz
+(thin-oxide capacitor from 100 to 180 fingers, MIM capacitor from 70 to 85 um square, about
+100 pF in all). With the larger capacitor the servo slews vhi more slowly after power-down, and
+wake-up grew to 184.2 ns at fast and 189.8 ns at ff, 1.08 V, 85 C. The vhi precharge follower
+and its switch in power_down were therefore made 1.7 times wider (34/1 um and 7/0.13 um). The
+operating points did not move, and the servo errors stayed within 0.4 mV. The DC loop gain at
+fast fell from 44.3 to 41.9 dB with the bleed alone and from 42.2 to 40.6 dB with the load,
+because the larger thin-oxide capacitor's gate leakage loads vhi at 85 C (the scratch copy with
+the former capacitors keeps 44.3 dB), and it stayed within 0.5 dB at typ and slow.
+
+The same long burst on the new servo gave 64.9 mV at typ and 59.2 mV at slow, again one period
+after the first toggle, and the margin then stayed flat within 0.1 mV to the end of the burst. It
+was back at its level before the burst within one period after the burst. The bench's burst of
+16 toggles gives the same lowest figures at the same instant, so it holds the lowest point.
+
+The table compares the two servos. The burst figures of the former servo come from the long burst
+above and from the bench itself on commit f5f888e (fast), and its other figures from the CI run of
+commit 0579100. Those of the new servo come from ``signoff sim signoff/leesteer.toml burst steps
+wakeup vhi_loop sfdr --corner typ,slow,fast`` on commit 4e23e80 (extracted matrix, vhi_loop
+schematic), with the fitted-out spur taken by ``python3 -m measure.spectrum --fitted`` from the
+same sfdr records. SFDR itself stayed at 64.20, 64.16 and 64.25 dBc.
+
+==========================  =====================  =====================
+Figure                      Before, typ/slow/fast  Now, typ/slow/fast
+==========================  =====================  =====================
+burst margin, mV            62.4 / 56.5 / 68.8     64.9 / 59.2 / 71.1
+dip below the level before  7.4 / 7.5 / 7.8        4.8 / 4.8 / 5.0
+vhi droop, mV               24.5 / 24.5 / 25.6     14.7 / 14.6 / 15.4
+settle_fs, ns               1.61 / 1.96 / 1.40     1.63 / 1.97 / 1.43
+wake-up, ns                 150.0 / 149.8 / 179.3  152.7 / 157.6 / 180.0
+phase margin, deg           57.5 / 64.8 / 55.3     56.4 / 62.4 / 55.5
+fitted-out spur, dBc        84.4 at typ            88.6 / 87.0 / 89.1
+==========================  =====================  =====================
+
+At the crossings (``signoff sim benches/crossings.toml burst headroom vhi_loop wakeup steps
+--corner ...``, commit 4e23e80) the burst margin is 56.2 mV at ss, 1.08 V, 85 C, against
+54.4 mV with the former servo, and 55.4 mV at ff, 1.08 V, -20 C. At ss, 1.08 V, 85 C the pass
+device sits in its linear region and the servo has little gain, so the margin there dips by
+8.5 mV and is lowest four periods after the first toggle. Wake-up at ff, 1.08 V, 85 C went from 180.4 ns to 186.1 ns, the closest figure to its
+200 ns limit.
+
+The margin at every time point, droop included, is -72.0, -64.7 and -50.8 mV at typ, slow and
+fast with the new servo, and -76.0 and -69.1 mV at typ and slow with the former one. The low
+switch-gate crossing of the previous sections takes V2 down by up to 190 mV on each update, so
+the cascodes leave saturation for a few nanoseconds after every full-scale edge with either
+servo, and the vhi droop is a small part of that. The burst row therefore samples before each
+edge, and the settle and sfdr rows judge what happens just after it.

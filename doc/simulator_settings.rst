@@ -1,7 +1,7 @@
 Simulator settings
 ==================
 
-The long transient benches (linearity, sfdr, sfdr_1m, steps, wakeup and power) run with
+The long transient benches (linearity, sfdr, sfdr_1m, steps, wakeup, power and burst) run with
 trapezoidal integration at reltol = 1e-3 and a 2 ns cap on the time step
 (``.options method=trap reltol=1e-3`` and ``tran 0.5n TSTOP 0 2n``). The linearity and sfdr
 decks, which the mismatch samples and the model's agreement run repeat, also raise the charge
@@ -392,3 +392,44 @@ fitted out by at most 0.38 dB. Each change is under 1 % of its row's limit or ma
 CPU time per record fell by about 45 %, so the linearity and sfdr decks use chgtol = 1e-13.
 sfdr_1m, steps, wakeup and power keep the default, because they were not compared at slow and
 over the samples.
+
+Burst bench
+-----------
+
+The burst deck reads a margin of a few tens of millivolts, so its loose setting was compared with
+the tight one (gear at reltol = 1e-4 with the 0.5 ns cap that the print step sets) on scratch
+copies of benches/burst.sp that differ only in those two lines (``signoff sim`` at typ and slow,
+commit 4e23e80, extracted matrix).
+
+.. list-table:: burst, tight against loose (mV, s)
+   :header-rows: 1
+
+   * - Run
+     - burst_margin_mv, tight
+     - burst_margin_mv, loose
+     - largest difference of any sample
+     - burst_margin_any_mv, tight
+     - burst_margin_any_mv, loose
+     - CPU s, tight
+     - CPU s, loose
+   * - typ
+     - 64.881
+     - 64.875
+     - 0.012
+     - -74.9
+     - -72.0
+     - 594
+     - 212
+   * - slow
+     - 59.201
+     - 59.204
+     - 0.008
+     - -68.5
+     - -64.7
+     - 627
+     - 205
+
+Every sample taken before a clock edge, the row's figure among them, moved by at most 0.012 mV, and
+the loose setting took about a third of the CPU time, so the burst deck uses it. The lowest point
+of the whole record falls inside a switching glitch, whose depth depends on the time points, and
+it moved by up to 3.8 mV. No row reads it.
