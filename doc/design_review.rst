@@ -254,9 +254,11 @@ benches and scratch copies of them, one at a time.
        crossings (benches/vhi_toggle.sp), so headroom and vhi_loop now load vhi with 60 uA. The
        servo returns 0.7 of its sense current through a 0.2 MHz low-pass, and the pass mirror is
        18 to 1, which gives the DC gain to hold the margins at that load. For about 1 us after a
-       load step vhi sits up to 6 mV below its DC level.
-     - headroom and vhi_loop at every corner and crossing row, and ``signoff sim
-       benches/vhi_toggle.toml vhi_toggle``.
+       load step vhi sat up to 6 mV below its DC level. The low-pass was later removed and the
+       decoupling grown to about 100 pF, so the gain at the crossover now equals the DC gain
+       (Design failures, section Cascode margin after a full-scale burst).
+     - headroom and vhi_loop at every corner and crossing row, the burst row
+       (cascode_saturation_burst), and ``signoff sim benches/vhi_toggle.toml vhi_toggle``.
    * - D3
      - The first cut's CPU cost does not fit the 220 CPU-minute budget.
      - Risks landing on a 2-core machine
