@@ -24,6 +24,9 @@ ARGUMENTS = {
     "wakeup": ["--plus", "v(outp)", "--minus", "v(outn)", "--code", "128", "--level", "6n,8n",
                "--release", "1n", "--window", "8n", "--name", "wake_ns", "--hold", "1n",
                "--tolerance", "0.01"],
+    "burst": ["--margin", "v(outp)", "--load", "v(outn)", "--first", "3n", "--last", "4n",
+              "--period", "1n", "--lead", "0.5n", "--after", "2n", "--load-min", "0.1",
+              "--load-max", "1"],
 }
 
 FAULTS = [
