@@ -25,7 +25,10 @@ measure-tests:
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration, timing each, then list the CPU time by bench
+# At most four simulations run at once. With eight, shared memory bandwidth raised each run's
+# CPU time by up to 60 %.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 signoff:
 	@mkdir -p build/cpu
@@ -33,7 +36,7 @@ signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff: $$config"; \
-	  /usr/bin/time -f "%U %S" -o build/cpu/$$name.time $(SIGNOFF) run $$config || status=1; \
+	  /usr/bin/time -f "%U %S" -o build/cpu/$$name.time $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(PYTHON) benches/cpu_report.py || status=1; \
 	exit $$status
