@@ -142,11 +142,11 @@ vb1, a cascode on vb2 and a binary-1 switch with its gate on vhi) gives the swit
 a follower on vb2 run far below threshold gives the target V2t, one cascode threshold under vb2
 plus a margin. An NMOS pair compares the two and drives a PMOS pass mirror from vdd, whose pass
 device is 18 times its diode. The sense side's diode returns 0.7 of its current to the mirror
-diode, so the pass mirror can be that large at a modest tail current. The return is taken
-through a low-pass near 0.2 MHz (0.14 to 0.27 MHz over the corners), so the DC gain to the pass
-current is 1.7 times the gain at the crossover. A 62.5 uA bleed keeps the pass device
-conducting while every driver is idle, and about 57 pF of MIM and thin-oxide capacitance decouple
-vhi.
+diode, so the pass mirror can be that large at a modest tail current. The return acts at every
+frequency, so the gain at the crossover equals the DC gain and a step of the drivers' load
+leaves no slow tail on vhi. A 62.5 uA bleed keeps the pass device conducting while every driver
+is idle, and about 100 pF of MIM and thin-oxide capacitance decouple vhi and hold the crossover
+near 9 MHz.
 
 The drivers draw their switch-gate charge from vhi. The heaviest pattern is a full-scale square
 wave at 25 MHz (codes 0 and 255 in turn), where every cell toggles at each falling clk edge. The
