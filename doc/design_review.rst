@@ -398,3 +398,26 @@ CI on records and cases that the benches do not use.
        15.2 ns, 60 mV of vhi droop and 55 ps of skew with drivers and decoupling not resized).
        The switching core sized as a whole is later work.
      - The row vhi_pass_saturation_crossings_slow, and steps and driver_check at every corner.
+   * - E4
+     - The servo's slow part acted through a 0.2 MHz low-pass, so for about 1 us after the
+       drivers' load stepped up, vhi and the cascode margins sat up to 6 mV below their DC
+       figures, about 49.5 mV at slow and 46.7 mV at ss, 1.08 V, 85 C by that estimate.
+     - Risks inl and sfdr at slow after a burst
+     - Fixed. The servo returns its sense current without the low-pass, so its gain at the
+       crossover equals its DC gain, and the vhi decoupling grew to about 100 pF to keep the
+       crossover near 9 MHz, with the vhi precharge widened for it. The margin read before each
+       update now dips by about 5 mV one period after the first toggle and stays flat.
+     - The row cascode_saturation_burst (benches/burst.sp, 16 toggles and 2 us after) at every
+       corner, ``make crossings``, and the planted fault vhi_decoupling_gate_on_vss.
+   * - E5
+     - The model's vhi coupling (the mean of the rise and fall fits from the step deck) matched
+       the fitting record only. Near 10 MHz the fitted-out spur was 74.97 dBc on the transistors
+       and 80.52 dBc in the model, 5.5 dB apart, and the datasheet's spurs at slow and fast were
+       the model's alone.
+     - Blocks the model's use for long spectra
+     - Fixed. The droop counts toggled cells and rings as the servo's pole pair, and the outputs
+       follow vhi's rate through a coupling fitted to both step tails. A second record near
+       9.96 MHz is compared at typical in CI and at slow and fast by ``make model-corners``, and
+       the datasheet says which long-record figures are the model's alone.
+     - The row model_spur_agreement_10m at typical. No fault is aimed at it (listed in
+       signoff/pending), because a fault would rerun the 15 CPU-minute model bench.

@@ -204,40 +204,46 @@ signoff/leesteer.toml sfdr --corner typ`, extracted matrix).
 
 ## Crossings
 
-`make crossings` runs headroom, vhi_loop, wakeup and steps at five crossings of the specification's
-ranges, then linearity once at ss, 1.08 V, 85 C. Its corners live in benches/crossings.toml, which
-includes the sign-off configuration, so CI's run never sees them. Rows with an `at` key also run
-their own points at each crossing. The sign-off configuration itself holds the saturation
-margins, the vhi loop and the pass device's margin at the slow corner at both ends of
-temperature and at the fast corner at 1.08 V.
+`make crossings` runs headroom, vhi_loop, wakeup, steps and burst at five crossings of the
+specification's ranges, then linearity once at ss, 1.08 V, 85 C. Its corners live in
+benches/crossings.toml, which includes the sign-off configuration, so CI's run never sees them.
+Rows with an `at` key also run their own points at each crossing. The sign-off configuration
+itself holds the saturation margins, the vhi loop and the pass device's margin at the slow corner
+at both ends of temperature and at the fast corner at 1.08 V.
 
-The margins, the pass margin, the phase margin and the loop gain come from `signoff sim
-benches/crossings.toml headroom vhi_loop --corner ...` on commit 10409d8, with 60 uA on vhi
-(schematic). Wake-up, droop and settle_fs come from the same configuration's wakeup and steps
-benches on the same commit (extracted matrix). The pass margin is taken with the load on, the
-phase margin is the lower of the two loads and the DC loop gain is the one with the load. The
-target exits non-zero, because the pass device's rows miss at ss, 1.08 V, 85 C.
+The margins, the pass margin, the phase margin, the loop gain, the vhi droop, settle_fs and the
+burst margin come from `signoff sim benches/crossings.toml headroom vhi_loop steps burst --corner
+ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_low_bcs,ff_hot_high_wcs` on commit 4e23e80, the servo
+without the low-pass (headroom and vhi_loop schematic, 60 uA on vhi, the rest on the extracted
+matrix). Both wake-up figures come from the same command's wakeup bench on commit d107045, which
+adds the precharge that does not depend on how long pd was held (extracted matrix). The pass
+margin is taken with the load on, the phase margin is the lower of the two loads and the DC loop
+gain is the one with the load. The target exits non-zero, because the pass device's rows miss at
+ss, 1.08 V, 85 C.
 
-| Crossing | Source margin | Cascode margin | Pass margin | Phase margin | DC loop gain | Wake-up | vhi droop | settle_fs |
-|---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 65.0 mV | 52.7 mV | -101.9 mV, missed | 156.1 deg | 4.7 dB | 159.4 ns | 28.8 mV | 2.19 ns |
-| ff, 1.08 V, 85 C | 59.3 mV | 60.7 mV | +5.0 mV | 62.0 deg | 32.5 dB | 180.4 ns | 26.6 mV | 1.62 ns |
-| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 56.3 mV | +25.8 mV | 63.7 deg | 32.8 dB | 179.4 ns | 24.8 mV | 1.82 ns |
-| ff, 1.32 V, 85 C, passives wcs | 63.7 mV | 67.5 mV | +239.9 mV | 56.4 deg | 42.2 dB | 88.0 ns | 25.3 mV | 1.37 ns |
-| ff, 1.08 V, -20 C | 52.9 mV | 52.3 mV | +138.8 mV | 57.1 deg | 40.1 dB | 144.1 ns | 20.4 mV | 1.45 ns |
+| Crossing | Source margin | Cascode margin | Burst margin | Pass margin | Phase margin | DC loop gain | Wake-up | After a 40 ns pd | vhi droop | settle_fs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 65.0 mV | 52.6 mV | 56.2 mV | -101.9 mV, missed | 117.7 deg | 4.7 dB | 157.2 ns | 154.7 ns | 19.2 mV | 2.22 ns |
+| ff, 1.08 V, 85 C | 59.3 mV | 60.2 mV | 63.4 mV | +5.3 mV | 63.0 deg | 31.8 dB | 185.6 ns | 179.3 ns | 16.0 mV | 1.65 ns |
+| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 56.3 mV | 60.1 mV | +25.9 mV | 61.8 deg | 32.8 dB | 177.6 ns | 141.2 ns | 14.8 mV | 1.84 ns |
+| ff, 1.32 V, 85 C, passives wcs | 63.6 mV | 67.0 mV | 69.5 mV | +240.3 mV | 56.1 deg | 40.6 dB | 119.2 ns | 119.8 ns | 15.2 mV | 1.34 ns |
+| ff, 1.08 V, -20 C | 52.9 mV | 52.2 mV | 55.4 mV | +138.9 mV | 55.5 deg | 39.7 dB | 149.2 ns | 127.2 ns | 12.2 mV | 1.46 ns |
 
-Linearity at ss, 1.08 V, 85 C on commit 43812e6 (`signoff sim benches/crossings.toml linearity
---corner ss_hot_low --samples 0`, extracted matrix) gives a full scale of 1.971 mA, an INL of
-0.045 LSB, a DNL of 0.047 LSB and a smallest step of 0.986 LSB, without mismatch. That run
-predates the servo of commit 10409d8. Wake-up at ff, 1.08 V, 85 C is the closest to its limit,
-at 180.4 ns against 200 ns.
+At ss, 1.08 V, 85 C the pass device has little gain left, so the burst margin dips by 8.5 mV
+there and is lowest four periods after the first toggle, where elsewhere it dips by about 5 mV
+one period after it. Wake-up at ff, 1.08 V, 85 C is the closest to its limit, at 185.6 ns against
+200 ns, because the larger vhi decoupling charges more slowly. Linearity at ss, 1.08 V, 85 C on
+commit 43812e6 (`signoff sim benches/crossings.toml linearity --corner ss_hot_low --samples 0`,
+extracted matrix) gives a full scale of 1.971 mA, an INL of 0.045 LSB, a DNL of 0.047 LSB and a
+smallest step of 0.986 LSB, without mismatch. That run predates the servos of commits 10409d8 and
+4e23e80 and was not repeated.
 
 At ss, 1.08 V, 85 C the array needs vhi within about 48 mV of vdd, so the vhi pass device sits
 about 100 mV into its linear region. The loop still regulates there with a small DC gain, and both
 saturation margins hold. This stands open as vhi_pass_saturation_crossings_slow in
-`signoff/pending`, after the three attempts that doc/design_failures.rst records. Four times
-wider switches would close it, and that change needs drivers and decoupling sized for four times
-the gate charge.
+`signoff/pending`, after the three attempts that doc/design_failures.rst records. The best of
+them, switches four times wider, reached +10.4 mV, and that change needs drivers and decoupling
+sized for four times the gate charge.
 
 ## Switch driver
 
@@ -328,8 +334,9 @@ The core follows these equations:
   others, and v0 is the output level at which the cells were characterised.
 - A change of the latched selects moves the outputs t_delay later (t_delay_fall when fewer units
   are on) as a first-order step with the time constant tau_out (tau_out_fall).
-- Each switching edge pulls vhi down by vhi_droop_per_unit times the units that toggle, and the
-  droop decays with tau_vhi. Both outputs scale by (1 + vhi_coupling x droop).
+- Each switching edge starts a droop of vhi_droop_per_cell times the cells that toggle, shaped as
+  the servo's damped pole pair, e^(-t/tau_vhi) (cos wt + sin wt / (w tau_vhi)) with w = 2 pi
+  f_vhi. Both outputs scale by (1 + vhi_coupling x droop + vhi_rate_coupling x d(droop)/dt).
 - While pd is high both outputs carry no current. The bias comes back at once when pd falls, so
   the model does not show the wake-up time, which only the transistor benches give.
 
@@ -342,14 +349,15 @@ The outputs are evaluated on a 78.125 ps grid (256 points an update period), and
 | g_on_K, g_off_K | conductance that cell K presents to the output it is steered to, and to the other one | the same deck, each output raised by 20 mV |
 | r_load, v0 | one rsil load's resistance with 1 mA in it, and the mid-scale output level | the same deck |
 | t_delay, tau_out, t_delay_fall, tau_out_fall | clk pin's fall to 50 % of the differential step, and 10 to 90 % time over ln 9 | benches/model/steps.sp, the first full-scale rise and fall |
-| vhi_droop_per_unit, tau_vhi | vhi's drop over the rising full-scale edge over 255 units, and its time to recover to 1/e | the same deck |
-| vhi_coupling | relative change of the output per volt of vhi droop, fitted to the tail of each step from 3 ns after the edge, mean of rise and fall | the same deck |
+| vhi_droop_per_cell, tau_vhi, f_vhi | vhi's drop over the rising full-scale edge over 34 cells, and the pole pair fitted to its recovery | benches/model/steps.sp, each full-scale step held 100 ns |
+| vhi_coupling | relative change of the output per volt of switch-gate level | benches/model/cells_dc.sp, the gates 20 mV lower |
+| vhi_rate_coupling | relative change of the output per V/s of vhi's slope, fitted to both step tails with vhi_coupling fixed | benches/model/steps.sp |
 
-The DC deck also prints vhi_sensitivity_dc, the cells' relative current change for a 20 mV lower
-switch-gate level (0.013 per volt at typical). The output's tail after a step follows vhi about
-six times as strongly, because the switches' common-source nodes recharge as vhi recovers, so the
-model takes vhi_coupling from the steps. The rise and fall fits differ by a factor of about
-three (0.121 and 0.041 per volt at typical).
+A binary cell's driver draws about the gate charge of a unary one, so the droop counts cells, not
+units. The switches' common-source nodes follow vhi, so the output follows vhi's rate more than its
+level, with the same rate coupling on the rise and the fall. A level coupling fitted to the step
+tails alone moved with the window and matched no two records, which the design failures notes
+describe (Model spur off its fitting record).
 
 The characterised parameters of the CI run of commit 0579100 (extracted matrix, the other blocks
 as schematics):
@@ -375,13 +383,14 @@ blocks as schematics) in the command bench's own folder. Two command benches use
 | Bench | Corners | What it runs | Rows |
 |---|---|---|---|
 | model_cells | typ, slow, fast | characterisation, then the model over the 256-code ramp, measured as the linearity bench is | model_inl, the project's own: the model's INL at most 0.5 LSB |
-| model | typ | characterisation, the sfdr record on the transistors (benches/sfdr.sp), and the same codes on the model | model_agreement (the specification's 3 dB on SFDR) and model_spur_agreement, the project's own: the largest spur with the ideal codes fitted out, within 3 dB |
+| model | typ | characterisation, the sfdr record near 4.88 MHz (benches/sfdr.sp) and a 51-cycle record near 9.96 MHz (benches/model/sfdr_10m.sp) on the transistors, and the same codes on the model | model_agreement (the specification's 3 dB on SFDR), and the project's own model_spur_agreement and model_spur_agreement_10m: the largest spur with the ideal codes fitted out, within 3 dB on each record |
 
 The second row is there because both SFDR figures sit near the record's 8-bit floor of 63.9 dBc,
 where a model with ideal cells would agree too. measure/spectrum.py fits the ideal codes, held
 over each update, to the record with a gain and a delay taken at the fundamental, and reports the
 largest spur of what is left from DC to 25 MHz. At typical the transistors' largest such spur is
-the third harmonic, which the model reproduces only through the vhi droop and its coupling.
+the third harmonic on both records, which the model reproduces only through vhi's ring and the
+rate coupling. The second record was never used to fit a parameter.
 
 The model fault, tests/faults/unary_cell_missing_unit.patch, leaves out the via from one unit's
 drain to its cell's track in layout/source_matrix.py, so the first unary cell, which switches in
@@ -391,6 +400,7 @@ Two make targets use the model outside CI, and their results are recorded in the
 
     make model-spectra   # 4,096-update records at six frequencies from 1 to 24.4 MHz, each corner
     make model-yield     # INL and DNL over 10,000 seeds, unit spread from the mismatch samples
+    make model-corners   # the 9.96 MHz record on transistors and model at slow and fast
 
 On commit 0579100 every long record held an SFDR within 0.06 dB of its record's 8-bit floor
 (64.3 to 68.7 dBc), and all 10,000 seeds met both mismatch limits, with a worst INL of 0.311 LSB

@@ -141,23 +141,33 @@ and with the ideal codes fitted out its largest spur is 85.34 dBc against 84.42 
 third harmonic.
 
 Long records of 4,096 updates from the model, with each corner's parameters (`make
-model-spectra` on commit 0579100, parameters from `signoff sim ... model_cells` of the same
+model-spectra` on commit af59c55, parameters from `signoff sim ... model_cells` of the same
 commit):
 
 | Frequency (MHz) | SFDR typ / slow / fast (dBc) | 8-bit floor of the record (dBc) | Fitted-out spur typ / slow / fast (dBc) |
 |---|---|---|---|
-| 1.01 | 68.36 / 68.35 / 68.37 | 68.40 | 91.0 / 89.3 / 91.9 |
-| 4.99 | 68.69 / 68.69 / 68.68 | 68.67 | 85.1 / 87.9 / 80.9 |
-| 10.00 | 68.28 / 68.27 / 68.28 | 68.30 | 80.5 / 82.3 / 77.4 |
-| 15.00 | 66.99 / 66.98 / 67.00 | 67.03 | 77.8 / 79.5 / 75.1 |
-| 20.01 | 65.71 / 65.70 / 65.72 | 65.76 | 72.9 / 74.8 / 69.7 |
-| 24.40 | 64.33 / 64.32 / 64.33 | 64.38 | 71.1 / 73.0 / 67.3 |
+| 1.01 | 68.36 / 68.35 / 68.37 | 68.40 | 90.9 / 89.3 / 92.8 |
+| 4.99 | 68.69 / 68.69 / 68.68 | 68.67 | 84.5 / 84.9 / 83.8 |
+| 10.00 | 68.28 / 68.27 / 68.29 | 68.30 | 75.9 / 75.1 / 78.0 |
+| 15.00 | 66.99 / 66.98 / 67.00 | 67.03 | 73.6 / 73.0 / 75.8 |
+| 20.01 | 65.72 / 65.71 / 65.73 | 65.76 | 71.3 / 71.3 / 76.9 |
+| 24.40 | 64.35 / 64.33 / 64.35 | 64.38 | 74.7 / 74.2 / 82.0 |
 
 Every record holds the specification's 48 dBc, and none failed. The SFDR lies within 0.06 dB of
 the ideal 8-bit floor of its record, so the quantiser sets it. From 5 MHz up the largest spur with
-the ideal codes fitted out is the third harmonic (aliased above 8.3 MHz), which grows with
-frequency because more units toggle at each update and vhi droops further. It is largest at
-fast, where the vhi coupling is largest.
+the ideal codes fitted out is the third harmonic (aliased above 8.3 MHz). It comes from the ring
+of vhi after each update and the rate at which the switches' source nodes follow it, and it grows
+with frequency because more cells toggle at each update.
+
+Near 10 MHz the model was checked against the transistors at every corner on a 256-update record
+of 51 cycles (9.96 MHz). With the ideal codes fitted out the model gave 75.83, 75.00 and 77.94 dBc
+against 74.89, 74.66 and 75.47 dBc on the transistors at typical, slow and fast (`signoff sim
+signoff/leesteer.toml model --corner typ` and `make model-corners` on commit 9cf7b75, extracted
+array, the servo of that commit). The other frequencies of the table are the model's alone, with
+no transistor check. These records and the table above predate the servo without the low-pass of
+commit 4e23e80. On the merged circuit the typical record gave 78.89 dBc in the model against
+76.96 dBc on the transistors (`signoff sim signoff/leesteer.toml model --corner typ` on commit
+d107045); slow and fast were not repeated.
 
 Over 10,000 seeds at typical (`make model-yield` on commit 0579100) every seed met both of the
 specification's mismatch limits, so the model's yield is 100 % for INL at most 1.0 LSB and DNL at
@@ -241,10 +251,10 @@ model, both the third harmonic.
   linear region, so vhi_pass_saturation stays open there. The loop still regulates with about
   4 dB of DC gain (vhi_loop, schematic) and both saturation margins of the array hold (52.7 mV on
   the cascode, CI run of 0579100).
-- The regulator holds the array's margins at DC with the 60 uA that a full-scale square wave at
-  25 MHz draws from vhi. Its extra DC gain acts below about 0.2 MHz, so for about 1 us after such
-  a load starts, vhi and the cascode margins sit up to about 6 mV below their DC values (scratch
-  runs of the vhi_toggle bench and of vhi_loop on commit 10409d8, extracted array and schematic).
+- When a full-scale square wave at 25 MHz starts, the cascode margin read before each update
+  dips by about 5 mV one period after the first toggle (8.5 mV at ss, 1.08 V, 85 C) and then stays
+  flat, because the regulator's gain at its crossover equals its DC gain. The burst row holds it
+  above 50 mV at every corner.
 - The switch gates cross at 0.62 to 0.69 of vhi, so both switches of a cell are nearly off at the
   crossing and the cell's common-source node dips on each switching. A higher crossing was
   reached in three recorded attempts but not adopted, because the best one removed the latch
