@@ -520,10 +520,15 @@ Draw the source matrix (build/layout/source_matrix.gds, never committed):
 
     make layout
 
-Run the short benches at the crossings and linearity at the worst one (about 20 minutes on
-8 cores, outside CI):
+Run the short benches and the burst at the crossings and linearity at the worst one (about
+30 minutes on 8 cores, outside CI):
 
     make crossings
+
+Hold every code in one DC sweep at typical, the static reference of the linearity ramp (about
+one CPU-minute, outside CI):
+
+    make held-codes
 
 Run the logic through the stock OpenROAD flow and print its routing and slack figures (about one
 CPU-minute):
@@ -562,8 +567,8 @@ needs, calls `make test` and prints `signoff/pending`.
 | rtl/ | the decoder, register and reset synchroniser, their Icarus benches, synthesis and the d_cosim wrapper |
 | model/ | the real-number SystemVerilog model, its testbenches, the characteriser and the model benches and targets |
 | flow/ | the OpenROAD flow script for the logic, its settings, constraints, track and routing set-up, and the timing report |
-| benches/ | the ngspice decks of the sign-off, the model's characterisation decks (benches/model), their shared harness, `make_sine.py` (the sine code sources), the crossings configuration, the square-wave load bench with its configuration and the CPU report |
-| measure/ | INL and DNL, coherent SFDR and settling, with `python3 -m measure.NAME --help` |
+| benches/ | the ngspice decks of the sign-off, the model's characterisation decks (benches/model), their shared harness, `make_sine.py` (the sine code sources), the crossings, model-corners and held-code configurations, the held-code sweep, the square-wave load bench with its configuration and the CPU report |
+| measure/ | INL and DNL (from a ramp or held codes), coherent SFDR, settling, wake-up and the burst margin, with `python3 -m measure.NAME --help` |
 | tests/ | pytest tests of the measurement code, the model and its characteriser and the matrix placement, their input cases, and the planted faults |
 | signoff/ | the sign-off configurations of the macro and the drawn matrix, the specification's locked limits, and the open items |
 | doc/ | the datasheet and its plot script, the design review table, the design failures met so far, the simulator-setting comparison and the matrix plot |
