@@ -419,5 +419,5 @@ CI on records and cases that the benches do not use.
        follow vhi's rate through a coupling fitted to both step tails. A second record near
        9.96 MHz is compared at typical in CI and at slow and fast by ``make model-corners``, and
        the datasheet says which long-record figures are the model's alone.
-     - The row model_spur_agreement_10m at typical. No fault is aimed at it (listed in
-       signoff/pending), because a fault would rerun the 15 CPU-minute model bench.
+     - The row model_spur_agreement_10m at typical, and the planted fault
+       model_rate_after_store, which drops the rate coupling from the model.

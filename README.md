@@ -48,80 +48,92 @@ and a half periods plus one driver delay.
 
 ## Results
 
-The typical, slow and fast columns come from the CI run of commit 0579100 (`.ci/run` on a fresh
-clone with an empty HOME, 33 min 43 s on 8 cores, exit 0). `signoff run signoff/leesteer.toml`
-ended in SIGNOFF OPEN with 34 of 35 spec items met and all three faults caught, and `signoff run
-signoff/source_matrix.toml` ended in SIGNOFF PASS. The one spec item missed is
+The typical, slow and fast columns come from the CI run of commit a2c389c (`.ci/run` on a fresh
+clone with an empty HOME, on 8 cores with four simulations at a time). `signoff run
+signoff/leesteer.toml` ended in SIGNOFF OPEN with 37 of 38 spec items met and FAULTS_LINE, and
+`signoff run signoff/source_matrix.toml` ended in SIGNOFF PASS. The one spec item missed is
 vhi_pass_saturation_crossings_slow at 85 C, which signoff/pending lists.
 
-Every whole-circuit bench (linearity, steps, sfdr, sfdr_1m, wakeup, pd_current, power,
-driver_check and the model's characterisation) simulates the extracted source matrix
+Every whole-circuit bench (linearity, mismatch, steps, burst, sfdr, sfdr_1m, wakeup, pd_current,
+power, driver_check and the model's characterisation) simulates the extracted source matrix
 (capacitance only, 324 devices) with every other block as a schematic. signoff's table calls
 these rows "met on the schematic" because the other blocks are schematics, while its netlist
-folder holds source_matrix as "extracted by Magic". The mismatch rows run on the same netlist, so
-each of the 255 drawn units takes its own mismatch draw, where the schematic's cells of m = 1 to 8
-took one draw for each cell. That adds only wiring capacitance and leaves the spread of each
-cell's current unchanged. headroom and vhi_loop build their own one-cell circuit and bias_gen, so
-they are schematic. The model rows come from the real-number model with parameters from the same
-run's block simulations.
+folder holds source_matrix as "extracted by Magic". The mismatch bench runs the linearity ramp on
+the same netlist, so each of the 255 drawn units takes its own mismatch draw, where the
+schematic's cells of m = 1 to 8 took one draw for each cell. That adds only wiring capacitance and
+leaves the spread of each cell's current unchanged. headroom and vhi_loop build their own
+one-cell circuit and bias_gen, so they are schematic. The model rows come from the real-number
+model with parameters from the same run's block simulations.
 
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | full_scale_typ, full_scale | full-scale current (linearity) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.030 mA | 1.968 mA | 2.084 mA |
-| monotonic | smallest step (linearity) | at least 0 LSB | 0.984 LSB | 0.981 LSB | 0.990 LSB |
-| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.045 LSB | 0.061 LSB | 0.038 LSB |
-| inl_mismatch | INL, worst of 8 samples (linearity) | at most 1.0 LSB | 0.150 LSB (sample 3) | not run | not run |
-| dnl_mismatch | DNL, worst of 8 samples (linearity) | at most 0.5 LSB | 0.130 LSB (sample 7) | not run | not run |
-| settle | worst code step to 0.5 LSB (steps) | at most 20 ns | 1.61 ns | 1.96 ns | 1.40 ns |
-| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.20 dBc | 64.16 dBc | 64.24 dBc |
-| wakeup | PD release to both outputs within 1 LSB (wakeup) | at most 200 ns | 150.0 ns | 149.8 ns | 179.3 ns |
-| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 5.74 uA |
+| monotonic | smallest step (linearity) | at least 0 LSB | 0.987 LSB | 0.982 LSB | 0.992 LSB |
+| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.042 LSB | 0.058 LSB | 0.036 LSB |
+| inl_mismatch | INL, worst of 8 samples (mismatch) | at most 1.0 LSB | 0.151 LSB (sample 3) | not run | not run |
+| dnl_mismatch | DNL, worst of 8 samples (mismatch) | at most 0.5 LSB | 0.128 LSB (sample 7) | not run | not run |
+| settle | worst code step to 0.5 LSB of its code's level (steps) | at most 20 ns | 1.64 ns | 1.98 ns | 1.45 ns |
+| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.20 dBc | 64.16 dBc | 64.25 dBc |
+| wakeup | PD release to both outputs within 1 LSB of the run's own code-128 level (wakeup) | at most 200 ns | 151.1 ns | 157.6 ns | 179.3 ns |
+| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 6.12 uA |
 | power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.18 mW | not run | not run |
-| vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 57.5 deg | 64.8 deg | 55.3 deg |
-| model_agreement | model SFDR against transistor SFDR (model) | at most 3 dB at typ | 0.005 dB | not run | not run |
+| vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 56.4 deg | 62.4 deg | 55.5 deg |
+| model_agreement | model SFDR against transistor SFDR (model) | at most 3 dB at typ | 0.012 dB | not run | not run |
 | logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0 | 0, 0 | | |
 | logic_slack_slow, logic_slack_fast | worst setup or hold slack, 5 % derate (logic_flow) | at least 0 ns | 0.296 ns (slow Liberty), 0.124 ns (fast Liberty) | | |
 | logic_routing | detailed-routing violations (logic_flow) | 0 | 0 | | |
-| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.48 dBc | not run | not run |
-| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.61 ns | 1.96 ns | 1.40 ns |
+| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.47 dBc | not run | not run |
+| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.64 ns | 1.98 ns | 1.45 ns |
 
-The model bench gave 64.197 dBc on the transistors and 64.201 dBc on the model, and with the
-ideal codes fitted out 84.42 dBc and 85.34 dBc, both in bin 75, the third harmonic.
+The model bench gave 64.199 dBc on the transistors and 64.187 dBc on the model near 4.88 MHz, and
+63.954 and 63.952 dBc near 9.96 MHz. With the ideal codes fitted out it gave 88.61 and 88.72 dBc
+(bin 75) and 76.96 and 78.89 dBc (bin 103), each the third harmonic.
 
 The project's own rows, from the same run:
 
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | iref_pin_in_pd | iref pin voltage in power-down (wakeup) | at most 1.08 V | 10.0 mV | 11.9 mV | 10.2 mV |
-| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 62.7 mV | 62.7 mV | 63.8 mV |
-| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 62.0 mV | 55.5 mV | 68.8 mV |
-| vhi_pass_saturation | pass device margin to saturation (vhi_loop) | at least 0 mV | 141.0 mV | 25.8 mV | 240.0 mV |
-| driver_skew | spread of the 34 crossings (driver_check) | at most 20 ps | 1.9 ps | 6.0 ps | 8.3 ps |
-| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 157.0 ps | 278.1 ps | 101.9 ps |
-| driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.07 mV | 0.03 mV | 0.19 mV |
-| model_inl | the model's INL over the ramp (model_cells) | at most 0.5 LSB | 0.040 LSB | 0.049 LSB | 0.030 LSB |
-| model_spur_agreement | fitted-out spur, model against transistors (model) | at most 3 dB at typ | 0.93 dB | not run | not run |
+| wakeup_after_pulse | release of a 40 ns pd pulse on a running macro to both outputs within 1 LSB of the level before it (wakeup) | at most 200 ns | 131.3 ns | 152.7 ns | 179.2 ns |
+| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 62.7 mV | 62.7 mV | 63.7 mV |
+| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 61.9 mV | 55.4 mV | 68.4 mV |
+| cascode_saturation_burst | lowest unary cascode margin 0.5 ns before each falling clk edge, 16-toggle full-scale burst and 2 us after (burst) | at least 50 mV | 64.9 mV | 59.2 mV | 71.1 mV |
+| vhi_pass_saturation | pass device margin to saturation (vhi_loop) | at least 0 mV | 141.1 mV | 25.9 mV | 240.3 mV |
+| driver_skew | spread of the 34 crossings (driver_check) | at most 20 ps | 2.0 ps | 5.6 ps | 8.1 ps |
+| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 156.9 ps | 278.1 ps | 101.9 ps |
+| driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.08 mV | 0.03 mV | 0.20 mV |
+| model_inl | the model's INL over the ramp (model_cells) | at most 0.5 LSB | 0.045 LSB | 0.054 LSB | 0.035 LSB |
+| model_spur_agreement | fitted-out spur near 4.88 MHz, model against transistors (model) | at most 3 dB at typ | 0.11 dB | not run | not run |
+| model_spur_agreement_10m | fitted-out spur near 9.96 MHz, model against transistors (model) | at most 3 dB at typ | 1.93 dB | not run | not run |
 | *_crossings_slow | margins and phase margin at slow, 85 C | as above | | see Crossings | |
 | *_crossings_fast | margins and phase margin at fast, 1.08 V | as above | | | see Crossings |
 
-At the rows' own `at` points the same run gave a cascode margin of 52.7 mV at ss, 1.08 V, 85 C,
-a source margin of 59.3 mV at ff, 1.08 V, 85 C, and phase margins of 156.1 deg and 62.0 deg
-there. The pass device margin is +5.0 mV at ff, 1.08 V, 85 C and -101.9 mV at ss, 1.08 V, 85 C,
+At the rows' own `at` points the same run gave a cascode margin of 52.6 mV at ss, 1.08 V, 85 C,
+a source margin of 59.3 mV at ff, 1.08 V, 85 C, and phase margins of 117.7 deg and 63.0 deg
+there. The pass device margin is +5.3 mV at ff, 1.08 V, 85 C and -101.9 mV at ss, 1.08 V, 85 C,
 the item that stays open.
 
-The eight mismatch samples gave INL of 0.094, 0.131, 0.150, 0.100, 0.119, 0.117, 0.118 and
-0.100 LSB and DNL of 0.092, 0.096, 0.062, 0.064, 0.094, 0.101, 0.130 and 0.099 LSB.
+The eight mismatch samples gave INL of 0.093, 0.130, 0.151, 0.099, 0.118, 0.115, 0.118 and
+0.099 LSB and DNL of 0.091, 0.096, 0.063, 0.063, 0.092, 0.100, 0.128 and 0.097 LSB.
 
 The power, 3.18 mW, splits into 2.44 mW for the outputs, 0.68 mW for bias (which also feeds the
 switch gates through vhi), 0.05 mW for the logic and 0.01 mW for the drivers' own supply. The
-power-down current splits into 2.85 uA for power_down, 1.15 uA through the outputs, 1.09 uA for
+power-down current splits into 3.23 uA for power_down, 1.15 uA through the outputs, 1.09 uA for
 the logic, and 0.53 and 0.13 uA for bias_gen and the drivers. Most of power_down's share is the
-servo tail's leakage through the pull-up that holds vpass at vdd. Both benches print the bench's
-input buffers and reference apart, and leave them out.
+servo tail's leakage through the pull-up that holds vpass at vdd, and about 0.37 uA is the gate
+leakage of the precharge delay capacitor, which is held charged from vdd in power-down. Both
+benches print the bench's input buffers and reference apart, and leave them out.
 
-The steps bench also prints the droop of vhi over the full-scale edges: 24.5, 24.5 and 25.6 mV
-at typical, slow and fast. The driver_check bench puts the switch-gate crossing at 0.62, 0.69
-and 0.64 of vhi, with a driver delay of 534, 823 and 398 ps from the clk pin's falling edge.
+The wake-up measure averages both outputs over four clock periods at code 128 (460 to 540 ns) and
+checks that they sum to 1.8 to 2.2 mA and differ by 1 +- 0.5 LSB before it times each release
+against that level. The steps measure judges each edge against the mean level of the other
+windows at the same code. Both fail when an output never leaves its band or never comes back.
+
+The steps bench also prints the droop of vhi over the full-scale edges: 14.7, 14.6 and 15.3 mV
+at typical, slow and fast. The burst bench's margin dips by 4.8 mV at typical from its level
+before the burst, and the pass current rises by 52.3 uA over the burst. The driver_check bench
+puts the switch-gate crossing at 0.63, 0.69 and 0.65 of vhi, with a driver delay of 533, 820 and
+397 ps from the clk pin's falling edge.
 
 The headroom bench gives these operating points (V, one unary cell at full scale with 60 uA on
 vhi, schematic, `signoff sim signoff/leesteer.toml headroom vhi_loop --corner typ,slow,fast` on
