@@ -136,16 +136,15 @@ puts the switch-gate crossing at 0.63, 0.69 and 0.65 of vhi, with a driver delay
 397 ps from the clk pin's falling edge.
 
 The headroom bench gives these operating points (V, one unary cell at full scale with 60 uA on
-vhi, schematic, `signoff sim signoff/leesteer.toml headroom vhi_loop --corner typ,slow,fast` on
-commit 10409d8):
+vhi, schematic, same run):
 
 | Node | Typical | Slow | Fast |
 |---|---|---|---|
-| V2, switch source | 0.542 | 0.482 | 0.619 |
-| V3, source drain | 0.299 | 0.268 | 0.342 |
+| V2, switch source | 0.542 | 0.482 | 0.618 |
+| V3, source drain | 0.299 | 0.268 | 0.341 |
 | VB2 | 0.752 | 0.779 | 0.734 |
-| vhi | 0.935 | 0.947 | 0.935 |
-| V2r against V2t | 0.503 / 0.498 | 0.440 / 0.441 | 0.583 / 0.572 |
+| vhi | 0.935 | 0.946 | 0.935 |
+| V2r against V2t | 0.503 / 0.498 | 0.440 / 0.441 | 0.583 / 0.571 |
 
 ## vhi regulator
 
@@ -180,39 +179,41 @@ includes the crossings, and it took 71 to 106 s of CPU a corner here, so it stay
 | ff, 1.32 V, 85 C, passives wcs | 55.3 uA | -12.7 mV |
 
 These come from the command above on commit 10409d8 (extracted matrix), with the typical run
-repeated after a sign fix in the bench's last line. The mean shift of vhi includes the droop after
-each edge. The windows start 60 ns after the first toggle, before the servo's slow part has acted,
-so vhi still rises by 1 to 2.4 mV across them. For about a microsecond after the load steps up,
-vhi and the cascode margins therefore sit up to about 6 mV below the DC figures below. That is the
-difference between the DC load drops of the first servo and this one (14.9 against 9.2 mV at
-typical, 20.6 against 14.4 mV at ss, 1.08 V, 85 C, bleed alone against 60 uA in vhi_loop).
+repeated after a sign fix in the bench's last line, on the servo of that commit, which returned
+its sense current through a 0.2 MHz low-pass. The mean shift of vhi includes the droop after each
+edge. The bench was not rerun on the present servo.
 
-The headroom and vhi_loop benches load vhi with 60 uA, above every figure of the table. A
-full-scale sine near 5 MHz draws about a third of that. The figures below come from `signoff sim
-signoff/leesteer.toml headroom vhi_loop --corner typ,slow,fast` on commit 10409d8 (schematic).
-The pass margin and the phase margin are given with the bleed alone and with the 60 uA load.
+With the low-pass, vhi first fell to the level that the crossover gain holds when the load stepped
+up, and recovered over about 1 us. The burst bench shows what is left of that. It runs the whole
+macro through 16 toggles of the square wave and then 2 us of code 0, and takes the lowest cascode
+margin of the 31 unary cells 0.5 ns before each falling clk edge, when the outputs are read. The
+nanoseconds after each edge are left out, because the low switch-gate crossing takes V2 down by up
+to 190 mV on every full-scale update, so the cascodes leave saturation briefly with either servo
+(-72.0 mV at typical over every time point). The settle and sfdr rows judge that part. The run
+fails unless the pass current rises by 30 to 90 uA over the burst and falls back after it. With
+the present servo the margin is lowest one period after the first toggle and then stays flat
+within 0.1 mV, where the former servo dipped by 7.5 mV and recovered over about 1 us (design
+failures, section Cascode margin after a full-scale burst).
+
+The headroom and vhi_loop benches load vhi with 60 uA, above every figure of the table and the
+52.3 uA that the burst draws at typical. A full-scale sine near 5 MHz draws about a third of that.
+The figures below come from the CI run of commit a2c389c (schematic). The pass margin and the
+phase margin are given with the bleed alone and with the 60 uA load.
 
 | Figure (bench) | Typical | Slow | Fast |
 |---|---|---|---|
-| source margin (headroom) | 62.7 mV | 62.7 mV | 63.8 mV |
-| cascode margin (headroom) | 62.0 mV | 55.5 mV | 68.8 mV |
-| servo error V2r - V2t (headroom) | +5.5 mV | -0.8 mV | +11.9 mV |
-| pass margin, bleed / load (vhi_loop) | +138.4 / +141.0 mV | +23.0 / +25.8 mV | +237.0 / +240.0 mV |
-| phase margin, bleed / load (vhi_loop) | 57.5 / 62.9 deg | 64.8 / 70.7 deg | 55.3 / 59.0 deg |
-| DC loop gain, bleed / load (vhi_loop) | 44.9 / 40.7 dB | 37.6 / 32.8 dB | 44.3 / 42.2 dB |
-| crossover, bleed (vhi_loop) | 9.5 MHz | 9.0 MHz | 9.0 MHz |
+| source margin (headroom) | 62.7 mV | 62.7 mV | 63.7 mV |
+| cascode margin (headroom) | 61.9 mV | 55.4 mV | 68.4 mV |
+| burst margin, dip from the level before the burst (burst) | 64.9 mV, 4.8 mV | 59.2 mV, 4.8 mV | 71.1 mV, 5.0 mV |
+| servo error V2r - V2t (headroom) | +5.4 mV | -0.9 mV | +11.5 mV |
+| pass margin with the load (vhi_loop) | +141.1 mV | +25.9 mV | +240.3 mV |
+| phase margin, bleed / load (vhi_loop) | 56.4 / 60.0 deg | 62.4 / 66.4 deg | 55.5 / 57.5 deg |
+| DC loop gain, bleed / load (vhi_loop) | 44.4 / 40.5 dB | 37.6 / 32.8 dB | 41.9 / 40.6 dB |
 
-The rows' own `at` points from the same run keep the cascode margin at 52.7 mV or more (ss,
-1.08 V, 85 C) and the phase margin at 51.3 deg or more (ff, 1.32 V, -20 C, with the bleed alone).
-The pass margin with the load is +25.2 mV at tt and 1.08 V and +5.0 mV at ff, 1.08 V, 85 C.
-
-The servo's slow part changes neither settling nor wake-up for the worse. On the same commit the
-steps bench gives a vhi droop of 24.5, 24.5 and 25.6 mV at typical, slow and fast (against 23.6,
-24.0 and 24.5 mV before) with settle_ns unchanged at 1.61, 1.96 and 1.40 ns. Wake-up takes 150.0,
-149.9 and 179.3 ns, and the pd_current bench gives 5.74 uA at fast (extracted matrix, `signoff sim
-benches/crossings.toml steps wakeup --corner ...` and `signoff sim signoff/leesteer.toml pd_current
---corner fast`). The sfdr bench at typical gives 64.20 dBc, as before (`signoff sim
-signoff/leesteer.toml sfdr --corner typ`, extracted matrix).
+The DC loop gain at fast is 2.4 dB lower than with the former servo, because the larger
+thin-oxide capacitor's gate leakage loads vhi at 85 C. The rows' own `at` points from the same run
+keep the cascode margin at 52.6 mV or more (ss, 1.08 V, 85 C). The pass margin with the load is
++5.3 mV at ff, 1.08 V, 85 C.
 
 ## Crossings
 
@@ -371,23 +372,23 @@ level, with the same rate coupling on the rise and the fall. A level coupling fi
 tails alone moved with the window and matched no two records, which the design failures notes
 describe (Model spur off its fitting record).
 
-The characterised parameters of the CI run of commit 0579100 (extracted matrix, the other blocks
-as schematics):
+The characterised parameters of the CI run of commit a2c389c (model_cells, extracted matrix, the
+other blocks as schematics):
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
 | i_cell, unary (every unary cell alike without mismatch) | 63.685 uA | 61.768 uA | 65.393 uA |
 | i_cell, binary 0, 1, 2 | 7.885, 15.802, 31.708 uA | 7.623, 15.300, 30.729 uA | 8.119, 16.251, 32.582 uA |
-| output resistance of a unary cell, 1 / g_on | 25.8 Mohm | 26.4 Mohm | 25.6 Mohm |
+| output resistance of a unary cell, 1 / g_on | 25.8 Mohm | 26.4 Mohm | 25.5 Mohm |
 | r_load | 49.90 ohm | 48.09 ohm | 51.41 ohm |
-| t_delay, tau_out (rise) | 606 ps, 103 ps | 835 ps, 122 ps | 478 ps, 98 ps |
-| vhi droop over a full-scale edge, tau_vhi | 18.4 mV, 19.4 ns | 18.4 mV, 19.7 ns | 18.5 mV, 21.9 ns |
-| vhi_coupling (rise, fall, mean) | 0.121, 0.041, 0.081 per volt | 0.099, 0.025, 0.062 per volt | 0.160, 0.071, 0.116 per volt |
+| t_delay, tau_out (rise) | 606 ps, 100 ps | 835 ps, 120 ps | 477 ps, 97 ps |
+| vhi droop over 34 cells, f_vhi, tau_vhi | 11.0 mV, 10.35 MHz, 22.6 ns | 10.9 mV, 10.05 MHz, 19.3 ns | 11.0 mV, 9.70 MHz, 24.9 ns |
+| vhi_coupling, vhi_rate_coupling | 0.0129 per volt, 1.19 ns | 0.0140 per volt, 1.28 ns | 0.0118 per volt, 1.04 ns |
 
 g_off comes out at a few pS of either sign, the resolution of the DC solution, and the fall
-figures of delay and time constant lie within 2 ps of the rise ones. vhi recovers almost
-linearly, at about 0.65 mV/ns, and does not reach 1/e of its droop within the 20 ns before the
-next edge, so tau_vhi is extrapolated from the end of that window and the parameter file says so.
+figures of delay and time constant lie within 2 ps of the rise ones. The droop in this table is
+the height of the ring fitted to vhi's whole recovery, not its deepest point, which the steps
+bench prints (14.7 mV at typical).
 
 model/characterise.py runs both decks on the corner's netlist (the extracted matrix, the other
 blocks as schematics) in the command bench's own folder. Two command benches use it:
@@ -414,9 +415,13 @@ Two make targets use the model outside CI, and their results are recorded in the
     make model-yield     # INL and DNL over 10,000 seeds, unit spread from the mismatch samples
     make model-corners   # the 9.96 MHz record on transistors and model at slow and fast
 
-On commit 0579100 every long record held an SFDR within 0.06 dB of its record's 8-bit floor
-(64.3 to 68.7 dBc), and all 10,000 seeds met both mismatch limits, with a worst INL of 0.311 LSB
-and a worst DNL of 0.202 LSB at a unit spread of 0.87 %. The datasheet gives the tables.
+On commit af59c55 every long record held an SFDR within 0.06 dB of its record's 8-bit floor
+(64.3 to 68.7 dBc). On commit 0579100 all 10,000 seeds met both mismatch limits, with a worst INL
+of 0.311 LSB and a worst DNL of 0.202 LSB at a unit spread of 0.87 %; the yield was not rerun,
+since it takes only the static cell currents. `make model-corners` on commit 9cf7b75 put the
+model's fitted-out spur near 9.96 MHz at 75.00 and 77.94 dBc against 74.66 and 75.47 dBc on the
+transistors at slow and fast. Those runs predate the servo of commit 4e23e80 and were not
+repeated. The datasheet gives the tables.
 
 ## Simulation cost
 

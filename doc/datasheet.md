@@ -51,8 +51,8 @@ the clk pin.
 
 Change the code on the falling clk edge, as the testbenches do. The logic was placed and routed
 by the stock OpenROAD flow with the code arriving up to 0.2 ns after the falling edge, and it
-has 9.00 ns of setup slack at the slow Liberty corner and 9.49 ns at the fast one from the code
-pins to the register, with a 5 % derate. Inside the macro the drivers' latch closes 101.9 ps
+has 8.874 ns of setup slack at the slow Liberty corner and 9.360 ns at the fast one from the code
+pins to the register, with a 5 % derate (the logic_flow bench in the CI run of 8628e60). Inside the macro the drivers' latch closes 101.9 ps
 (fast) to 278.1 ps (slow) before the register's new selects reach it.
 
 The full-scale steps and the steps across mid-scale settle to 0.5 LSB within 1.96 ns of the
@@ -61,30 +61,34 @@ falling clk edge at each corner, well inside the 20 ns period.
 ![Full-scale steps](step.png)
 
 *Differential output over three full-scale steps (code 0 to 255 and back) and the step to
-mid-scale at 210 ns, with the error against each settled value and its 0.5 LSB band. From the
-steps bench at typical in the CI run of 0579100, extracted array (the other blocks as
-schematics).*
+mid-scale at 210 ns, with the error against the level that the run holds at each code and its
+0.5 LSB band. From the steps bench at typical in the CI run of 8628e60, extracted array (the
+other blocks as schematics).*
 
 ### Power-down and wake-up
 
 Assert pd to remove all bias currents. pd also resets the logic's register to code 0, holds the
 driver latches open and pulls all switch gates low. With the clock stopped and the
-reference switched off, the macro then draws 5.74 uA at the fast corner (1.32 V, 85 C). You
+reference switched off, the macro then draws 6.12 uA at the fast corner (1.32 V, 85 C). You
 may leave the reference on in power-down. The pin is then shunted to vss and stays at 10 to
 12 mV, and your source's 62.5 uA flows through the shunt.
 
 Keep clk running when you release pd, because the release passes through a two-flop synchroniser.
 Until the synchroniser lets go, the register holds code 0, so the current that comes up flows to
-outn. Both outputs are within 1 LSB of their mid-scale values 150.0 ns after the release at
-typical, 149.8 ns at slow and 179.3 ns at fast. These times are for a release just after a
-rising clk edge, which makes the synchroniser wait the longest.
+outn. Both outputs are within 1 LSB of the level that they hold while running at code 128
+151.1 ns after the release at typical, 157.6 ns at slow and 179.3 ns at fast. These times are for
+a release just after a rising clk edge, which makes the synchroniser wait the longest. A short pd
+on a running macro gives the same precharge as a long one: after a 40 ns pulse the outputs are
+back within 1 LSB of their level before the pulse after 131.3 ns at typical, 152.7 ns at slow and
+179.2 ns at fast.
 
 ![Wake-up](wakeup.png)
 
-*Both outputs at code 128 after pd is released at 101 ns, with each output's 1 LSB band
-(7.8125 uA) around its settled value. The short marks every 20 ns come from the rising clk edges.
-From the wakeup bench at typical in the CI run of 0579100, extracted array (the other blocks as
-schematics).*
+*Both outputs at code 128 after pd is released at 101 ns and after a 40 ns pd pulse from 541 to
+581 ns, with each output's 1 LSB band (7.8125 uA) around the level that the macro holds from
+460 to 540 ns (hatched). Grey spans are pd high. The short marks every 20 ns come from the rising
+clk edges. From the wakeup bench at typical in the CI run of 8628e60, extracted array (the other
+blocks as schematics).*
 
 ### Reference current
 
@@ -113,14 +117,14 @@ drivers' own supply. It has one vdd and one vss, shared by the logic and the ana
 
 *Endpoint-fit INL and DNL of each code without mismatch at typical, slow and fast, sampled just
 before each switching edge of a ramp at 50 MS/s. From the linearity bench in the CI run of
-0579100, extracted array (the other blocks as schematics).*
+8628e60, extracted array (the other blocks as schematics).*
 
 ![Output spectrum near 5 MHz](spectrum_5m.png)
 
 *Spectrum of the differential output for a full-scale sine at 4.88 MHz (25 cycles in 256
 updates), averaged over 32 points per update so that glitches and settling count, from DC to
 25 MHz with the DC bin left out. The dashed line marks the largest spur. From the sfdr bench at
-typical in the CI run of 0579100, extracted array (the other blocks as schematics).*
+typical in the CI run of 8628e60, extracted array (the other blocks as schematics).*
 
 ### The model
 
@@ -134,11 +138,12 @@ output conductance against the 50 ohm loads, the clock-to-output delay, the outp
 the droop of the switch-gate level, and it runs the logic's own RTL. It gives no wake-up
 transient, so its outputs carry current as soon as the logic's synchroniser lets go.
 
-The model's INL over the 256-code ramp is 0.040, 0.049 and 0.030 LSB at typical, slow and fast
-(model_cells in the CI run of 0579100), against 0.045, 0.061 and 0.038 LSB on the transistors.
-On the 4.88 MHz record at typical its SFDR is 64.201 dBc against 64.197 dBc on the transistors,
-and with the ideal codes fitted out its largest spur is 85.34 dBc against 84.42 dBc, both the
-third harmonic.
+The model's INL over the 256-code ramp is 0.045, 0.054 and 0.035 LSB at typical, slow and fast
+(model_cells in the CI run of 8628e60), against 0.042, 0.058 and 0.036 LSB on the transistors.
+On the 4.88 MHz record at typical its SFDR is 64.187 dBc against 64.199 dBc on the transistors,
+and with the ideal codes fitted out its largest spur is 88.72 dBc against 88.61 dBc. On the
+9.96 MHz record the figures are 63.952 against 63.954 dBc and 78.89 against 76.96 dBc, each
+fitted-out spur the third harmonic.
 
 Long records of 4,096 updates from the model, with each corner's parameters (`make
 model-spectra` on commit af59c55, parameters from `signoff sim ... model_cells` of the same
@@ -190,8 +195,8 @@ from its GDS by layout/plot_source_matrix.py (no simulation).*
 
 ## Results
 
-The figures below come from the CI run of commit 0579100 (`signoff run signoff/leesteer.toml`),
-which ended in SIGNOFF OPEN with 34 of 35 spec items met and all three planted faults caught.
+The figures below come from the CI run of commit 8628e60 (`signoff run signoff/leesteer.toml`),
+which ended in SIGNOFF OPEN with 37 of 38 spec items met and all seven planted faults caught.
 Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives worst case) and fast
 (ff, 1.32 V, 85 C, passives best case). The Crossings column gives the rows that the same run
 also holds at 85 C on the slow process (ss, 1.08 V) and at 1.08 V on the fast process (ff, 85 C).
@@ -206,34 +211,37 @@ schematics.
 
 | Row | Limit | Typical | Slow | Fast | Crossings | Source | Run |
 |---|---|---|---|---|---|---|---|
-| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | extracted array | CI, 0579100 |
-| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.968 | 2.084 | | extracted array | CI, 0579100 |
-| monotonic, smallest step (LSB) | at least 0 | 0.984 | 0.981 | 0.990 | | extracted array | CI, 0579100 |
-| settle, worst code step to 0.5 LSB (ns) | at most 20 | 1.61 | 1.96 | 1.40 | | extracted array | CI, 0579100 |
-| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 64.20 | 64.16 | 64.24 | | extracted array | CI, 0579100 |
-| inl, without mismatch (LSB) | at most 0.5 | 0.045 | 0.061 | 0.038 | | extracted array | CI, 0579100 |
-| inl_mismatch, worst of 8 seeds (LSB) | at most 1.0 | 0.150 (sample 3) | | | | extracted array | CI, 0579100 |
-| dnl_mismatch, worst of 8 seeds (LSB) | at most 0.5 | 0.130 (sample 7) | | | | extracted array | CI, 0579100 |
-| wakeup, pd release to 1 LSB (ns) | at most 200 | 150.0 | 149.8 | 179.3 | | extracted array | CI, 0579100 |
-| pd_current (uA) | at most 10, at fast | | | 5.74 | | extracted array | CI, 0579100 |
-| power, full-scale sine (mW) | at most 7, at typical | 3.18 | | | | extracted array | CI, 0579100 |
-| vhi_stability, phase margin (deg) | at least 45 | 57.5 | 64.8 | 55.3 | 156.1 (ss), 62.0 (ff) | schematic | CI, 0579100 |
-| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 0.005 | | | | model and extracted array | CI, 0579100 |
-| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 0579100 |
-| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 0579100 |
-| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 0579100 |
-| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 0579100 |
-| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.48 | | | | extracted array | CI, 0579100 |
-| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 1.61 | 1.96 | 1.40 | | extracted array | CI, 0579100 |
-| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | extracted array | CI, 0579100 |
-| source_saturation, margin (mV) | at least 50 | 62.7 | 62.7 | 63.8 | 65.0 (ss), 59.3 (ff) | schematic | CI, 0579100 |
-| cascode_saturation, margin (mV) | at least 50 | 62.0 | 55.5 | 68.8 | 52.7 (ss), 60.7 (ff) | schematic | CI, 0579100 |
-| vhi_pass_saturation, margin (mV) | at least 0 | 141.0 | 25.8 | 240.0 | -101.9 (ss, missed), 5.0 (ff) | schematic | CI, 0579100 |
-| driver_skew (ps) | at most 20 | 1.9 | 6.0 | 8.3 | | extracted array | CI, 0579100 |
-| driver_hold (ps) | at least 20 | 157.0 | 278.1 | 101.9 | | extracted array | CI, 0579100 |
-| driver_pd_gates (mV) | at most 10 | 0.07 | 0.03 | 0.19 | | extracted array | CI, 0579100 |
-| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.040 | 0.049 | 0.030 | | model | CI, 0579100 |
-| model_spur_agreement, fitted-out spur (dB) | at most 3, at typical | 0.93 | | | | model and extracted array | CI, 0579100 |
+| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | extracted array | CI, 8628e60 |
+| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.968 | 2.084 | | extracted array | CI, 8628e60 |
+| monotonic, smallest step (LSB) | at least 0 | 0.987 | 0.982 | 0.992 | | extracted array | CI, 8628e60 |
+| settle, worst code step to 0.5 LSB (ns) | at most 20 | 1.64 | 1.98 | 1.45 | | extracted array | CI, 8628e60 |
+| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 64.20 | 64.16 | 64.25 | | extracted array | CI, 8628e60 |
+| inl, without mismatch (LSB) | at most 0.5 | 0.042 | 0.058 | 0.036 | | extracted array | CI, 8628e60 |
+| inl_mismatch, worst of 8 seeds (LSB) | at most 1.0 | 0.151 (sample 3) | | | | extracted array | CI, 8628e60 |
+| dnl_mismatch, worst of 8 seeds (LSB) | at most 0.5 | 0.128 (sample 7) | | | | extracted array | CI, 8628e60 |
+| wakeup, pd release to 1 LSB of the running level (ns) | at most 200 | 151.1 | 157.6 | 179.3 | | extracted array | CI, 8628e60 |
+| pd_current (uA) | at most 10, at fast | | | 6.12 | | extracted array | CI, 8628e60 |
+| power, full-scale sine (mW) | at most 7, at typical | 3.18 | | | | extracted array | CI, 8628e60 |
+| vhi_stability, phase margin (deg) | at least 45 | 56.4 | 62.4 | 55.5 | 117.7 (ss), 63.0 (ff) | schematic | CI, 8628e60 |
+| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 0.012 | | | | model and extracted array | CI, 8628e60 |
+| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 8628e60 |
+| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 8628e60 |
+| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 8628e60 |
+| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 8628e60 |
+| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.47 | | | | extracted array | CI, 8628e60 |
+| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 1.64 | 1.98 | 1.45 | | extracted array | CI, 8628e60 |
+| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | extracted array | CI, 8628e60 |
+| wakeup_after_pulse, after a 40 ns pd (ns) | at most 200 | 131.3 | 152.7 | 179.2 | | extracted array | CI, 8628e60 |
+| source_saturation, margin (mV) | at least 50 | 62.7 | 62.7 | 63.7 | 65.0 (ss), 59.3 (ff) | schematic | CI, 8628e60 |
+| cascode_saturation, margin (mV) | at least 50 | 61.9 | 55.4 | 68.4 | 52.6 (ss), 60.2 (ff) | schematic | CI, 8628e60 |
+| cascode_saturation_burst, margin before each edge (mV) | at least 50 | 64.9 | 59.2 | 71.1 | | extracted array | CI, 8628e60 |
+| vhi_pass_saturation, margin (mV) | at least 0 | 141.1 | 25.9 | 240.3 | -101.9 (ss, missed), 5.3 (ff) | schematic | CI, 8628e60 |
+| driver_skew (ps) | at most 20 | 2.0 | 5.6 | 8.1 | | extracted array | CI, 8628e60 |
+| driver_hold (ps) | at least 20 | 156.9 | 278.1 | 101.9 | | extracted array | CI, 8628e60 |
+| driver_pd_gates (mV) | at most 10 | 0.08 | 0.03 | 0.20 | | extracted array | CI, 8628e60 |
+| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.045 | 0.054 | 0.035 | | model | CI, 8628e60 |
+| model_spur_agreement, fitted-out spur near 4.88 MHz (dB) | at most 3, at typical | 0.11 | | | | model and extracted array | CI, 8628e60 |
+| model_spur_agreement_10m, fitted-out spur near 9.96 MHz (dB) | at most 3, at typical | 1.93 | | | | model and extracted array | CI, 8628e60 |
 
 The headroom and vhi_loop benches load vhi with 60 uA, the drivers' current for a full-scale
 square wave at 25 MHz. The mismatch rows are eight samples with fixed seeds at typical,
@@ -241,21 +249,22 @@ untrimmed, in which each of the 255 drawn units takes its own draw. The wake-up,
 linearity figures at the crossings come from `make crossings`, outside CI, and the Crossings
 section of the README lists them.
 
-In the model bench the transistors gave an SFDR of 64.197 dBc and the model 64.201 dBc. With the
-ideal codes fitted out, the largest spur was 84.42 dBc on the transistors and 85.34 dBc on the
-model, both the third harmonic.
+In the model bench the transistors gave an SFDR of 64.199 dBc and the model 64.187 dBc near
+4.88 MHz, and 63.954 and 63.952 dBc near 9.96 MHz. With the ideal codes fitted out, the largest
+spur was 88.61 and 88.72 dBc near 4.88 MHz and 76.96 and 78.89 dBc near 9.96 MHz, each the third
+harmonic.
 
 ## Limitations
 
 - At ss, 1.08 V, 85 C the pass device of the switch-gate regulator (vhi) sits 101.9 mV into its
   linear region, so vhi_pass_saturation stays open there. The loop still regulates with about
-  4 dB of DC gain (vhi_loop, schematic) and both saturation margins of the array hold (52.7 mV on
-  the cascode, CI run of 0579100).
+  4.7 dB of DC gain (vhi_loop, schematic) and both saturation margins of the array hold (52.6 mV
+  on the cascode, CI run of 8628e60).
 - When a full-scale square wave at 25 MHz starts, the cascode margin read before each update
   dips by about 5 mV one period after the first toggle (8.5 mV at ss, 1.08 V, 85 C) and then stays
   flat, because the regulator's gain at its crossover equals its DC gain. The burst row holds it
   above 50 mV at every corner.
-- The switch gates cross at 0.62 to 0.69 of vhi, so both switches of a cell are nearly off at the
+- The switch gates cross at 0.63 to 0.69 of vhi, so both switches of a cell are nearly off at the
   crossing and the cell's common-source node dips on each switching. A higher crossing was
   reached in three recorded attempts but not adopted, because the best one removed the latch
   keepers and made the fitted-out third harmonic 2.3 dB worse.
