@@ -48,9 +48,9 @@ and a half periods plus one driver delay.
 
 ## Results
 
-The typical, slow and fast columns come from the CI run of commit a2c389c (`.ci/run` on a fresh
-clone with an empty HOME, on 8 cores with four simulations at a time). `signoff run
-signoff/leesteer.toml` ended in SIGNOFF OPEN with 37 of 38 spec items met and FAULTS_LINE, and
+The typical, slow and fast columns come from the CI run of commit 8628e60 (`.ci/run` on a fresh
+clone with an empty HOME, 53 min 48 s on 8 cores with four simulations at a time, exit 0). `signoff run
+signoff/leesteer.toml` ended in SIGNOFF OPEN with 37 of 38 spec items met and all seven planted faults caught, and
 `signoff run signoff/source_matrix.toml` ended in SIGNOFF PASS. The one spec item missed is
 vhi_pass_saturation_crossings_slow at 85 C, which signoff/pending lists.
 
@@ -197,7 +197,7 @@ failures, section Cascode margin after a full-scale burst).
 
 The headroom and vhi_loop benches load vhi with 60 uA, above every figure of the table and the
 52.3 uA that the burst draws at typical. A full-scale sine near 5 MHz draws about a third of that.
-The figures below come from the CI run of commit a2c389c (schematic). The pass margin and the
+The figures below come from the CI run of commit 8628e60 (schematic). The pass margin and the
 phase margin are given with the bleed alone and with the 60 uA load.
 
 | Figure (bench) | Typical | Slow | Fast |
@@ -311,7 +311,7 @@ their clock from the same clk pin as the register.
 | sel[33:0] | load 2.5 fF | one kit buf_1 input, the largest of the three corners (2.47 fF at fast) |
 
 These figures come from `signoff sim signoff/leesteer.toml logic_flow --corner typ --out
-build/flowcheck -j 1` on commit 0c5f0e8, on the routed layout with extracted wires. The slow
+build/flowcheck -j 1` on commit 0c5f0e8, on the routed layout with extracted wires, and the CI run of commit 8628e60 gave the same figures. The slow
 and fast corners share one extraction, since the platform has one set of rules.
 
 | Figure | Slow | Fast |
@@ -372,7 +372,7 @@ level, with the same rate coupling on the rise and the fall. A level coupling fi
 tails alone moved with the window and matched no two records, which the design failures notes
 describe (Model spur off its fitting record).
 
-The characterised parameters of the CI run of commit a2c389c (model_cells, extracted matrix, the
+The characterised parameters of the CI run of commit 8628e60 (model_cells, extracted matrix, the
 other blocks as schematics):
 
 | Parameter | Typical | Slow | Fast |
@@ -417,7 +417,7 @@ Two make targets use the model outside CI, and their results are recorded in the
 
 On commit af59c55 every long record held an SFDR within 0.06 dB of its record's 8-bit floor
 (64.3 to 68.7 dBc). On commit 0579100 all 10,000 seeds met both mismatch limits, with a worst INL
-of 0.311 LSB and a worst DNL of 0.202 LSB at a unit spread of 0.87 %; the yield was not rerun,
+of 0.311 LSB and a worst DNL of 0.202 LSB at a unit spread of 0.87 %. The yield was not rerun,
 since it takes only the static cell currents. `make model-corners` on commit 9cf7b75 put the
 model's fitted-out spur near 9.96 MHz at 75.00 and 77.94 dBc against 74.66 and 75.47 dBc on the
 transistors at slow and fast. Those runs predate the servo of commit 4e23e80 and were not
@@ -431,39 +431,43 @@ short ones keep gear at reltol = 1e-4. doc/simulator_settings.rst compares each 
 tighter one on the same netlist at typical and slow and over the mismatch samples. KLU is not
 used.
 
-CPU time of the CI run of commit 0579100, from `benches/cpu_report.py`, which `make test` runs
+CPU time of the CI run of commit 8628e60, from `benches/cpu_report.py`, which `make test` runs
 after the sign-off. The bench times are ngspice's analysis time from each run's logs (`rusage
 time`), and the total is the user and system time of each `signoff run`, from `/usr/bin/time`.
-The run had eight simulations at a time on eight cores. A run costs more CPU time when all eight
-are busy: the model bench's transistor record, which ran nearly alone at the end, took 430 s
-against 695 s for each sfdr record with the same deck and time points.
+`make test` runs at most four simulations at a time (`SIGNOFF_JOBS`). With eight at once the same
+runs cost up to 60 % more CPU time each: the sfdr deck took 695 s a run in the CI run of commit
+0579100 against 430 s nearly alone and 385 s here.
 
 | Bench | Runs | CPU s | s a run |
 |---|---|---|---|
-| linearity | 11 | 6,586 | 599 |
-| sfdr | 3 | 2,085 | 695 |
-| sfdr_1m | 1 | 720 | 720 |
-| model (characterisation and the transistor sfdr record) | 1 | 454 | 454 |
-| driver_check | 3 | 383 | 128 |
-| wakeup | 3 | 256 | 85 |
-| power | 1 | 213 | 213 |
-| steps | 3 | 210 | 70 |
-| model_cells | 3 | 92 | 31 |
-| vhi_loop | 6 | 79 | 13 |
-| the model fault's reruns of model_cells | 3 | 78 | 26 |
-| pd_current | 1 | 46 | 46 |
-| matrix_drain (source_matrix) | 3 | 12 | 4 |
-| headroom, and the other fault's reruns of it | 9 | under 1 | under 1 |
+| mismatch (the linearity ramp, 8 samples) | 8 | 3,497 | 437 |
+| linearity | 3 | 1,112 | 371 |
+| sfdr | 3 | 1,155 | 385 |
+| model (characterisation and the transistor records near 4.88 and 9.96 MHz) | 1 | 799 | 799 |
+| the model fault's rerun of model | 1 | 811 | 811 |
+| burst | 3 | 668 | 223 |
+| the burst fault's reruns of burst | 3 | 646 | 215 |
+| sfdr_1m | 1 | 661 | 661 |
+| the two wake-up faults' reruns of wakeup | 6 | 492 | 82 |
+| driver_check | 3 | 322 | 107 |
+| wakeup | 3 | 227 | 76 |
+| power | 1 | 188 | 188 |
+| model_cells, and the matrix fault's reruns of it | 6 | 215 | 36 |
+| steps | 3 | 109 | 36 |
+| vhi_loop | 6 | 65 | 11 |
+| pd_current | 1 | 29 | 29 |
+| matrix_drain (source_matrix) | 3 | 8 | 3 |
+| headroom, and the V2 target fault's reruns of it | 9 | under 1 | under 1 |
 | logic_flow (OpenROAD, not in the ngspice total) | 1 | about 55 | |
-| ngspice in all | | 11,215 | |
-| `signoff run signoff/leesteer.toml` | | 11,406 | |
-| `signoff run signoff/source_matrix.toml` | | 39 | |
+| ngspice in all | | 11,003 | |
+| `signoff run signoff/leesteer.toml` | | 11,238 | |
+| `signoff run signoff/source_matrix.toml` | | 27 | |
 
-The whole sign-off took 190.8 CPU-minutes, within the budget of 220. The logic flow's time is the
+The whole sign-off took 187.7 CPU-minutes, within the budget of 220. The logic flow's time is the
 one measured with `/usr/bin/time` on `signoff sim signoff/leesteer.toml logic_flow` (43.3 s user
 and 11.1 s system on commit 0c5f0e8), since the CPU report has no log of its own for it. The
-previous CI run, of commit 43812e6, took 206.5 CPU-minutes without the model and the flow and
-with the default charge tolerance (746 s for each linearity record).
+mismatch samples stay on the ramp, because the held-code DC sweep that was to replace them did
+not converge economically on a mismatch sample (signoff/pending, and the design failures notes).
 
 ## Source matrix layout
 
