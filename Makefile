@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: all sine layout test measure-tests signoff sfdr crossings held-codes datasheet-plots clean
+.PHONY: all sine layout test measure-tests signoff sfdr crossings held-codes mismatch-ramp mismatch-64 datasheet-plots clean
 all: logic-cosim logic-netlist sine layout
 
 # Draw the source matrix
@@ -65,6 +65,19 @@ crossings: all
 # The target sits outside CI. Compare its inl_lsb and dnl_lsb with the linearity bench's.
 held-codes: all
 	$(SIGNOFF) sim benches/held_codes.toml held_codes --corner typ --samples 0 --out build/held_codes -j 1
+
+# Run the eight mismatch samples on the linearity ramp, the reference of the mismatch bench's walk
+# The target sits outside CI (about 58 CPU-minutes).
+mismatch-ramp: all
+	$(SIGNOFF) sim benches/mismatch_ramp.toml mismatch_ramp --corner typ --samples 8 --out build/mismatch_ramp -j $(SIGNOFF_JOBS)
+
+# Run 64 mismatch samples of the held-code walk at typical on a seed of their own, then print the
+# spread of INL and DNL
+# The target sits outside CI (about 90 CPU-minutes). The sign-off's eight samples use seed 1.
+MISMATCH_SEED ?= 64
+mismatch-64: all
+	$(SIGNOFF) sim signoff/leesteer.toml mismatch --corner typ --samples 64 --seed $(MISMATCH_SEED) --out build/mismatch_64 -j $(SIGNOFF_JOBS)
+	$(PYTHON) benches/sample_spread.py build/mismatch_64/spec/mismatch --samples 64 --above 0.25
 
 # Redraw the datasheet's plots from a sign-off run (requirements-doc.txt)
 # LABEL names the run in every title. YIELD is the model's yield CSV, and YIELD_LABEL its run.

@@ -1,6 +1,5 @@
 * Leesteer SFDR near 5 MHz, 25 cycles in 256 updates at 50 MS/s
 
-.param vdd=1.2
 .include harness.inc
 .include macro_rtl.inc
 
@@ -19,6 +18,9 @@ vpd pd_src 0 0
 .save i(vsensep) i(vsensen)
 .control
 tran 0.5n 5370.5n 0 2n
+* print the supply, which the model bench holds to the corner's
+let supply = @vsupply[dc]
+echo "supply_v = $&supply"
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr.dat i(vsensep) i(vsensen)

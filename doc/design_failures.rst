@@ -547,8 +547,12 @@ With holds of 5 and 20 ns its INL was 0.26 to 0.40 and 0.15 to 0.26 LSB against 
 because the levels after a thermometer flip sit up to 0.15 LSB off for more than 20 ns, so it
 measures a dynamic error that neither the ramp nor the specification's row asks for.
 
-The sweep stays as ``make held-codes``, the static reference of the ramp at typical, and the
-mismatch bench runs the ramp.
+The sweep stays as ``make held-codes``, the static reference of the ramp at typical. The mismatch
+bench now runs the same transient with each of 36 codes held 150 ns and read over its last 40 ns,
+where every level has settled within 0.0011 LSB, and builds the other codes from them
+(benches/held_walk.sp). It converged on all eight samples and agrees with the ramp within
+0.0037 LSB at typical, fast and on every sample (simulator settings notes, Held-code walk against
+the ramp).
 
 Model spur off its fitting record
 ---------------------------------

@@ -289,7 +289,7 @@ Review of the second phase plan
 The plan's second phase (the switching core drawn, the I/Q pair on a shared reference with an
 input-format mode, and its simulation budget) was reviewed by hand calculation against the
 landed circuit and the design notes, and the plan was amended. Each case is covered by later
-work, as the last column says, except F4, which is open.
+work, as the last column says. F4 was closed by the held-code walk of G1.
 
 .. list-table::
    :header-rows: 1
@@ -331,13 +331,12 @@ work, as the last column says, except F4, which is open.
        static mismatch bench of 256 fresh points a sample costs 8 to 17 minutes, more than the
        ramp it replaces, and the total reaches 280 to 360 CPU-minutes.
      - Blocks the 220 CPU-minute budget
-     - Not fixed. A warm-started DC sweep of the held codes with clk low was built, with the
-       codes in a reflected Gray order so that one select moves at a time, in two half steps. It
-       agrees with the ramp within 0.01 LSB at typical without mismatch in 40 s, but on a
-       mismatch sample Newton fails at most select flips and the fallbacks cost more than the
-       ramp. The samples stay on the ramp, and the item is listed in signoff/pending.
-     - ``make held-codes``, the design failures notes (Mismatch samples as a DC sweep), the
-       simulator settings notes and the README's CPU table.
+     - Fixed by G1. A warm-started DC sweep of the held codes with clk low agreed with the ramp
+       within 0.01 LSB at typical without mismatch in 40 s, but on a mismatch sample Newton
+       failed at most select flips. The samples now run a transient walk of 36 held codes
+       instead, which converges on every sample.
+     - The mismatch bench, ``make held-codes``, the design failures notes (Mismatch samples as
+       a DC sweep), the simulator settings notes and the README's CPU table.
    * - F5
      - Only about 64/0.3 um unary switches bring the vhi pass device into saturation at ss,
        1.08 V, 85 C. That fourfold gate charge gave 60 mV of droop, 11.8 to 15.2 ns of settling
@@ -421,3 +420,55 @@ CI on records and cases that the benches do not use.
        the datasheet says which long-record figures are the model's alone.
      - The row model_spur_agreement_10m at typical, and the planted fault
        model_rate_after_store, which drops the rate coupling from the model.
+
+Review of the review-repairs landing
+------------------------------------
+
+The landing of E1 to E5 was read with its CI log and rerun on a clean clone, and records and
+mismatch seeds that the benches do not use were run outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The sign-off took 187.7 CPU-minutes in the CI run of 8628e60, a third of it the eight
+       mismatch samples on the 256-code ramp (3,497 CPU-s), which leaves a machine of 2 cores
+       about 95 to 105 of CI's 120 minutes before the switching core and the pair add theirs.
+     - Blocks the switching core and the pair within CI's time
+     - Fixed. The mismatch bench holds 36 codes with the clock stopped (benches/held_walk.sp)
+       and builds every code from them. It agrees with the ramp within 0.0037 LSB at typical,
+       fast and on all eight samples, and takes about 80 s a sample against about 400 s. At slow
+       the ramp reads 0.0087 LSB more INL, which a 25 MS/s ramp shows to be its settling. The
+       ramp over the samples stays as ``make mismatch-ramp``. The model bench is split, so the
+       fault aimed at the 10 MHz record reruns that record alone.
+     - The rows inl_mismatch and dnl_mismatch, the walk's measure tests, the simulator
+       settings notes (Held-code walk against the ramp) and the README's CPU table.
+   * - G2
+     - The model bench writes the signoff header first and the record deck after it, and
+       benches/sfdr.sp set its own vdd of 1.2 V, which ngspice keeps over the header's. Away
+       from typical the model's transistor record would have run at 1.2 V.
+     - Risks the model's comparison away from typical
+     - Fixed. The record decks set no vdd of their own and print the supply they ran at, and
+       the model bench fails when it differs from the corner's.
+     - tests/test_model_bench.py, in which a record with its own vdd at a 1.08 V corner fails,
+       and ``make model-corners``.
+   * - G3
+     - The pair's gain match over the mismatch samples was to come from codes 0 and 255 of the
+       DC sweep, which does not converge on mismatch samples.
+     - Blocks the pair's gain-match row in the samples
+     - Covered by the pair's work: codes 0 and 255 held in the same kind of walk.
+     - The pair's gain-match row over the eight samples, when the pair is built.
+   * - G4
+     - On two records between 8 and 12 MHz that the model never saw, its fitted-out spur read
+       2.31 and 2.33 dB cleaner than the transistors', the same sign as the 1.93 dB of the
+       9.96 MHz row.
+     - Minor (within 3 dB, but one-sided)
+     - The datasheet says that the model reads the circuit's own spurs about 2 dB optimistic
+       near 10 MHz at typical.
+     - The row model_spur_agreement_10m.

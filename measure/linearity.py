@@ -4,8 +4,8 @@ import argparse
 
 import numpy as np
 
-from measure.waveform import (MeasureError, check_density, quantity, read_table, result, run,
-                              sample)
+from measure.waveform import (MeasureError, check_density, interval_averages, quantity,
+                              read_table, result, run, sample)
 
 
 def ramp_errors(current):
@@ -66,6 +66,68 @@ def held_currents(sweep, codes, current, count):
     return np.asarray(current, dtype=float)[whole][np.argsort(found)]
 
 
+# code 0, each binary cell alone, the unary cells added one at a time, then every cell
+WALK_CODES = (0, 1, 2, 4) + tuple(range(8, 256, 8)) + (255,)
+BINARY_CELLS = 3
+
+
+def walk_holds(time, codes, read):
+    """Start and end of every stretch where the code column stays on one whole code for read."""
+    codes = np.asarray(codes, dtype=float)
+    nearest = np.rint(codes)
+    whole = np.abs(codes - nearest) < 1e-3
+    holds = []
+    start = None
+    for index in range(len(time) + 1):
+        ended = (index == len(time) or not whole[index]
+                 or (start is not None and nearest[index] != nearest[start]))
+        if start is not None and ended:
+            if time[index - 1] - time[start] >= read:
+                holds.append((int(nearest[start]), time[start], time[index - 1]))
+            start = None
+        if index < len(time) and whole[index] and start is None:
+            start = index
+    return holds
+
+
+def check_walk(found):
+    """The held codes must be the walk's, each once and in order."""
+    expected = list(WALK_CODES)
+    if found == expected:
+        return
+    missing = [code for code in expected if code not in found]
+    repeated = sorted({code for code in found if found.count(code) > 1})
+    foreign = sorted({code for code in found if code not in expected})
+    if missing or repeated or foreign:
+        raise MeasureError(f"the walk holds {len(found)} codes where {len(expected)} are expected: "
+                           f"missing {missing[:8]}, repeated {repeated[:8]}, not in the walk "
+                           f"{foreign[:8]}")
+    first = next(index for index, (code, want) in enumerate(zip(found, expected)) if code != want)
+    raise MeasureError(f"the walk holds its codes out of order: hold {first} is code {found[first]}, "
+                       f"code {expected[first]} was expected there")
+
+
+def walk_levels(time, codes, current, read):
+    """Average current near the end of each hold, in walk order, and the drift over that window."""
+    holds = walk_holds(time, codes, read)
+    check_walk([code for code, _, _ in holds])
+    ends = np.array([end for _, _, end in holds])
+    halves = np.array([interval_averages(time, current, [end - read, end - read / 2, end],
+                                         f"the hold of code {code}")
+                       for (code, _, _), end in zip(holds, ends)])
+    return halves.mean(axis=1), halves[:, 1] - halves[:, 0], ends
+
+
+def superposed_codes(levels):
+    """Every code's level from the walk: its unary level plus the step of each binary cell it holds."""
+    held = dict(zip(WALK_CODES, levels))
+    unary = np.array([held[8 * cell] for cell in range(32)])
+    steps = np.array([held[1 << bit] - held[0] for bit in range(BINARY_CELLS)])
+    codes = np.arange(256)
+    bits = (codes[:, None] >> np.arange(BINARY_CELLS)) & 1
+    return unary[codes >> BINARY_CELLS] + bits @ steps, held[255]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.linearity",
                                      description="Endpoint-fit INL and DNL of a code ramp.")
@@ -77,11 +139,47 @@ def main(argv=None):
     parser.add_argument("--held", metavar="COLUMN",
                         help="the file is a DC sweep (scale v-sweep) whose whole points hold "
                              "the code in COLUMN, each code once")
+    parser.add_argument("--walk", metavar="COLUMN",
+                        help="the file is a transient that holds the codes 0, 1, 2, 4, 8, 16, ..., "
+                             "248 and 255 in turn, the code held in COLUMN; every code is built "
+                             "from these levels")
+    parser.add_argument("--read", type=quantity, default=40e-9,
+                        help="with --walk, the stretch at the end of each hold that is averaged (40n)")
+    parser.add_argument("--drift", type=float, default=0.01,
+                        help="with --walk, largest change between the two halves of a read, LSB (0.01)")
+    parser.add_argument("--superposition", type=float, default=0.05,
+                        help="with --walk, largest difference between code 255 built and held, LSB "
+                             "(0.05)")
     parser.add_argument("--count", type=int, default=256, help="number of codes (256)")
     options = parser.parse_args(argv)
 
-    # read held codes from a DC sweep, or sample a ramp in time
-    if options.held is not None:
+    # read held codes from a DC sweep, a walk of held codes in time, or sample a ramp in time
+    if options.walk is not None:
+        if options.held is not None or options.start is not None or options.period is not None:
+            raise MeasureError("--walk takes no --held, --start or --period")
+        if options.count != 256:
+            raise MeasureError("the walk builds 256 codes, so --count must be 256")
+        if options.read <= 0:
+            raise MeasureError("--read must be positive")
+        table = read_table(options.file)
+        print(f"read {len(table.time)} points from {options.file}")
+        levels, drift, ends = walk_levels(table.time, table.column(options.walk),
+                                          table.signal(options.plus, options.minus), options.read)
+        current, held_full_scale = superposed_codes(levels)
+        lsb = ramp_errors(current)[0]
+        worst = int(np.abs(drift).argmax())
+        print(f"walk: {len(levels)} holds, largest drift {drift[worst] / lsb:+.5f} LSB in the hold "
+              f"of code {WALK_CODES[worst]} ending at {ends[worst] * 1e9:.1f} ns")
+        if abs(drift[worst]) > options.drift * lsb:
+            raise MeasureError(f"the hold of code {WALK_CODES[worst]} has not settled: its level "
+                               f"moves {drift[worst] / lsb:+.5f} LSB between the two halves of its "
+                               f"read, more than {options.drift} LSB")
+        mismatch = (current[-1] - held_full_scale) / lsb
+        if abs(mismatch) > options.superposition:
+            raise MeasureError(f"code 255 built from the walk is {mismatch:+.5f} LSB off the held "
+                               f"code 255, more than {options.superposition} LSB")
+        result("superposition_lsb", mismatch)
+    elif options.held is not None:
         if options.start is not None or options.period is not None:
             raise MeasureError("--held takes no --start or --period")
         table = read_table(options.file, scale="v-sweep")

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from measure.linearity import ramp_figures
 from measure.spectrum import sine_codes, transient_fitted_spur, transient_sfdr
 from measure.waveform import MeasureError, check_density, read_table, result, sample
 from model import characterise
+from model.characterise import NUMBER
 from model.parameters import ParameterError, read_parameters
 from model.simulate import SimulationError, run_codes
 
@@ -67,14 +69,28 @@ def cells_bench(folder):
         result(name, figures[name])
 
 
+def record_supply(log, vdd, deck):
+    """The supply that a record printed as supply_v must be the corner's."""
+    found = re.findall(rf"^\s*supply_v\s*=\s*({NUMBER})\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{deck} printed supply_v {len(found)} times, once is needed")
+    supply = float(found[0])
+    if abs(supply - vdd) > 1e-6:
+        raise MeasureError(f"{deck} ran at {supply:.6g} V, the corner is at {vdd:.6g} V")
+    return supply
+
+
 def transistor_record(folder, deck, name):
     """Run one record deck on the corner's netlist in the bench's folder."""
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"model agreement: running {deck.name} on the transistors", flush=True)
     text = characterise.build_deck(deck, [header, netlist, characterise.stdcell_library()])
-    _, seconds = characterise.run_ngspice(text, folder, name)
-    print(f"model agreement: {deck.name} took {seconds:.0f} s of CPU", flush=True)
+    log, seconds = characterise.run_ngspice(text, folder, name)
+    supply = record_supply(log, vdd, deck.name)
+    print(f"model agreement: {deck.name} ran at {supply:g} V and took {seconds:.0f} s of CPU",
+          flush=True)
     return folder / f"{name}.dat", seconds
 
 
@@ -100,19 +116,15 @@ def agreement_results(transistor, model, suffix=""):
 
 
 def agreement_bench(folder):
-    """Characterise, then run the sfdr record and the one near 10 MHz on the transistors and the model."""
+    """Characterise, then run the sfdr record near 4.88 MHz on the transistors and the model."""
     parameters = characterise_corner(folder)
     near_5m = compare_record(folder, parameters, ROOT / "benches" / "sfdr.sp", "sfdr", CYCLES, "4.88 MHz")
-    near_10m = compare_record(folder, parameters, ROOT / "benches" / "model" / "sfdr_10m.sp", "sfdr_10m",
-                              CYCLES_10M, "9.96 MHz")
     agreement_results(*near_5m[:2])
-    agreement_results(*near_10m[:2], suffix="_10m")
     result("transistor_cpu_s", near_5m[2])
-    result("transistor_10m_cpu_s", near_10m[2])
 
 
 def agreement_10m_bench(folder):
-    """Characterise, then run the record near 10 MHz alone, for the corners outside the sign-off."""
+    """Characterise, then run the record near 9.96 MHz on the transistors and the model."""
     parameters = characterise_corner(folder)
     near_10m = compare_record(folder, parameters, ROOT / "benches" / "model" / "sfdr_10m.sp", "sfdr_10m",
                               CYCLES_10M, "9.96 MHz")

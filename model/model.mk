@@ -18,11 +18,11 @@ model-params: logic-cosim
 model-cells: logic-cosim
 	@$(PYTHON) -m model.bench cells
 
-# Characterise, then run the records near 5 and 10 MHz on the transistors and the model (bench model)
+# Characterise, then run the record near 5 MHz on the transistors and the model (bench model)
 model-agreement: logic-cosim
 	@$(PYTHON) -m model.bench agreement
 
-# Characterise, then run the record near 10 MHz alone (bench model_10m of benches/model_corners.toml)
+# Characterise, then run the record near 10 MHz on the transistors and the model (bench model_10m)
 model-agreement-10m: logic-cosim
 	@$(PYTHON) -m model.bench agreement_10m
 
@@ -35,7 +35,7 @@ model-spectra: all
 # The record near 10 MHz on the transistors and the model at slow and fast (outside CI, about
 # 7 CPU-minutes a corner)
 model-corners: all
-	$(SIGNOFF) sim benches/model_corners.toml model_10m --corner slow,fast --out $(MODEL_TARGETS)/agreement_10m -j 2
+	$(SIGNOFF) sim signoff/leesteer.toml model_10m --corner slow,fast --out $(MODEL_TARGETS)/agreement_10m -j 2
 
 # INL and DNL yield over 10,000 seeds, the unit spread from the mismatch samples' cell currents
 # (outside CI)

@@ -19,6 +19,9 @@ vpd pd_src 0 0
 .control
 set num_threads=1
 tran 0.5n 5370.5n 0 2n
+* print the supply, which the model bench holds to the corner's
+let supply = @vsupply[dc]
+echo "supply_v = $&supply"
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr_10m.dat i(vsensep) i(vsensen)

@@ -58,10 +58,22 @@ Every whole-circuit bench (linearity, mismatch, steps, burst, sfdr, sfdr_1m, wak
 power, driver_check and the model's characterisation) simulates the extracted source matrix
 (capacitance only, 324 devices) with every other block as a schematic. signoff's table calls
 these rows "met on the schematic" because the other blocks are schematics, while its netlist
-folder holds source_matrix as "extracted by Magic". The mismatch bench runs the linearity ramp on
-the same netlist, so each of the 255 drawn units takes its own mismatch draw, where the
-schematic's cells of m = 1 to 8 took one draw for each cell. That adds only wiring capacitance and
-leaves the spread of each cell's current unchanged. headroom and vhi_loop build their own
+folder holds source_matrix as "extracted by Magic". The mismatch bench runs on the same netlist,
+so each of the 255 drawn units takes its own mismatch draw, where the schematic's cells of m = 1
+to 8 took one draw for each cell. That adds only wiring capacitance and leaves the spread of each
+cell's current unchanged.
+
+The mismatch bench (benches/held_walk.sp) stops the clock with clk low, so every driver latch is
+open, and drives the 34 selects from bench sources through kit buffers. It holds 36 codes for
+150 ns each: code 0, the binary cells of 1, 2 and 4 units alone, the unary cells added one at a
+time, and code 255. `measure.linearity --walk` reads each level over the last 40 ns of its hold
+and builds every code's level from the unary level below it and the steps of the binary cells
+that it holds. It fails when a code of the walk is missing, repeated or out of order, when a
+level still moves by more than 0.01 LSB across its read, or when code 255 built from the walk
+lies more than 0.05 LSB from the held code 255. Against the ramp on the same netlist it agreed
+within 0.0037 LSB at typical, fast and on all eight samples, and at slow within 0.0007 LSB of a
+ramp run at half the clock rate (doc/simulator_settings.rst). The linearity bench keeps the
+ramp at every corner. headroom and vhi_loop build their own
 one-cell circuit and bias_gen, so they are schematic. The model rows come from the real-number
 model with parameters from the same run's block simulations.
 
@@ -396,9 +408,14 @@ blocks as schematics) in the command bench's own folder. Two command benches use
 | Bench | Corners | What it runs | Rows |
 |---|---|---|---|
 | model_cells | typ, slow, fast | characterisation, then the model over the 256-code ramp, measured as the linearity bench is | model_inl, the project's own: the model's INL at most 0.5 LSB |
-| model | typ | characterisation, the sfdr record near 4.88 MHz (benches/sfdr.sp) and a 51-cycle record near 9.96 MHz (benches/model/sfdr_10m.sp) on the transistors, and the same codes on the model | model_agreement (the specification's 3 dB on SFDR), and the project's own model_spur_agreement and model_spur_agreement_10m: the largest spur with the ideal codes fitted out, within 3 dB on each record |
+| model | typ | characterisation, the sfdr record near 4.88 MHz (benches/sfdr.sp) on the transistors, and the same codes on the model | model_agreement (the specification's 3 dB on SFDR), and the project's own model_spur_agreement: the largest spur with the ideal codes fitted out, within 3 dB |
+| model_10m | typ | characterisation, a 51-cycle record near 9.96 MHz (benches/model/sfdr_10m.sp) on the transistors, and the same codes on the model | the project's own model_spur_agreement_10m, the same 3 dB on the fitted-out spur |
 
-The second row is there because both SFDR figures sit near the record's 8-bit floor of 63.9 dBc,
+Both record decks set no vdd of their own and print the supply that they ran at, and both model
+benches fail when it is not the corner's. A deck's own `.param vdd` would otherwise follow the
+signoff header in the deck that the bench builds, and ngspice keeps the last value.
+
+The fitted-out rows are there because both SFDR figures sit near the record's 8-bit floor of 63.9 dBc,
 where a model with ideal cells would agree too. measure/spectrum.py fits the ideal codes, held
 over each update, to the record with a gain and a delay taken at the fundamental, and reports the
 largest spur of what is left from DC to 25 MHz. At typical the transistors' largest such spur is
@@ -407,7 +424,10 @@ rate coupling. The second record was never used to fit a parameter.
 
 The model fault, tests/faults/unary_cell_missing_unit.patch, leaves out the via from one unit's
 drain to its cell's track in layout/source_matrix.py, so the first unary cell, which switches in
-at code 8, carries seven units. It is aimed at model_inl.
+at code 8, carries seven units. It is aimed at model_inl. The second model fault,
+tests/faults/model_rate_after_store.patch, stores vhi's droop as the previous one before the model
+takes its rate, so the rate coupling drops out. It is aimed at model_spur_agreement_10m, so its
+reruns simulate only the 9.96 MHz record.
 
 Two make targets use the model outside CI, and their results are recorded in the datasheet:
 
@@ -551,6 +571,17 @@ one CPU-minute, outside CI):
 
     make held-codes
 
+Run the eight mismatch samples of the sign-off on the linearity ramp, the reference of the
+mismatch bench's walk (about 60 CPU-minutes, outside CI, runs in build/mismatch_ramp):
+
+    make mismatch-ramp
+
+Run 64 mismatch samples of the walk at typical on a seed of their own (MISMATCH_SEED, default 64)
+and print the worst, the mean and the count above 0.25 LSB of INL and DNL (about 90 CPU-minutes,
+outside CI, runs in build/mismatch_64):
+
+    make mismatch-64
+
 Run the logic through the stock OpenROAD flow and print its routing and slack figures (about one
 CPU-minute):
 
@@ -588,8 +619,8 @@ needs, calls `make test` and prints `signoff/pending`.
 | rtl/ | the decoder, register and reset synchroniser, their Icarus benches, synthesis and the d_cosim wrapper |
 | model/ | the real-number SystemVerilog model, its testbenches, the characteriser and the model benches and targets |
 | flow/ | the OpenROAD flow script for the logic, its settings, constraints, track and routing set-up, and the timing report |
-| benches/ | the ngspice decks of the sign-off, the model's characterisation decks (benches/model), their shared harness, `make_sine.py` (the sine code sources), the crossings, model-corners and held-code configurations, the held-code sweep, the square-wave load bench with its configuration and the CPU report |
-| measure/ | INL and DNL (from a ramp or held codes), coherent SFDR, settling, wake-up and the burst margin, with `python3 -m measure.NAME --help` |
+| benches/ | the ngspice decks of the sign-off (the held-code walk among them), the model's characterisation decks (benches/model), their shared harness, `make_sine.py` (the sine code sources), the crossings, held-code and mismatch-ramp configurations, the held-code sweep, the square-wave load bench with its configuration, the CPU report and the mismatch samples' spread |
+| measure/ | INL and DNL (from a ramp, a DC sweep or a walk of held codes), coherent SFDR, settling, wake-up and the burst margin, with `python3 -m measure.NAME --help` |
 | tests/ | pytest tests of the measurement code, the model and its characteriser and the matrix placement, their input cases, and the planted faults |
 | signoff/ | the sign-off configurations of the macro and the drawn matrix, the specification's locked limits, and the open items |
 | doc/ | the datasheet and its plot script, the design review table, the design failures met so far, the simulator-setting comparison and the matrix plot |

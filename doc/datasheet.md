@@ -174,6 +174,13 @@ commit 4e23e80. On the merged circuit the typical record gave 78.89 dBc in the m
 76.96 dBc on the transistors (`signoff sim signoff/leesteer.toml model --corner typ` on commit
 d107045); slow and fast were not repeated.
 
+Near 10 MHz at typical the model reads the circuit's own spurs about 2 dB optimistic. With the ideal
+codes fitted out it was 1.93 dB cleaner than the transistors on the 9.96 MHz record (78.89 against
+76.96 dBc, row model_spur_agreement_10m in the CI run of 8628e60), and case G4 of the design review found
+2.31 and 2.33 dB of the same sign on two records between 8 and 12 MHz (its runs, which were not
+repeated here). Its SFDR agrees within 0.04 dB on those records, because the quantiser's floor
+sets it there.
+
 Over 10,000 seeds at typical (`make model-yield` on commit 0579100) every seed met both of the
 specification's mismatch limits, so the model's yield is 100 % for INL at most 1.0 LSB and DNL at
 most 0.5 LSB. The unit spread, 0.87 % (one sigma), comes from the eight fixed-seed mismatch
