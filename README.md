@@ -436,12 +436,36 @@ Two make targets use the model outside CI, and their results are recorded in the
     make model-corners   # the 9.96 MHz record on transistors and model at slow and fast
 
 On commit af59c55 every long record held an SFDR within 0.06 dB of its record's 8-bit floor
-(64.3 to 68.7 dBc). On commit 0579100 all 10,000 seeds met both mismatch limits, with a worst INL
-of 0.311 LSB and a worst DNL of 0.202 LSB at a unit spread of 0.87 %. The yield was not rerun,
-since it takes only the static cell currents. `make model-corners` on commit 9cf7b75 put the
-model's fitted-out spur near 9.96 MHz at 75.00 and 77.94 dBc against 74.66 and 75.47 dBc on the
-transistors at slow and fast. Those runs predate the servo of commit 4e23e80 and were not
-repeated. The datasheet gives the tables.
+(64.3 to 68.7 dBc). On commit ae23f79 all 10,000 seeds met both mismatch limits, with a worst INL
+of 0.328 LSB and a worst DNL of 0.211 LSB at a unit spread of 0.92 %. `make model-corners` on
+commit ae23f79 put the model's fitted-out spur near 9.96 MHz at 78.07 and 80.77 dBc against 77.01
+and 77.64 dBc on the transistors at slow and fast, 1.07 and 3.14 dB apart, so the target exits
+non-zero on the fast corner, where the sign-off's row (held at typical) would miss its 3 dB. The
+model reads the circuit's own spurs near 10 MHz optimistic at every corner, by about 2 dB at
+typical. The datasheet gives the tables.
+
+## Mismatch over 64 samples
+
+The 64 mismatch samples of the walk at typical on seed 64 (`make mismatch-64` on the tree of
+commit ae23f79, extracted matrix, the other blocks as schematics) give an INL with a mean of
+0.134 LSB and a worst sample of 0.206 LSB, and a DNL with a mean of 0.095 LSB and a worst sample
+of 0.168 LSB. No sample exceeds 0.25 LSB in either. The run took 95.6 CPU-minutes (24 min 32 s
+with four samples at a time).
+
+| Typical | Mean (LSB) | Worst (LSB) | Above 0.25 LSB |
+|---|---|---|---|
+| transistors, 64 samples of the walk, INL | 0.134 | 0.206 | 0 of 64 |
+| transistors, 64 samples of the walk, DNL | 0.095 | 0.168 | 0 of 64 |
+| model, 10,000 seeds, INL | 0.137 | 0.328 | 91 (0.91 %) |
+| model, 10,000 seeds, DNL | 0.098 | 0.211 | 0 |
+
+The model's seeds come from `make model-yield` on commit ae23f79, with a unit spread of 0.92 %
+(one sigma) taken from the sign-off's eight samples. The means and spreads agree within 4 % in
+INL and DNL. The two disagree in INL's tail: the transistors' worst of 64 samples, 0.206 LSB,
+lies below the tenth percentile (0.217 LSB) of the worst of 64 seeds in the model, whose median
+is 0.248 LSB. The model therefore reads the tail of INL a little pessimistic. The DNL's worst,
+0.168 LSB, lies inside the model's range for 64 seeds (0.146 to 0.179 LSB from the tenth to the
+ninetieth percentile). The cause of the INL difference was not examined.
 
 ## Simulation cost
 
@@ -541,10 +565,14 @@ derivation is written out in signoff/source_matrix.toml. The drawn drain is two 
 magnitude below it, so the row guards against a gross wiring error rather than the track length.
 
 `signoff/leesteer.toml` lists the matrix's layout, so every whole-circuit run simulates its
-extracted netlist (324 devices and 630 capacitors), which ngspice does not merge. With the
-long-bench settings the typical steps bench took 100.9 s of CPU on the extracted matrix against
-93.3 s on the schematic matrix (scratch `signoff sim` runs with the master-slave drivers, just
-before and after the matrix got its layout key), so the drawn matrix costs about 8 %.
+extracted netlist (324 devices and 630 capacitors), which ngspice does not merge. The typical
+linearity deck took 537.8 s of analysis on the extracted matrix against 414.7 s with
+`--schematic`, so the drawn matrix costs about 30 % on a ramp of the whole macro (`signoff sim
+signoff/leesteer.toml linearity --corner typ`, with and without `--schematic`, on commit ae23f79,
+both runs at once beside `make sfdr`). `make sfdr` itself took 555 s of one core (9 min 15 s).
+An earlier comparison on the steps bench with the master-slave drivers gave about 8 %, which
+understates the cost on the long decks. Budget a drawn block's extraction from the linearity
+figure.
 
 ## Commands
 
@@ -553,7 +581,7 @@ KLayout's Python module (`$PYTHON_EXE` on this machine), GNU time, the IHP SG13G
 `$PDK_ROOT`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow),
 and `signoff`, the project's sign-off command.
 
-Run the main job, the typical whole-circuit SFDR bench (about 15 minutes of one core):
+Run the main job, the typical whole-circuit SFDR bench (about 9 minutes of one core):
 
     make sfdr
 

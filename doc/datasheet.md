@@ -165,28 +165,46 @@ of vhi after each update and the rate at which the switches' source nodes follow
 with frequency because more cells toggle at each update.
 
 Near 10 MHz the model was checked against the transistors at every corner on a 256-update record
-of 51 cycles (9.96 MHz). With the ideal codes fitted out the model gave 75.83, 75.00 and 77.94 dBc
-against 74.89, 74.66 and 75.47 dBc on the transistors at typical, slow and fast (`signoff sim
-signoff/leesteer.toml model --corner typ` and `make model-corners` on commit 9cf7b75, extracted
-array, the servo of that commit). The other frequencies of the table are the model's alone, with
-no transistor check. These records and the table above predate the servo without the low-pass of
-commit 4e23e80. On the merged circuit the typical record gave 78.89 dBc in the model against
-76.96 dBc on the transistors (`signoff sim signoff/leesteer.toml model --corner typ` on commit
-d107045); slow and fast were not repeated.
+of 51 cycles (9.96 MHz). With the ideal codes fitted out the model gave 78.89, 78.07 and 80.77 dBc
+against 76.96, 77.01 and 77.64 dBc on the transistors at typical, slow and fast (the CI run of
+8628e60 at typical, `make model-corners` on commit ae23f79 at slow and fast, extracted array).
+At fast the two lie 3.14 dB apart, so the target exits non-zero there, while the sign-off holds
+this row at typical only. Every record ran at its corner's supply. The other frequencies of the
+table are the model's alone, with no transistor check, and the long records predate the servo
+without the low-pass of commit 4e23e80.
 
-Near 10 MHz at typical the model reads the circuit's own spurs about 2 dB optimistic. With the ideal
+Near 10 MHz the model reads the circuit's own spurs optimistic, by about 2 dB at typical. With the ideal
 codes fitted out it was 1.93 dB cleaner than the transistors on the 9.96 MHz record (78.89 against
 76.96 dBc, row model_spur_agreement_10m in the CI run of 8628e60), and case G4 of the design review found
 2.31 and 2.33 dB of the same sign on two records between 8 and 12 MHz (its runs, which were not
 repeated here). Its SFDR agrees within 0.04 dB on those records, because the quantiser's floor
 sets it there.
 
-Over 10,000 seeds at typical (`make model-yield` on commit 0579100) every seed met both of the
+Over 10,000 seeds at typical (`make model-yield` on commit ae23f79) every seed met both of the
 specification's mismatch limits, so the model's yield is 100 % for INL at most 1.0 LSB and DNL at
-most 0.5 LSB. The unit spread, 0.87 % (one sigma), comes from the eight fixed-seed mismatch
-samples' cell currents, with each sample's common gain taken out. The INL has a mean of 0.131 LSB
-and a worst seed of 0.311 LSB, and the DNL a mean of 0.095 LSB and a worst seed of 0.202 LSB. The
-transistors' own eight samples gave INL of 0.094 to 0.150 LSB.
+most 0.5 LSB. The unit spread, 0.92 % (one sigma), comes from the eight fixed-seed mismatch
+samples' cell currents, with each sample's common gain taken out.
+
+The 64 mismatch samples of the walk at typical on seed 64 (`make mismatch-64` on the tree of
+commit ae23f79, extracted matrix, the other blocks as schematics) give an INL with a mean of
+0.134 LSB and a worst sample of 0.206 LSB, and a DNL with a mean of 0.095 LSB and a worst sample
+of 0.168 LSB. No sample exceeds 0.25 LSB in either. The run took 95.6 CPU-minutes (24 min 32 s
+with four samples at a time).
+
+| INL and DNL over samples or seeds, typical | Mean (LSB) | Worst (LSB) | Above 0.25 LSB |
+|---|---|---|---|
+| transistors, 64 samples of the walk, INL | 0.134 | 0.206 | 0 of 64 |
+| transistors, 64 samples of the walk, DNL | 0.095 | 0.168 | 0 of 64 |
+| model, 10,000 seeds, INL | 0.137 | 0.328 | 91 (0.91 %) |
+| model, 10,000 seeds, DNL | 0.098 | 0.211 | 0 |
+
+The model's seeds come from `make model-yield` on commit ae23f79, with a unit spread of 0.92 %
+(one sigma) taken from the sign-off's eight samples. The means and spreads agree within 4 % in
+INL and DNL. The two disagree in INL's tail: the transistors' worst of 64 samples, 0.206 LSB,
+lies below the tenth percentile (0.217 LSB) of the worst of 64 seeds in the model, whose median
+is 0.248 LSB. The model therefore reads the tail of INL a little pessimistic. The DNL's worst,
+0.168 LSB, lies inside the model's range for 64 seeds (0.146 to 0.179 LSB from the tenth to the
+ninetieth percentile). The cause of the INL difference was not examined.
 
 ![Model INL and DNL over seeds](model_yield.png)
 
