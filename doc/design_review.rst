@@ -447,8 +447,9 @@ mismatch seeds that the benches do not use were run outside CI.
        the ramp reads 0.0087 LSB more INL, which a 25 MS/s ramp shows to be its settling. The
        ramp over the samples stays as ``make mismatch-ramp``. The model bench is split, so the
        fault aimed at the 10 MHz record reruns that record alone.
-     - The rows inl_mismatch and dnl_mismatch, the walk's measure tests, the simulator
-       settings notes (Held-code walk against the ramp) and the README's CPU table.
+     - The rows inl_mismatch and dnl_mismatch, the planted fault binary_drains_crossed, the
+       walk's measure tests, the simulator settings notes (Held-code walk against the ramp) and
+       the README's CPU table.
    * - G2
      - The model bench writes the signoff header first and the record deck after it, and
        benches/sfdr.sp set its own vdd of 1.2 V, which ngspice keeps over the header's. Away

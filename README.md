@@ -73,7 +73,9 @@ level still moves by more than 0.01 LSB across its read, or when code 255 built 
 lies more than 0.05 LSB from the held code 255. Against the ramp on the same netlist it agreed
 within 0.0037 LSB at typical, fast and on all eight samples, and at slow within 0.0007 LSB of a
 ramp run at half the clock rate (doc/simulator_settings.rst). The linearity bench keeps the
-ramp at every corner. headroom and vhi_loop build their own
+ramp at every corner. The planted fault binary_drains_crossed, aimed at dnl_mismatch, crosses
+the drains of the two smallest binary cells in ip/current_array.sp, so that code 1 carries two
+units and code 2 one. On two samples outside the sign-off it gave a DNL of 1.89 and 1.91 LSB. headroom and vhi_loop build their own
 one-cell circuit and bias_gen, so they are schematic. The model rows come from the real-number
 model with parameters from the same run's block simulations.
 
