@@ -48,10 +48,11 @@ and a half periods plus one driver delay.
 
 ## Results
 
-The typical, slow and fast columns come from the CI run of commit 8628e60 (`.ci/run` on a fresh
-clone with an empty HOME, 53 min 48 s on 8 cores with four simulations at a time, exit 0). `signoff run
-signoff/leesteer.toml` ended in SIGNOFF OPEN with 37 of 38 spec items met and all seven planted faults caught, and
-`signoff run signoff/source_matrix.toml` ended in SIGNOFF PASS. The one spec item missed is
+The typical, slow and fast columns come from the CI run of commit 4cd649c (`.ci/run` on a fresh
+clone with an empty HOME, 61 min 38 s on 8 cores with four simulations at a time, exit 0). `signoff run
+signoff/leesteer.toml` ended in SIGNOFF OPEN with 37 of 38 spec items met and all eight planted faults caught, and
+`signoff run signoff/source_matrix.toml` ended in SIGNOFF PASS. Every row but inl_mismatch and
+dnl_mismatch gave the same figure as the CI run of commit 8628e60 to the digits shown. The one spec item missed is
 vhi_pass_saturation_crossings_slow at 85 C, which signoff/pending lists.
 
 Every whole-circuit bench (linearity, mismatch, steps, burst, sfdr, sfdr_1m, wakeup, pd_current,
@@ -84,8 +85,8 @@ model with parameters from the same run's block simulations.
 | full_scale_typ, full_scale | full-scale current (linearity) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.030 mA | 1.968 mA | 2.084 mA |
 | monotonic | smallest step (linearity) | at least 0 LSB | 0.987 LSB | 0.982 LSB | 0.992 LSB |
 | inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.042 LSB | 0.058 LSB | 0.036 LSB |
-| inl_mismatch | INL, worst of 8 samples (mismatch) | at most 1.0 LSB | 0.151 LSB (sample 3) | not run | not run |
-| dnl_mismatch | DNL, worst of 8 samples (mismatch) | at most 0.5 LSB | 0.128 LSB (sample 7) | not run | not run |
+| inl_mismatch | INL, worst of 8 samples (mismatch, the held-code walk) | at most 1.0 LSB | 0.152 LSB (sample 3) | not run | not run |
+| dnl_mismatch | DNL, worst of 8 samples (mismatch, the held-code walk) | at most 0.5 LSB | 0.124 LSB (sample 7) | not run | not run |
 | settle | worst code step to 0.5 LSB of its code's level (steps) | at most 20 ns | 1.64 ns | 1.98 ns | 1.45 ns |
 | sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.20 dBc | 64.16 dBc | 64.25 dBc |
 | wakeup | PD release to both outputs within 1 LSB of the run's own code-128 level (wakeup) | at most 200 ns | 151.1 ns | 157.6 ns | 179.3 ns |
@@ -100,7 +101,7 @@ model with parameters from the same run's block simulations.
 | settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.64 ns | 1.98 ns | 1.45 ns |
 
 The model bench gave 64.199 dBc on the transistors and 64.187 dBc on the model near 4.88 MHz, and
-63.954 and 63.952 dBc near 9.96 MHz. With the ideal codes fitted out it gave 88.61 and 88.72 dBc
+the model_10m bench 63.954 and 63.952 dBc near 9.96 MHz, each record at the corner's 1.2 V. With the ideal codes fitted out it gave 88.61 and 88.72 dBc
 (bin 75) and 76.96 and 78.89 dBc (bin 103), each the third harmonic.
 
 The project's own rows, from the same run:
@@ -127,8 +128,11 @@ a source margin of 59.3 mV at ff, 1.08 V, 85 C, and phase margins of 117.7 deg a
 there. The pass device margin is +5.3 mV at ff, 1.08 V, 85 C and -101.9 mV at ss, 1.08 V, 85 C,
 the item that stays open.
 
-The eight mismatch samples gave INL of 0.093, 0.130, 0.151, 0.099, 0.118, 0.115, 0.118 and
-0.099 LSB and DNL of 0.091, 0.096, 0.063, 0.063, 0.092, 0.100, 0.128 and 0.097 LSB.
+The eight mismatch samples of the walk gave INL of 0.092, 0.129, 0.152, 0.101, 0.117, 0.115,
+0.118 and 0.097 LSB and DNL of 0.088, 0.096, 0.065, 0.066, 0.091, 0.100, 0.124 and 0.093 LSB.
+`make mismatch-ramp` on the working tree that became commit ae23f79 gave INL of 0.093, 0.130, 0.151, 0.099, 0.118,
+0.115, 0.118 and 0.099 LSB and DNL of 0.091, 0.096, 0.063, 0.063, 0.092, 0.100, 0.128 and
+0.097 LSB on the ramp over the same samples.
 
 The power, 3.18 mW, splits into 2.44 mW for the outputs, 0.68 mW for bias (which also feeds the
 switch gates through vhi), 0.05 mW for the logic and 0.01 mW for the drivers' own supply. The
@@ -448,7 +452,7 @@ typical. The datasheet gives the tables.
 
 ## Mismatch over 64 samples
 
-The 64 mismatch samples of the walk at typical on seed 64 (`make mismatch-64` on the tree of
+The 64 mismatch samples of the walk at typical on seed 64 (`make mismatch-64` on the working tree that became
 commit ae23f79, extracted matrix, the other blocks as schematics) give an INL with a mean of
 0.134 LSB and a worst sample of 0.206 LSB, and a DNL with a mean of 0.095 LSB and a worst sample
 of 0.168 LSB. No sample exceeds 0.25 LSB in either. The run took 95.6 CPU-minutes (24 min 32 s
@@ -477,43 +481,54 @@ short ones keep gear at reltol = 1e-4. doc/simulator_settings.rst compares each 
 tighter one on the same netlist at typical and slow and over the mismatch samples. KLU is not
 used.
 
-CPU time of the CI run of commit 8628e60, from `benches/cpu_report.py`, which `make test` runs
-after the sign-off. The bench times are ngspice's analysis time from each run's logs (`rusage
-time`), and the total is the user and system time of each `signoff run`, from `/usr/bin/time`.
-`make test` runs at most four simulations at a time (`SIGNOFF_JOBS`). With eight at once the same
-runs cost up to 60 % more CPU time each: the sfdr deck took 695 s a run in the CI run of commit
-0579100 against 430 s nearly alone and 385 s here.
+CPU time of the CI run of commit 4cd649c (`.ci/run` on a fresh clone with an empty HOME, 61 min
+38 s of wall time on 8 cores), from `benches/cpu_report.py`, which `make test` runs after the
+sign-off. The bench times are ngspice's analysis time from each run's logs (`rusage time`), and
+the total is the user and system time of each `signoff run`, from `/usr/bin/time`. `make test`
+runs at most four simulations at a time (`SIGNOFF_JOBS`). With eight at once the same runs cost
+up to 60 % more CPU time each.
 
 | Bench | Runs | CPU s | s a run |
 |---|---|---|---|
-| mismatch (the linearity ramp, 8 samples) | 8 | 3,497 | 437 |
-| linearity | 3 | 1,112 | 371 |
-| sfdr | 3 | 1,155 | 385 |
-| model (characterisation and the transistor records near 4.88 and 9.96 MHz) | 1 | 799 | 799 |
-| the model fault's rerun of model | 1 | 811 | 811 |
-| burst | 3 | 668 | 223 |
-| the burst fault's reruns of burst | 3 | 646 | 215 |
-| sfdr_1m | 1 | 661 | 661 |
-| the two wake-up faults' reruns of wakeup | 6 | 492 | 82 |
-| driver_check | 3 | 322 | 107 |
-| wakeup | 3 | 227 | 76 |
-| power | 1 | 188 | 188 |
-| model_cells, and the matrix fault's reruns of it | 6 | 215 | 36 |
-| steps | 3 | 109 | 36 |
-| vhi_loop | 6 | 65 | 11 |
-| pd_current | 1 | 29 | 29 |
-| matrix_drain (source_matrix) | 3 | 8 | 3 |
+| sfdr | 3 | 1,587 | 529 |
+| linearity | 3 | 1,541 | 514 |
+| burst | 3 | 1,016 | 339 |
+| sfdr_1m | 1 | 1,014 | 1,014 |
+| mismatch (the held-code walk, 8 samples) | 8 | 1,005 | 126 |
+| the crossed-drains fault's reruns of mismatch | 8 | 929 | 116 |
+| the burst fault's reruns of burst | 3 | 829 | 276 |
+| model (characterisation and the transistor record near 4.88 MHz) | 1 | 639 | 639 |
+| wakeup, and the two wake-up faults' reruns of it | 9 | 963 | 107 |
+| model_10m (characterisation and the transistor record near 9.96 MHz) | 1 | 584 | 584 |
+| the model fault's rerun of model_10m | 1 | 513 | 513 |
+| driver_check | 3 | 460 | 153 |
+| model_cells, and the unit fault's reruns of it | 6 | 318 | 53 |
+| power | 1 | 288 | 288 |
+| steps | 3 | 146 | 49 |
+| vhi_loop | 6 | 99 | 16 |
+| pd_current | 1 | 38 | 38 |
+| matrix_drain (source_matrix) | 3 | 12 | 4 |
 | headroom, and the V2 target fault's reruns of it | 9 | under 1 | under 1 |
 | logic_flow (OpenROAD, not in the ngspice total) | 1 | about 55 | |
-| ngspice in all | | 11,003 | |
-| `signoff run signoff/leesteer.toml` | | 11,238 | |
-| `signoff run signoff/source_matrix.toml` | | 27 | |
+| ngspice in all | | 11,980 | |
+| `signoff run signoff/leesteer.toml` | | 12,355 | |
+| `signoff run signoff/source_matrix.toml` | | 37 | |
 
-The whole sign-off took 187.7 CPU-minutes, within the budget of 220. The logic flow's time is the
+The whole sign-off took 206.5 CPU-minutes, within the budget of 220. The logic flow's time is the
 one measured with `/usr/bin/time` on `signoff sim signoff/leesteer.toml logic_flow` (43.3 s user
-and 11.1 s system on commit 0c5f0e8), since the CPU report has no log of its own for it. The
-mismatch samples stay on the ramp, because the held-code DC sweep that was to replace them did
-not converge economically on a mismatch sample (signoff/pending, and the design failures notes).
+and 11.1 s system on commit 0c5f0e8), since the CPU report has no log of its own for it.
+
+The host ran slower in this run than in the CI run of commit 8628e60: the unchanged decks took 36
+to 53 % more CPU a run (linearity 514 against 371 s, sfdr 529 against 385 s, burst 339 against
+223 s), and the same typical linearity deck took 396 s earlier in the same session. At the speed
+of that run the total would be about 135 to 150 CPU-minutes, against 187.7 then. The walk saved the most:
+at this run's speed the eight ramps would have cost about 68 CPU-minutes (8 x 514 s), where the
+walk took 16.8. Splitting the model bench brought the model fault's rerun down to the 9.96 MHz
+half (513 s, against 811 s for the whole bench in the CI run of 8628e60).
+
+On a machine of 2 cores the sign-off would take about 103 minutes (206.5 CPU-minutes over two) at
+this run's host speed, or about 70 to 75 minutes at that of 8628e60's run, plus about 2 minutes of tests
+and builds. The longest single run is sfdr_1m (1,014 s), which sets no bound there.
 
 ## Source matrix layout
 

@@ -175,7 +175,7 @@ without the low-pass of commit 4e23e80.
 
 Near 10 MHz the model reads the circuit's own spurs optimistic, by about 2 dB at typical. With the ideal
 codes fitted out it was 1.93 dB cleaner than the transistors on the 9.96 MHz record (78.89 against
-76.96 dBc, row model_spur_agreement_10m in the CI run of 8628e60), and case G4 of the design review found
+76.96 dBc, row model_spur_agreement_10m in the CI runs of 8628e60 and 4cd649c), and case G4 of the design review found
 2.31 and 2.33 dB of the same sign on two records between 8 and 12 MHz (its runs, which were not
 repeated here). Its SFDR agrees within 0.04 dB on those records, because the quantiser's floor
 sets it there.
@@ -185,7 +185,7 @@ specification's mismatch limits, so the model's yield is 100 % for INL at most 1
 most 0.5 LSB. The unit spread, 0.92 % (one sigma), comes from the eight fixed-seed mismatch
 samples' cell currents, with each sample's common gain taken out.
 
-The 64 mismatch samples of the walk at typical on seed 64 (`make mismatch-64` on the tree of
+The 64 mismatch samples of the walk at typical on seed 64 (`make mismatch-64` on the working tree that became
 commit ae23f79, extracted matrix, the other blocks as schematics) give an INL with a mean of
 0.134 LSB and a worst sample of 0.206 LSB, and a DNL with a mean of 0.095 LSB and a worst sample
 of 0.168 LSB. No sample exceeds 0.25 LSB in either. The run took 95.6 CPU-minutes (24 min 32 s
@@ -220,8 +220,10 @@ from its GDS by layout/plot_source_matrix.py (no simulation).*
 
 ## Results
 
-The figures below come from the CI run of commit 8628e60 (`signoff run signoff/leesteer.toml`),
-which ended in SIGNOFF OPEN with 37 of 38 spec items met and all seven planted faults caught.
+The figures below come from the CI run of commit 4cd649c (`signoff run signoff/leesteer.toml`),
+which ended in SIGNOFF OPEN with 37 of 38 spec items met and all eight planted faults caught. Every
+row but the two mismatch rows gave the same figure as in the CI run of 8628e60 to the digits
+shown. The mismatch rows now read the held-code walk instead of the ramp.
 Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives worst case) and fast
 (ff, 1.32 V, 85 C, passives best case). The Crossings column gives the rows that the same run
 also holds at 85 C on the slow process (ss, 1.08 V) and at 1.08 V on the fast process (ff, 85 C).
@@ -236,46 +238,48 @@ schematics.
 
 | Row | Limit | Typical | Slow | Fast | Crossings | Source | Run |
 |---|---|---|---|---|---|---|---|
-| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | extracted array | CI, 8628e60 |
-| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.968 | 2.084 | | extracted array | CI, 8628e60 |
-| monotonic, smallest step (LSB) | at least 0 | 0.987 | 0.982 | 0.992 | | extracted array | CI, 8628e60 |
-| settle, worst code step to 0.5 LSB (ns) | at most 20 | 1.64 | 1.98 | 1.45 | | extracted array | CI, 8628e60 |
-| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 64.20 | 64.16 | 64.25 | | extracted array | CI, 8628e60 |
-| inl, without mismatch (LSB) | at most 0.5 | 0.042 | 0.058 | 0.036 | | extracted array | CI, 8628e60 |
-| inl_mismatch, worst of 8 seeds (LSB) | at most 1.0 | 0.151 (sample 3) | | | | extracted array | CI, 8628e60 |
-| dnl_mismatch, worst of 8 seeds (LSB) | at most 0.5 | 0.128 (sample 7) | | | | extracted array | CI, 8628e60 |
-| wakeup, pd release to 1 LSB of the running level (ns) | at most 200 | 151.1 | 157.6 | 179.3 | | extracted array | CI, 8628e60 |
-| pd_current (uA) | at most 10, at fast | | | 6.12 | | extracted array | CI, 8628e60 |
-| power, full-scale sine (mW) | at most 7, at typical | 3.18 | | | | extracted array | CI, 8628e60 |
-| vhi_stability, phase margin (deg) | at least 45 | 56.4 | 62.4 | 55.5 | 117.7 (ss), 63.0 (ff) | schematic | CI, 8628e60 |
-| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 0.012 | | | | model and extracted array | CI, 8628e60 |
-| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 8628e60 |
-| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 8628e60 |
-| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 8628e60 |
-| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 8628e60 |
-| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.47 | | | | extracted array | CI, 8628e60 |
-| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 1.64 | 1.98 | 1.45 | | extracted array | CI, 8628e60 |
-| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | extracted array | CI, 8628e60 |
-| wakeup_after_pulse, after a 40 ns pd (ns) | at most 200 | 131.3 | 152.7 | 179.2 | | extracted array | CI, 8628e60 |
-| source_saturation, margin (mV) | at least 50 | 62.7 | 62.7 | 63.7 | 65.0 (ss), 59.3 (ff) | schematic | CI, 8628e60 |
-| cascode_saturation, margin (mV) | at least 50 | 61.9 | 55.4 | 68.4 | 52.6 (ss), 60.2 (ff) | schematic | CI, 8628e60 |
-| cascode_saturation_burst, margin before each edge (mV) | at least 50 | 64.9 | 59.2 | 71.1 | | extracted array | CI, 8628e60 |
-| vhi_pass_saturation, margin (mV) | at least 0 | 141.1 | 25.9 | 240.3 | -101.9 (ss, missed), 5.3 (ff) | schematic | CI, 8628e60 |
-| driver_skew (ps) | at most 20 | 2.0 | 5.6 | 8.1 | | extracted array | CI, 8628e60 |
-| driver_hold (ps) | at least 20 | 156.9 | 278.1 | 101.9 | | extracted array | CI, 8628e60 |
-| driver_pd_gates (mV) | at most 10 | 0.08 | 0.03 | 0.20 | | extracted array | CI, 8628e60 |
-| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.045 | 0.054 | 0.035 | | model | CI, 8628e60 |
-| model_spur_agreement, fitted-out spur near 4.88 MHz (dB) | at most 3, at typical | 0.11 | | | | model and extracted array | CI, 8628e60 |
-| model_spur_agreement_10m, fitted-out spur near 9.96 MHz (dB) | at most 3, at typical | 1.93 | | | | model and extracted array | CI, 8628e60 |
+| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | extracted array | CI, 4cd649c |
+| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.968 | 2.084 | | extracted array | CI, 4cd649c |
+| monotonic, smallest step (LSB) | at least 0 | 0.987 | 0.982 | 0.992 | | extracted array | CI, 4cd649c |
+| settle, worst code step to 0.5 LSB (ns) | at most 20 | 1.64 | 1.98 | 1.45 | | extracted array | CI, 4cd649c |
+| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 64.20 | 64.16 | 64.25 | | extracted array | CI, 4cd649c |
+| inl, without mismatch (LSB) | at most 0.5 | 0.042 | 0.058 | 0.036 | | extracted array | CI, 4cd649c |
+| inl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 1.0 | 0.152 (sample 3) | | | | extracted array | CI, 4cd649c |
+| dnl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 0.5 | 0.124 (sample 7) | | | | extracted array | CI, 4cd649c |
+| wakeup, pd release to 1 LSB of the running level (ns) | at most 200 | 151.1 | 157.6 | 179.3 | | extracted array | CI, 4cd649c |
+| pd_current (uA) | at most 10, at fast | | | 6.12 | | extracted array | CI, 4cd649c |
+| power, full-scale sine (mW) | at most 7, at typical | 3.18 | | | | extracted array | CI, 4cd649c |
+| vhi_stability, phase margin (deg) | at least 45 | 56.4 | 62.4 | 55.5 | 117.7 (ss), 63.0 (ff) | schematic | CI, 4cd649c |
+| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 0.012 | | | | model and extracted array | CI, 4cd649c |
+| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 4cd649c |
+| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 4cd649c |
+| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 4cd649c |
+| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 4cd649c |
+| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.47 | | | | extracted array | CI, 4cd649c |
+| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 1.64 | 1.98 | 1.45 | | extracted array | CI, 4cd649c |
+| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | extracted array | CI, 4cd649c |
+| wakeup_after_pulse, after a 40 ns pd (ns) | at most 200 | 131.3 | 152.7 | 179.2 | | extracted array | CI, 4cd649c |
+| source_saturation, margin (mV) | at least 50 | 62.7 | 62.7 | 63.7 | 65.0 (ss), 59.3 (ff) | schematic | CI, 4cd649c |
+| cascode_saturation, margin (mV) | at least 50 | 61.9 | 55.4 | 68.4 | 52.6 (ss), 60.2 (ff) | schematic | CI, 4cd649c |
+| cascode_saturation_burst, margin before each edge (mV) | at least 50 | 64.9 | 59.2 | 71.1 | | extracted array | CI, 4cd649c |
+| vhi_pass_saturation, margin (mV) | at least 0 | 141.1 | 25.9 | 240.3 | -101.9 (ss, missed), 5.3 (ff) | schematic | CI, 4cd649c |
+| driver_skew (ps) | at most 20 | 2.0 | 5.6 | 8.1 | | extracted array | CI, 4cd649c |
+| driver_hold (ps) | at least 20 | 156.9 | 278.1 | 101.9 | | extracted array | CI, 4cd649c |
+| driver_pd_gates (mV) | at most 10 | 0.08 | 0.03 | 0.20 | | extracted array | CI, 4cd649c |
+| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.045 | 0.054 | 0.035 | | model | CI, 4cd649c |
+| model_spur_agreement, fitted-out spur near 4.88 MHz (dB) | at most 3, at typical | 0.11 | | | | model and extracted array | CI, 4cd649c |
+| model_spur_agreement_10m, fitted-out spur near 9.96 MHz (dB) | at most 3, at typical | 1.93 | | | | model and extracted array | CI, 4cd649c |
 
 The headroom and vhi_loop benches load vhi with 60 uA, the drivers' current for a full-scale
 square wave at 25 MHz. The mismatch rows are eight samples with fixed seeds at typical,
-untrimmed, in which each of the 255 drawn units takes its own draw. The wake-up, step and
+untrimmed, in which each of the 255 drawn units takes its own draw. Each sample holds 36 codes with
+the clock stopped and builds every other code from them, which agrees with the 256-code ramp
+within 0.0037 LSB. The wake-up, step and
 linearity figures at the crossings come from `make crossings`, outside CI, and the Crossings
 section of the README lists them.
 
-In the model bench the transistors gave an SFDR of 64.199 dBc and the model 64.187 dBc near
-4.88 MHz, and 63.954 and 63.952 dBc near 9.96 MHz. With the ideal codes fitted out, the largest
+In the model and model_10m benches the transistors gave an SFDR of 64.199 dBc and the model
+64.187 dBc near 4.88 MHz, and 63.954 and 63.952 dBc near 9.96 MHz. With the ideal codes fitted out, the largest
 spur was 88.61 and 88.72 dBc near 4.88 MHz and 76.96 and 78.89 dBc near 9.96 MHz, each the third
 harmonic.
 
