@@ -510,10 +510,12 @@ sweep below (INL 0.04025, DNL 0.04154, smallest step 0.99067). Code 255 built fr
 
 Every level had settled within 0.0011 LSB of its final value 50 ns after its flip at typical, and
 the two halves of each 40 ns read differ by at most 0.0001 LSB on every run above. The walk took
-82, 101 and 109 s of analysis at typical, slow and fast and 78 to 113 s on the samples, except
-sample 7, whose first operating point needed gmin stepping (185 s). The ramp took 396 to 430 s at
-the corners and 389 to 442 s on the samples, and 806 s on sample 6, whose operating point needed
-gmin stepping as well. ``make mismatch-ramp`` took 59.8 CPU-minutes (20 min 13 s with four
+82, 101 and 109 s of analysis at typical, slow and fast and 78 to 113 s on the samples but sample 7
+(185 s). The ramp took 396 to 430 s at the corners and 389 to 442 s on the samples but sample 6
+(806 s). Both outliers had as many time points as the other samples (4,372 and 14,617), so the
+host's load at the time, not the circuit, set their cost. Every run of either deck, with or
+without mismatch, starts its operating point with ngspice's dynamic gmin stepping and completes it.
+``make mismatch-ramp`` took 59.8 CPU-minutes (20 min 13 s with four
 samples at a time).
 
 Held codes as a DC sweep
