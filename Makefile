@@ -67,13 +67,14 @@ held-codes: all
 	$(SIGNOFF) sim benches/held_codes.toml held_codes --corner typ --samples 0 --out build/held_codes -j 1
 
 # Run the eight mismatch samples on the linearity ramp, the reference of the mismatch bench's walk
-# The target sits outside CI (about 58 CPU-minutes).
+# The target sits outside CI (about 60 CPU-minutes).
 mismatch-ramp: all
 	$(SIGNOFF) sim benches/mismatch_ramp.toml mismatch_ramp --corner typ --samples 8 --out build/mismatch_ramp -j $(SIGNOFF_JOBS)
 
 # Run 64 mismatch samples of the held-code walk at typical on a seed of their own, then print the
 # spread of INL and DNL
-# The target sits outside CI (about 90 CPU-minutes). The sign-off's eight samples use seed 1.
+# The target sits outside CI (about 95 CPU-minutes). The sign-off's samples take seeds 1 to 8, and
+# --seed 64 gives seeds 640001 to 640064.
 MISMATCH_SEED ?= 64
 mismatch-64: all
 	$(SIGNOFF) sim signoff/leesteer.toml mismatch --corner typ --samples 64 --seed $(MISMATCH_SEED) --out build/mismatch_64 -j $(SIGNOFF_JOBS)
