@@ -622,7 +622,7 @@ mismatch bench's walk (about 60 CPU-minutes, outside CI, runs in build/mismatch_
     make mismatch-ramp
 
 Run 64 mismatch samples of the walk at typical on a seed of their own (MISMATCH_SEED, default 64)
-and print the worst, the mean and the count above 0.25 LSB of INL and DNL (about 90 CPU-minutes,
+and print the worst, the mean and the count above 0.25 LSB of INL and DNL (about 95 CPU-minutes,
 outside CI, runs in build/mismatch_64):
 
     make mismatch-64
