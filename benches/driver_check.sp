@@ -57,11 +57,13 @@ let last_2 = 0
 let first_2 = 1
 let cross_min = supply
 let early = 0
+* branch b drives the 17 right columns of the drawn row
+compose branch_b values 1 1 1 0 1 0 1 0 1 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1
 let i = 0
 while i < 34
   let close1 = close_a1
   let close2 = close_a2
-  if i > 16
+  if branch_b[i] = 1
     let close1 = close_b1
     let close2 = close_b2
   end

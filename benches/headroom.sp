@@ -14,14 +14,14 @@ xbias iref vb1 vb2 vhi pgate vpass v2r v2r vdd 0 bias_gen
 xpd pd iref vb1 vb2 vhi pgate vpass vdd 0 power_down
 
 * load vhi with the drivers' average current
-* 60 uA stands for a full-scale square wave at 25 MHz, every cell toggling each period, which
-* the whole macro draws at up to 56.9 uA (ss, 1.08 V, 85 C). A 5 MHz sine draws about a third.
-iload vhi 0 60u
+* 170 uA stands for a full-scale square wave at 25 MHz, every cell toggling each period, which
+* the whole macro draws at up to 165.6 uA (ss, 1.08 V, 85 C). A 5 MHz sine draws about a third.
+iload vhi 0 170u
 
 * one unary cell, switch on
 xsource v3 vb1 0 0 sg13_lv_nmos w=3u l=4u m=8 $ 8 unit sources, as in source_matrix
 xcascode v2 vb2 v3 0 sg13_lv_nmos w=8u l=0.5u $ unary cascode, as in steering_cells
-xswitch out vhi v2 0 sg13_lv_nmos w=16u l=0.3u $ unary switch, as in steering_cells
+xswitch out vhi v2 0 sg13_lv_nmos w=64u l=0.3u $ unary switch, as in steering_cells
 
 * output at full scale
 * The other 247 units of the array are a load source, so the cell sees the full-scale drop on its own

@@ -67,8 +67,8 @@ xcore sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 
 vinject v2sense v2r dc 0 ac 1
 
 * load vhi with the drivers' average current in the second pass
-* 60 uA stands for a full-scale square wave at 25 MHz, every cell toggling each period, which
-* the whole macro draws at up to 56.9 uA (ss, 1.08 V, 85 C). A 5 MHz sine draws about a third.
+* 170 uA stands for a full-scale square wave at 25 MHz, every cell toggling each period, which
+* the whole macro draws at up to 165.6 uA (ss, 1.08 V, 85 C). A 5 MHz sine draws about a third.
 iload xcore.vhi 0 dc 0
 
 .options method=gear reltol=1e-4
@@ -103,7 +103,7 @@ else
 end
 
 echo "vhi_loop: operating point, drivers' average current added"
-alter iload dc = 60u
+alter iload dc = 170u
 op
 let vhi_load_v = v(xcore.vhi)
 let servo_error_load_mv = (v(v2r) - v(xcore.xbias.v2t)) * 1e3

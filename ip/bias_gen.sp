@@ -34,8 +34,8 @@ xt2 vdd vb2 v2t vss sg13_lv_nmos w=8u l=0.5u m=5 $ cascode L and finger, 1/40 of
 
 * replica cell, one unit
 xq1 v3q vb1 vss vss sg13_lv_nmos w=3u l=4u $ unit source
-xq2 v2r vb2 v3q vss sg13_lv_nmos w=1u l=0.5u $ binary-1 cascode
-xq3 vdd vhi v2r vss sg13_lv_nmos w=2u l=0.3u $ binary-1 switch, gate on vhi
+xq2 v2r vb2 v3q vss sg13_lv_nmos w=1u l=0.5u $ cascode at the unary density
+xq3 vdd vhi v2r vss sg13_lv_nmos w=8u l=0.3u $ switch at the unary density, one finger as drawn in the array, gate on vhi
 cwire_v2r v2r vss 10f $ estimate
 
 * vhi servo amplifier
@@ -44,23 +44,23 @@ cwire_v2r v2r vss 10f $ estimate
 * mirror can be 18 times the diode. The returned current adds to the signal at every frequency, so
 * the gain at the crossover equals the DC gain and a step of driver load leaves no slow tail on vhi.
 * The decoupling is sized for that gain, which keeps the crossover near 10 MHz.
-xa1 vmir v2sense vtail vss sg13_lv_nmos w=10u l=0.5u m=6 $ sense input, lowest Vt at L = 0.5u, wide so that vtail stays at 0.13 V at ss and -20 C
-xa2 vpass v2t vtail vss sg13_lv_nmos w=10u l=0.5u m=6 $ target input
+xa1 vmir v2sense vtail vss sg13_lv_nmos w=10u l=0.5u m=9 $ sense input, lowest Vt at L = 0.5u, wide so that vtail stays at 0.13 V at ss and -20 C
+xa2 vpass v2t vtail vss sg13_lv_nmos w=10u l=0.5u m=9 $ target input
 xa10 vmir vmir vdd vdd sg13_lv_pmos w=10u l=2u m=3 $ sense side diode
 xa7 vpass vmir vdd vdd sg13_lv_pmos w=7u l=2u m=3 $ 0.7 of the sense current, fingers as xa10
-xa4 vpass vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=2 $ pass mirror diode
+xa4 vpass vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=3 $ pass mirror diode
 
 * amplifier tail
 * A vb1 tail needs 0.2 V and left the pair starved at ss and -20 C, so the tail has its own diode.
 xa9 vtb pgate vdd vdd sg13_lv_pmos w=10u l=2u $ one mirror unit, cut with pgate in power-down
 xa8 vtb vtb vss vss sg13_lv_nmos w=20u l=2u m=2 $ tail diode
-xa3 vtail vtb vss vss sg13_lv_nmos w=20u l=2u m=12 $ tail, about 47 uA, W/L = 10 so it stays saturated at 0.13 V
+xa3 vtail vtb vss vss sg13_lv_nmos w=20u l=2u m=18 $ tail, about 70 uA, so the pair balances near the square-wave load; W/L = 10 a finger keeps it saturated at 0.13 V
 
 * pass device, bleed and decoupling
 * The pass device runs in weak inversion, where its saturation voltage is lowest (about 4 kT/q).
-xa5 vhi vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=36 $ pass, 18 times the diode; PMOS over 15u a finger models wrongly
+xa5 vhi vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=54 $ pass, 18 times the diode, wide to stay near weak inversion at 230 uA; PMOS over 15u a finger models wrongly
 xa6 vhi vb1 vss vss sg13_lv_nmos w=3u l=4u m=8 $ bleed, 62.5 uA, off with vb1 in power-down
 xcdec vhi vss cap_cmim w=85u l=85u $ vhi decoupling, about 11 pF
-xcmos vss vhi vss vss sg13_lv_nmos w=10u l=4u m=180 $ thin-oxide decoupling, about 90 pF at 1 V, placed under the MIM capacitor
+xcmos vss vhi vss vss sg13_lv_nmos w=10u l=4u m=300 $ thin-oxide decoupling, about 150 pF at 1 V, for the fourfold switch gates
 cwire_vhi vhi vss 100f $ vhi route to 34 drivers, estimate
 .ends bias_gen

@@ -51,6 +51,6 @@ xpc2 vb1 pren pcs vdd sg13_lv_pmos w=4u l=0.13u $ precharge switch
 * vhi precharge to about vdd - Vt
 * Without it vhi slewed for about 120 ns on the servo's spare 60 uA before any switch conducted.
 * The follower stops short of vdd at every corner, and the servo takes vhi from there.
-xhv1 hvp pren vdd vdd sg13_lv_pmos w=7u l=0.13u $ switch, scaled with the follower
-xhv2 hvp hvp vhi vss sg13_lv_nmos w=34u l=1u $ long for its low threshold, so vhi gets to about 0.65 V at ss and -20 C; wide for about 100 pF on vhi
+xhv1 hvp pren vdd vdd sg13_lv_pmos w=11u l=0.13u $ switch, scaled with the follower
+xhv2 hvp hvp vhi vss sg13_lv_nmos w=54u l=1u $ long for its low threshold, so vhi gets to about 0.65 V at ss and -20 C; wide for about 160 pF on vhi
 .ends power_down
