@@ -4,14 +4,34 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: all sine layout test measure-tests signoff sfdr crossings held-codes mismatch-ramp mismatch-64 datasheet-plots clean
-all: logic-cosim logic-netlist sine layout
+.PHONY: all sine layout merged test measure-tests signoff sfdr crossings held-codes mismatch-ramp linearity-ramp mismatch-64 datasheet-plots clean
+all: logic-cosim logic-netlist sine layout merged
 
-# Draw the source matrix
-layout: build/layout/source_matrix.gds
+# Draw the source matrix, the steering cells and the driver bank
+layout: build/layout/source_matrix.gds build/layout/steering_cells.gds build/layout/driver_bank.gds
 
 build/layout/source_matrix.gds: layout/source_matrix.py
 	$(KLAYOUT_PYTHON) layout/source_matrix.py $@
+
+# The column scripts read their device sizes from the block netlists
+build/layout/steering_cells.gds: layout/steering_cells.py layout/source_matrix.py ip/steering_cells.sp
+	$(KLAYOUT_PYTHON) layout/steering_cells.py $@
+
+build/layout/driver_bank.gds: layout/driver_bank.py layout/source_matrix.py ip/driver_bank.sp
+	$(KLAYOUT_PYTHON) layout/driver_bank.py $@
+
+# Extract the column blocks and merge their fingers for the whole-circuit runs
+# Magic writes one device per finger (1,107 in the driver bank, against 522 transistors), which
+# ngspice would evaluate one by one in every whole-circuit run. The merged netlist is the same
+# circuit with one device per transistor, and signoff checks it against the schematic and
+# Magic's capacitance.
+MERGED := build/merged/steering_cells.spice build/merged/driver_bank.spice
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds signoff/%.toml ip/%.sp layout/merge_fingers.py
+	@mkdir -p $(dir $@)
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Regenerate the sfdr decks' code sources
 sine:
@@ -70,6 +90,11 @@ held-codes: all
 # The target sits outside CI (about 60 CPU-minutes).
 mismatch-ramp: all
 	$(SIGNOFF) sim benches/mismatch_ramp.toml mismatch_ramp --corner typ --samples 8 --out build/mismatch_ramp -j $(SIGNOFF_JOBS)
+
+# Run the 256-code ramp with the clock running at the three corners, the reference of the walk
+# that the static rows read (about 25 CPU-minutes, outside CI)
+linearity-ramp: all
+	$(SIGNOFF) sim benches/linearity_ramp.toml linearity_ramp --corner typ,slow,fast --samples 0 --out build/linearity_ramp -j $(SIGNOFF_JOBS)
 
 # Run 64 mismatch samples of the held-code walk at typical on a seed of their own, then print the
 # spread of INL and DNL
