@@ -697,3 +697,155 @@ switch-gate crossing of the previous sections takes V2 down by up to 190 mV on e
 the cascodes leave saturation for a few nanoseconds after every full-scale edge with either
 servo, and the vhi droop is a small part of that. The burst row therefore samples before each
 edge, and the settle and sfdr rows judge what happens just after it.
+
+Switching core sized for the vhi pass device
+--------------------------------------------
+At ss, 1.08 V, 85 C the vhi pass device sat 101.9 mV into its linear region, because the 16/0.3 um
+unary switch needed 0.43 V of gate drive on top of V2. The switches, the drivers, the vhi
+decoupling and the servo were sized together in five steps. Every figure comes from ``signoff
+sim`` on the schematic core with the extracted matrix (``benches/crossings.toml headroom vhi_loop``
+for the DC figures, ``signoff/leesteer.toml steps driver_check wakeup burst`` for the others).
+
+1. Every switch four times wider (unary 64/0.3 um, binary 8, 16 and 32 um), the replica switch
+   (8/0.3 um), the headroom bench's switch and the binary pads alike, and the drivers' output
+   stages four times wider (head 12 um, pull-ups 8 um, pull-downs 1.2/0.3 um) with latch pass
+   devices of 0.6 um. With the former 60 uA load the pass margin at the crossing became +7.7 mV.
+   The vhi droop on full-scale steps was 40.2 mV at typ. The vhi_toggle bench then measured the
+   drivers' square-wave load on the whole macro at 155.0, 154.2, 157.0 and 165.6 uA (typ, slow,
+   fast, and ss, 1.08 V, 85 C), so the headroom and vhi_loop benches now load vhi with 170 uA.
+2. The thin-oxide decoupling went from 180 to 300 fingers (about 150 pF, 161 pF with the MIM
+   capacitor). The droop fell to 31.5 mV. With 170 uA the servo lost 14.2 mV at slow, and the
+   cascode margin fell to 45.3 mV at slow and 49.7 mV at the crossing, with the pass margin at
+   +17.7 mV there.
+3. The servo's tail went from 47 to 70 uA (12 to 18 fingers) with its pair from 6 to 9 fingers, so
+   the pair balances near the square-wave load. Every cascode margin rose to 56.4 mV or more, but
+   the pass device at the crossing was 0.2 mV into its linear region.
+4. The pass device went from 36 to 54 fingers with its diode from 2 to 3, which keeps the 18:1
+   mirror and brings the device closer to weak inversion at 230 uA. The pass margin at the
+   crossing became +5.9 mV with the load (-4.8 mV with the bleed alone), the cascode margins
+   57.3 mV or more, the source margins 53.1 mV or more and the phase margin 47.6 deg or more.
+5. The latch pass devices went back to 0.3 um (see the next section), and the vhi precharge
+   follower and its switch were made 1.6 times wider (54/1 um and 11/0.13 um) for the larger
+   capacitor.
+6. The binary cells took the unary switch (64/0.3 um) and the pads were removed (see Binary
+   cells' gate pads below).
+
+Steps 5 and 6 are the design kept. Step 5 at typ gave a wake-up of 149.2 ns, settle_ns of 1.99 ns,
+a droop of 27.5 mV, a hold margin of 198.6 ps and a driver skew of 3.0 ps. At slow and fast it gave
+settle_ns of 2.53 and 1.79 ns, wake-up of 159.3 and 179.3 ns, and driver skew of 13.9 and 6.4 ps.
+The burst row read 71.3 mV at typ with the load rising by 150.5 uA over the burst, so the burst
+bench now accepts a rise of 80 to 250 uA instead of 30 to 90 uA. The README gives the figures of
+the drawn core.
+
+One attempt was made on the low switch-gate crossing with the new output stages. Pull-downs of
+0.6/0.3 um instead of 1.2/0.3 um raised the crossing to 0.790, 0.844 and 0.783 of vhi, but the
+skew at slow rose to 21.3 ps, over the 20 ps row, and settle_ns to 2.38, 2.94 and 2.20 ns. It
+was not kept.
+
+Clock-edge kick through wide latch pass devices
+-----------------------------------------------
+After step 1 of the previous section, settle_ns was 10.26 ns at typ and fast, and wake-up never
+came back within 1 LSB at typ and fast. Neither was slow settling. At each rising clk edge the
+outputs showed a differential glitch of up to 8.45 uA (0.54 LSB), about 10 ns after the falling
+edge that the settle row times, so the measures saw the output leave the band again at every
+rising edge. A diagnostic copy of the steps deck at typ showed the cause. The closing ckb edge
+pulled q and qb down by about 20 mV through the 0.6 um latch pass devices, and the 8 um output
+PMOS coupled that onto the switch gates that were on (-1.2 mV) and onto V2 (-0.8 mV). The
+decoupling and the precharge did not matter, since variants with 101 pF and the former
+precharge, or with a 2.5 times wider precharge, failed the same way. With the pass devices back
+at 0.3 um the glitch stays inside the band, settle_ns is 1.99 ns and wake-up 149.2 ns at typ.
+
+Binary cells' gate pads
+-----------------------
+The binary cells' switches were scaled with their current (8, 16 and 32 um against 64 um), and an
+NMOS pad on each gate made up the missing load. driver_check times the crossing of each switch
+pair, and there the pads could be fitted. At 0.486 of the missing switch width (the former fit)
+cells 0, 1 and 2 crossed 19.6, 16.3 and 11.3 ps late at fast, at 0.30 up to 42.2 ps early at typ
+and 25.7 ps at fast, and at 0.43 within 3.0 ps at typ. The driver bank's own row times each gate
+at half of vhi, though, and there the binary cells' rising gates came 46 to 96 ps early and their
+falling gates 11 to 19 ps late at slow, on the schematic as on the drawing. A pad has its source
+on vss and inverts near 0.4 V, where the switch's source sits at V2 and its channel forms only
+near the top of the swing, so no pad width follows the switch over the whole edge. A dummy switch
+on V2 in place of each pad brought the skew to 32 ps at typ and 50 ps at slow, still over 20 ps.
+
+Every cell now has the unary switch, so every driver sees the same gate and the pads are gone.
+The binary cells carry an eighth to a half of the unary current through it, so their V2 sits
+higher (about 75 mV for cell 0) and their gates still cross half of vhi earlier rising and later
+falling. With every drain fed at its own current, the driver bank's bench gave a spread of 18.8,
+24.9 and 13.9 ps at typ, slow and fast, cells 0 and 1 being the outliers, where the unary cells
+spread by 4 ps. The driver bank's row therefore loads every driver with a unary cell, so that it
+sees the drawing alone (4.0, 8.4 and 2.7 ps), and driver_check judges the pair crossings of the
+whole macro with the binary currents. The per-gate spread of the binary cells is listed in
+signoff/pending.
+
+Narrow switch fingers in the first drawing
+------------------------------------------
+The first drawing of the steering cells stacked each transistor as fingers across the 2.7 um
+column, so the unary switch was 34 fingers of 1.88 um and the cascode 5 fingers of 1.6 um. In the
+kit's model a narrow finger has a higher threshold. At 62.5 uA, typ and V2 near 0.55 V, a 64/0.3
+um switch drawn as one finger needs 0.288 V of gate drive, as two fingers of 32 um 0.303 V, and
+as 34 fingers of 1.88 um 0.362 V, and the 8/0.5 um cascode as 5 fingers sits 27 mV below its one
+finger's V3 (scratch operating points). The replica switch, the headroom bench and the whole
+regulator assume one finger, so on the extracted narrow fingers the burst bench read a cascode
+margin of 11.3 mV at typ against 71.3 mV on the schematic. The steering cells are now drawn with
+one finger a transistor, the gates running along the column, and the two switches of a cell
+share their source diffusion.
+
+Extracted fingers one device each
+---------------------------------
+Magic writes every drawn finger as a device of its own, and ngspice evaluates each one, so the
+first drawing's extraction held 2,477 devices against the schematic's 102. layout/merge_fingers.py
+writes the extraction back with one device a transistor: fingers that share all four nets, the
+model and L become one device with the summed width and junctions and ng set to the finger count.
+A 64/0.3 um device written as 34 fingers and as one merged device of ng = 34 gave the same drain
+current within 1e-8 (scratch operating point). The whole-circuit configuration names the merged
+netlists as the blocks' extractions, and signoff checks them against the schematic and against
+Magic's capacitance.
+
+Drawing the column blocks
+-------------------------
+These came up while the steering cells and the driver bank were drawn, each found by the block's
+own configuration (``signoff run signoff/steering_cells.toml`` and ``signoff/driver_bank.toml``).
+
+* The driver bank first ran swp and swn on the tracks at the column edges. Neighbouring columns'
+  gates move in opposite directions and coupled on Metal2, so the two end columns were 17 to
+  19 ps off in the falling gate. Static nets now take the edge tracks wherever the gates run long,
+  and the unary spread fell to about 4 ps at typ.
+* The branch lines first ran in the spine above the columns, which put about 18 um of Metal2 on
+  every latch's clock tap (93 fF on ckba). They now run over the latch clock devices (28 fF), and
+  the last rising gate came at 704 ps instead of 920 ps at typ.
+* A Metal3 pad under the pdi via stack was 0.3 x 0.3 um, under the 0.144 um2 minimum area (M3.d).
+  It is now 0.4 x 0.4 um.
+* The redrawn switch pair first sat 0.45 um into its column, which left the outn drain 0.23 um
+  from its own column's tie strip and the outp drain 0.51 um from the next one's. outn picked up
+  about 3 fF more to vss a column, and the bus capacitance match read 5.36 to 5.53 %, over its
+  5 % row. Centring the pair between the tie strips brought it to 0.002 %.
+* ``signoff run`` does not rebuild a GDS, so after a netlist change the block's LVS failed until
+  the layout was drawn again. The Makefile rebuilds each GDS from its netlist as well as its script.
+
+Select edges kicking the drawn latch
+------------------------------------
+On the extracted core the rising-edge glitch of the section Clock-edge kick through wide latch
+pass devices came back: settle_fs read 10.53 to 10.66 ns at typ, slow and fast (``signoff sim
+signoff/leesteer.toml steps``). A copy of the merged driver bank with the couplings between sel
+and selb and the latch nodes moved to ground settled in 2.09 ns at typ, so the cause is the
+drawing. The sel and selb tracks run beside q and qb through both latch bands (sel to q 75 fF,
+selb to q 83 fF and selb to qb 92 fF over the bank), and the select edge that follows each rising
+clk edge kicks the held latch. Grounding every coupling of the merged netlist took the typical
+steps deck from 75.7 s to 56.4 s, against 40.3 s for the schematic core on the same loaded host.
+
+Three track arrangements were tried (extracted core, steps and driver_check at typ and fast):
+
+1. The drawing as first made: settle_fs 10.53 ns, pair skew 7.0, 13.8 and 5.9 ps, hold margin
+   143.0, 247.9 and 94.7 ps at typ, slow and fast.
+2. A supply track between the select tracks and the latch tracks, with q and qb side by side at
+   the column edge. settle_fs fell to 1.91, 3.20 and 1.81 ns, but q and qb coupled by 250 fF over
+   the bank, every flip slowed by about 150 ps, and the pair skew rose to 25.2 ps at typ against
+   the 20 ps row. driver_check at fast also ran over 9 CPU-minutes against about 3.
+3. The select tracks at one side, a supply between them and q, and qb at the column edge with
+   the switch gates beside the latch node that moves their way. settle_fs was 10.52 and 10.46 ns
+   and the pair skew 44.5 and 30.9 ps at typ and fast.
+
+The first drawing is kept, because it holds every other row, and settle_fs stays open in
+signoff/pending. A cure needs either a seventh track in the 2.7 um column for a shield or latch
+devices ordered so that the select tracks end before the latch nodes begin.

@@ -344,11 +344,16 @@ work, as the last column says. F4 was closed by the held-code walk of G1.
        150 to 200 uA while headroom and vhi_loop apply 60 uA.
      - Blocks vhi_pass_saturation_crossings_slow without breaking cascode_saturation,
        settle_fs or driver_skew
-     - The plan co-sizes the switches with the drivers (about four times the drive), about
-       140 pF of vhi decoupling, the precharge, the measured square-wave load and the servo,
-       with the cascode margin held after a burst as well.
-     - Later work: the pass, cascode, settle_fs and skew rows at every corner and crossing on
-       the extracted switching core.
+     - Fixed. Every switch is 64/0.3 um, drawn as one finger, the drivers' output stages are
+       four times wider, vhi has about 160 pF of decoupling with a precharge scaled for it, and
+       the servo's tail (70 uA) and pass device (54 fingers) are sized for the 170 uA
+       square-wave load that the whole macro draws (155 to 166 uA, vhi_toggle), which headroom
+       and vhi_loop now apply. The pass device keeps +5.9 mV at ss, 1.08 V, 85 C with the load,
+       and every cascode margin 57.3 mV or more (design failures, section Switching core sized
+       for the vhi pass device).
+     - The rows vhi_pass_saturation_crossings_slow, cascode_saturation, cascode_saturation_burst,
+       settle_fs, driver_skew and driver_hold at every corner on the extracted switching core,
+       ``make crossings``, and the README's results.
 
 Review of the corners, layout and model landing
 -----------------------------------------------
@@ -473,3 +478,60 @@ mismatch seeds that the benches do not use were run outside CI.
      - The datasheet says that the model reads the circuit's own spurs about 2 dB optimistic
        near 10 MHz at typical.
      - The row model_spur_agreement_10m.
+
+
+Cases found drawing the switching core
+--------------------------------------
+
+These came up while the switching core was sized and drawn. Each was found by a run named in the
+design failures notes and is covered as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - At the matrix's drain pitch (2.7 um) a transistor drawn as fingers across the column has
+       fingers under 1.9 um, and the kit's model gives a narrow finger a higher threshold. The
+       64/0.3 um switch as 34 fingers needs 0.362 V of gate drive against 0.288 V as one
+       finger, and the cascode as 5 fingers loses 27 mV of V3. The replica switch and the
+       headroom bench assume one finger, so the burst margin read 11.3 mV on that drawing
+       against 71.3 mV on the schematic.
+     - Blocks every headroom row on the drawn core
+     - Fixed. Every transistor of the steering cells is one finger with its gate along the
+       column, and the two switches share their source diffusion.
+     - The burst and headroom rows on the extracted core; design failures, section Narrow
+       switch fingers in the first drawing.
+   * - K2
+     - Latch pass devices twice as wide for the fourfold output stage, and in the drawing the
+       sel and selb tracks beside q and qb, kicked the held latch at each rising clk edge.
+       The outputs glitched by up to 0.54 LSB about 10 ns after each update, so settle_fs read
+       10.3 to 10.7 ns and wake-up never settled at typ and fast.
+     - Blocks settle_fs (a stretch row) and wakeup
+     - Fixed on the schematic by pass devices back at 0.3 um. On the drawing the select tracks
+       beside the latch nodes bring the glitch back, and two other track arrangements traded it
+       for pair skew over 20 ps, so settle_fs stays open in signoff/pending.
+     - The settle, settle_fs and wakeup rows on the extracted core; design failures, sections
+       Clock-edge kick through wide latch pass devices and Select edges kicking the drawn
+       latch.
+   * - K3
+     - NMOS gate pads on the binary cells cannot imitate a switch whose source sits at V2, so
+       the binary gates crossed half of vhi 46 to 96 ps early (rising) at slow, and with equal
+       switches the binary cells' lower current still moves their gates by up to 24 ps.
+     - Minor (the pair crossings stay within 13.8 ps)
+     - Every cell has the unary switch and the pads are gone. The per-gate spread with the
+       binary currents stays open in signoff/pending (binary_gate_skew).
+     - The driver bank's skew row (unary load on every driver) and driver_check's pair skew.
+   * - K4
+     - Magic writes every finger as a device, and ngspice evaluates each one: the first
+       steering drawing gave 2,477 devices against 102, the driver bank 1,107 against 522.
+     - Risks the 220 CPU-minute budget
+     - Fixed. layout/merge_fingers.py writes each transistor's fingers back as one device with
+       ng set, and the whole-circuit configuration names the merged netlists, which signoff
+       checks against the schematic and Magic's capacitance.
+     - The README's CPU table.

@@ -46,15 +46,12 @@ DRIVER = {
     "pads": [("xpadp{cell}", "swp", "vss", "vss"), ("xpadn{cell}", "swn", "vss", "vss")],
 }
 # Static nets take the edge tracks wherever the gates run long, so no column couples to its
-# neighbour's switch gates and the end columns see the same surroundings as the rest. The
-# latch nodes keep a supply track between them and sel and selb, which move at the rising clk
-# edge while the latch holds: side by side they kicked q and qb by about 2 fF a cell, and the
-# outputs left the settling band at every rising edge.
+# neighbour's switch gates and the end columns see the same surroundings as the rest.
 DRIVER_TRACKS = {
-    "p1": {"sel": 1, "selb": 2, "vdd": 3, "q": 4, "qb": 5},
-    "n1": {"clkb": 0, "sel": 1, "selb": 2, "vss": 3, "q": 4, "qb": 5},
-    "p2": {"head": 0, "pd": 1, "swp": 1, "vhi": 2, "swn": 3, "q": 4, "qb": 5},
-    "n2": {"vss": 0, "swp": 1, "pd": 2, "swn": 3, "q": 4, "qb": 5},
+    "p1": {"sel": 1, "q": 2, "selb": 3, "qb": 4, "vdd": 5},
+    "n1": {"clkb": 0, "sel": 1, "q": 2, "selb": 3, "qb": 4, "vss": 5},
+    "p2": {"head": 0, "pd": 1, "swp": 1, "q": 2, "swn": 3, "qb": 4, "vhi": 5},
+    "n2": {"vss": 0, "swp": 1, "q": 2, "swn": 3, "qb": 4, "pd": 5},
     "pads": {"vss": 0, "swp": 1, "swn": 3},
 }
 SUPPLY_RAILS = {"p1": ("vdd", "vdd"), "n1": ("vss", "vss_logic"), "p2": ("vhi", "vhi"),
@@ -363,14 +360,14 @@ def draw(path):
 
             # Join the vss rails down the dummy
             for rail in ("vss_spine", "vss_logic", "vss_output", "vss_bottom"):
-                drawing.connect(column, 1, "vss/strap", bands[rail])
+                drawing.connect(column, 2, "vss/strap", bands[rail])
         else:
             stack(column, regions, DRIVER_TRACKS.get, cell=cell)
 
             # Tap the branch line and the pdi lines, and run sel, swp and swn to the edges
             tap(column, 0, "clkb", "branch")
             tap(column, 1, "pd", "pdi")
-            tap(column, 2, "pd", "pdi_hold")
+            tap(column, 5, "pd", "pdi_hold")
             drawing.connect(column, 1, "sel", 0.0, via=False)
             drawing.connect(column, 1, "swp", bottom_edge, via=False)
             drawing.connect(column, 3, "swn", bottom_edge, via=False)
@@ -430,7 +427,7 @@ def draw(path):
     drawing.box("m3", x - 0.2, drop - 0.2, x + 0.2, drop + 0.2)
     drawing.cut("via3", x, drop)
     drawing.box("m4", x - TRACK_HALF, lines["pdi_hold"] - LINE_HALF, x + TRACK_HALF, drop + LINE_HALF)
-    for line, track in (("pdi", 1), ("pdi_hold", 2)):
+    for line, track in (("pdi", 1), ("pdi_hold", 5)):
         drawing.cut("via3", x, lines[line])
         x1 = drawing.track_x(1, track) - LINE_HALF
         x2 = drawing.track_x(COLUMNS - 2, track) + LINE_HALF

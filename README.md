@@ -13,12 +13,13 @@ unit is a 7.8125 uA cascoded NMOS source. The sources are sized from the Pelgrom
 servo sets the driver high level vhi so that every cascode stays saturated. The sizing method
 follows *Design strategy of current source in current-steering CMOS DAC*, section 3.
 
-Every block is transistors and the logic is synthesisable SystemVerilog. The source matrix is
-drawn, and every whole-circuit run simulates its extracted netlist (capacitance only). The other
-blocks are schematics with junction areas from the kit's own formula (the kit's MOS subcircuit
-computes as, ad, ps and pd from W and the finger count when an instance leaves them at 0) and
-estimated wire capacitors on the long nets (cwire_*). The kit's rsil resistors and cap_cmim
-capacitors are used for the loads, filters and decoupling.
+Every block is transistors and the logic is synthesisable SystemVerilog. The source matrix, the
+steering cells and the driver bank are drawn, and every whole-circuit run simulates their
+extracted netlists (capacitance only). bias_gen and power_down are schematics with junction areas
+from the kit's own formula (the kit's MOS subcircuit computes as, ad, ps and pd from W and the
+finger count when an instance leaves them at 0) and estimated wire capacitors on their long nets
+and on the routes between blocks (cwire_*). The kit's rsil resistors and cap_cmim capacitors are
+used for the loads, filters and decoupling.
 
 ## Block diagram
 
@@ -26,12 +27,12 @@ capacitors are used for the loads, filters and decoupling.
 code[7:0] --> decoder (5 MSB to 31 thermometer, 3 LSB binary) --> register (rising clk) --+
 pd -------> reset synchroniser (asynchronous assert, two-flop release) ---------------------+  rtl/leesteer_logic.sv
                                                                                            | sel[33:0]
-clk ------> clock gates and 34 switch drivers (one latch open while clk is low,          <+  ip/driver_bank.sp
+clk ------> clock gates and 34 switch drivers (one latch open while clk is low,          <+  ip/driver_bank.sp (drawn)
             cross-coupled latch, output stage on vhi)
                                    | swp[33:0], swn[33:0], high level vhi
 iref -----> bias_gen (mirrors, vb1 diode, VB2 replica, vhi servo) -- vb1, vb2, vhi --> current_array --> outp, outn
 pd -------> power_down (clamps, cuts, precharge on release)                             ip/source_matrix.sp (drawn)
-                                                                                         ip/steering_cells.sp
+                                                                                         ip/steering_cells.sp (drawn)
 ```
 
 | Pin | Direction | Function |
