@@ -846,6 +846,13 @@ Three track arrangements were tried (extracted core, steps and driver_check at t
    the switch gates beside the latch node that moves their way. settle_fs was 10.52 and 10.46 ns
    and the pair skew 44.5 and 30.9 ps at typ and fast.
 
-The first drawing is kept, because it holds every other row, and settle_fs stays open in
-signoff/pending. A cure needs either a seventh track in the 2.7 um column for a shield or latch
-devices ordered so that the select tracks end before the latch nodes begin.
+The first drawing is kept, because it holds every other row. settle_fs is a stretch row, which
+signoff prints and gates on nothing, so it has no sign-off item to list as pending; signoff/pending
+keeps it as the finding settle_fs_drawn with the figures above. A cure needs either a seventh
+track in the 2.7 um column for a shield, or latch devices ordered so that the select tracks end
+before the latch nodes begin.
+
+The same glitch shows in the clocked ramp (``make linearity-ramp``): its INL is 0.086 LSB at typ
+against 0.034 LSB from the held-code walk, and the transistors' own largest spur near 4.88 MHz
+with the ideal codes fitted out fell from 88.6 to 66.7 dBc, which leaves the model's fitted-spur
+rows open.

@@ -512,10 +512,10 @@ design failures notes and is covered as the last column says.
        sel and selb tracks beside q and qb, kicked the held latch at each rising clk edge.
        The outputs glitched by up to 0.54 LSB about 10 ns after each update, so settle_fs read
        10.3 to 10.7 ns and wake-up never settled at typ and fast.
-     - Blocks settle_fs (a stretch row) and wakeup
+     - Misses settle_fs (a stretch row); wakeup holds
      - Fixed on the schematic by pass devices back at 0.3 um. On the drawing the select tracks
        beside the latch nodes bring the glitch back, and two other track arrangements traded it
-       for pair skew over 20 ps, so settle_fs stays open in signoff/pending.
+       for pair skew over 20 ps, so settle_fs stays open in signoff/pending (settle_fs_drawn).
      - The settle, settle_fs and wakeup rows on the extracted core; design failures, sections
        Clock-edge kick through wide latch pass devices and Select edges kicking the drawn
        latch.

@@ -518,6 +518,18 @@ without mismatch, starts its operating point with ngspice's dynamic gmin steppin
 ``make mismatch-ramp`` took 59.8 CPU-minutes (20 min 13 s with four
 samples at a time).
 
+On the drawn switching core the two no longer agree within 0.01 LSB. ``make linearity-ramp`` on
+the tree of commit 6748f32 (every drawn block extracted, run beside that commit's CI) gave INL of
+0.086, 0.050 and 0.056 LSB, DNL of 0.057, 0.060 and 0.045 LSB and a smallest step of 0.943,
+0.979 and 0.989 LSB at typical, slow and fast, where the walk in that CI run gave INL of 0.034,
+0.043 and 0.026 LSB, DNL of 0.035, 0.045 and 0.026 LSB and a smallest step of 0.992, 0.989 and
+0.995 LSB. Full scale agrees within 0.0004 mA. The ramp reads up to 0.051 LSB more INL because
+the clock runs there: the select edge after each rising clk edge kicks the drawn driver bank's
+latches (design failures, section Select edges kicking the drawn latch), and what is left of that
+code-dependent glitch 10 ns later is read with each code. The walk holds the clock stopped, so it
+gives the static figure that the inl, monotonic and full-scale rows ask for, and the ramp's
+figures, all under 0.1 LSB against the 0.5 LSB limit, measure the clocked error as well.
+
 Held codes as a DC sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -49,21 +49,25 @@ and a half periods plus one driver delay.
 
 ## Results
 
-The typical, slow and fast columns come from the CI run of commit 4cd649c (`.ci/run` on a fresh
-clone with an empty HOME, 61 min 38 s on 8 cores with four simulations at a time, exit 0). `signoff run
-signoff/leesteer.toml` ended in SIGNOFF OPEN with 37 of 38 spec items met and all eight planted faults caught, and
-`signoff run signoff/source_matrix.toml` ended in SIGNOFF PASS. Every row but inl_mismatch and
-dnl_mismatch gave the same figure as the CI run of commit 8628e60 to the digits shown. The one spec item missed is
-vhi_pass_saturation_crossings_slow at 85 C, which signoff/pending lists.
+The typical, slow and fast columns come from the CI run of commit 6748f32 (`.ci/run` on a fresh
+clone with an empty HOME, 67 min 45 s on 8 cores with four simulations at a time, exit 0).
+`signoff run signoff/leesteer.toml` ended in SIGNOFF OPEN with 36 of 38 spec items met and
+7 of 8 planted faults caught (the eighth, aimed at an open row, is pending), and the configurations of the source matrix, the steering cells and the driver bank each
+ended in SIGNOFF PASS. The spec items missed are model_spur_agreement and
+model_spur_agreement_10m, which signoff/pending lists with the fault aimed at the second, and the
+stretch row settle_fs misses too (finding settle_fs_drawn). The same figures came from an earlier
+CI run of commit 9d33b00, stopped before its faults, which differs from 6748f32 only in
+signoff/pending.
 
 Every whole-circuit bench (linearity, mismatch, steps, burst, sfdr, sfdr_1m, wakeup, pd_current,
-power, driver_check and the model's characterisation) simulates the extracted source matrix
-(capacitance only, 324 devices) with every other block as a schematic. signoff's table calls
-these rows "met on the schematic" because the other blocks are schematics, while its netlist
-folder holds source_matrix as "extracted by Magic". The mismatch bench runs on the same netlist,
-so each of the 255 drawn units takes its own mismatch draw, where the schematic's cells of m = 1
-to 8 took one draw for each cell. That adds only wiring capacitance and leaves the spread of each
-cell's current unchanged.
+power, driver_check, vhi_loop and the model's characterisation) simulates the extracted source
+matrix (324 devices), steering cells (104 devices after the finger merge) and driver bank (526
+devices after the merge), capacitance only, with bias_gen and power_down as schematics. signoff's
+table calls these rows "met on the schematic" because those two blocks are schematics, while its
+netlist folder holds the three drawn blocks as extracted. The mismatch bench runs on the same
+netlists, so each drawn unit and each merged transistor takes its own mismatch draw. The samples'
+figures therefore differ from those of the CI run of commit 4cd649c, where the steering cells and
+drivers were schematics, even for the same seed.
 
 The mismatch bench (benches/held_walk.sp) stops the clock with clk low, so every driver latch is
 open, and drives the 34 selects from bench sources through kit buffers. It holds 36 codes for
@@ -74,74 +78,93 @@ that it holds. It fails when a code of the walk is missing, repeated or out of o
 level still moves by more than 0.01 LSB across its read, or when code 255 built from the walk
 lies more than 0.05 LSB from the held code 255. Against the ramp on the same netlist it agreed
 within 0.0037 LSB at typical, fast and on all eight samples, and at slow within 0.0007 LSB of a
-ramp run at half the clock rate (doc/simulator_settings.rst). The linearity bench keeps the
-ramp at every corner. The planted fault binary_drains_crossed, aimed at dnl_mismatch, crosses
-the drains of the two smallest binary cells in ip/current_array.sp, so that code 1 carries two
-units and code 2 one. On two samples outside the sign-off it gave a DNL of 1.89 and 1.91 LSB. headroom and vhi_loop build their own
-one-cell circuit and bias_gen, so they are schematic. The model rows come from the real-number
-model with parameters from the same run's block simulations.
+ramp run at half the clock rate (doc/simulator_settings.rst), both on the circuit of commit
+4cd649c. The linearity bench runs the same walk at every corner for the static rows (inl,
+monotonic and full scale), and `make linearity-ramp` keeps the ramp with the clock running. On
+the drawn core the ramp reads INL of 0.086, 0.050 and 0.056 LSB at typical, slow and fast, up to
+0.051 LSB more than the walk, because it also reads what is left of the select-edge glitch of the
+drawn driver bank (doc/simulator_settings.rst). The
+planted fault binary_drains_crossed, aimed at dnl_mismatch, crosses the drains of the two
+smallest binary cells in ip/current_array.sp, so that code 1 carries two units and code 2 one. On
+two samples outside the sign-off it gave a DNL of 1.89 and 1.91 LSB. The headroom bench builds
+its own one-cell circuit with bias_gen, so it is schematic. The model rows come from the
+real-number model with parameters from the same run's block simulations.
 
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| full_scale_typ, full_scale | full-scale current (linearity) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.030 mA | 1.968 mA | 2.084 mA |
-| monotonic | smallest step (linearity) | at least 0 LSB | 0.987 LSB | 0.982 LSB | 0.992 LSB |
-| inl | endpoint-fit INL (linearity) | at most 0.5 LSB | 0.042 LSB | 0.058 LSB | 0.036 LSB |
-| inl_mismatch | INL, worst of 8 samples (mismatch, the held-code walk) | at most 1.0 LSB | 0.152 LSB (sample 3) | not run | not run |
-| dnl_mismatch | DNL, worst of 8 samples (mismatch, the held-code walk) | at most 0.5 LSB | 0.124 LSB (sample 7) | not run | not run |
-| settle | worst code step to 0.5 LSB of its code's level (steps) | at most 20 ns | 1.64 ns | 1.98 ns | 1.45 ns |
-| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 64.20 dBc | 64.16 dBc | 64.25 dBc |
-| wakeup | PD release to both outputs within 1 LSB of the run's own code-128 level (wakeup) | at most 200 ns | 151.1 ns | 157.6 ns | 179.3 ns |
-| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 6.12 uA |
-| power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.18 mW | not run | not run |
-| vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 56.4 deg | 62.4 deg | 55.5 deg |
-| model_agreement | model SFDR against transistor SFDR (model) | at most 3 dB at typ | 0.012 dB | not run | not run |
+| full_scale_typ, full_scale | full-scale current (linearity, the walk) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.030 mA | 1.969 mA | 2.085 mA |
+| monotonic | smallest step (linearity, the walk) | at least 0 LSB | 0.992 LSB | 0.989 LSB | 0.995 LSB |
+| inl | endpoint-fit INL (linearity, the walk) | at most 0.5 LSB | 0.034 LSB | 0.043 LSB | 0.026 LSB |
+| inl_mismatch | INL, worst of 8 samples (mismatch, the walk) | at most 1.0 LSB | 0.165 LSB (sample 8) | not run | not run |
+| dnl_mismatch | DNL, worst of 8 samples (mismatch, the walk) | at most 0.5 LSB | 0.092 LSB (sample 1) | not run | not run |
+| settle | worst code step to 0.5 LSB of its code's level (steps) | at most 20 ns | 10.53 ns | 10.66 ns | 10.64 ns |
+| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 62.45 dBc | 62.45 dBc | 62.58 dBc |
+| wakeup | PD release to both outputs within 1 LSB of the run's own code-128 level (wakeup) | at most 200 ns | 139.3 ns | 159.3 ns | 179.4 ns |
+| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 7.97 uA |
+| power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.25 mW | not run | not run |
+| vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 56.1 deg | 59.6 deg | 61.4 deg |
+| model_agreement | model SFDR against transistor SFDR (model) | at most 3 dB at typ | 1.77 dB | not run | not run |
 | logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0 | 0, 0 | | |
 | logic_slack_slow, logic_slack_fast | worst setup or hold slack, 5 % derate (logic_flow) | at least 0 ns | 0.296 ns (slow Liberty), 0.124 ns (fast Liberty) | | |
 | logic_routing | detailed-routing violations (logic_flow) | 0 | 0 | | |
-| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.47 dBc | not run | not run |
-| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 1.64 ns | 1.98 ns | 1.45 ns |
+| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.37 dBc | not run | not run |
+| settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 10.53 ns, missed | 10.66 ns, missed | 10.64 ns, missed |
 
-The model bench gave 64.199 dBc on the transistors and 64.187 dBc on the model near 4.88 MHz, and
-the model_10m bench 63.954 and 63.952 dBc near 9.96 MHz, each record at the corner's 1.2 V. With the ideal codes fitted out it gave 88.61 and 88.72 dBc
-(bin 75) and 76.96 and 78.89 dBc (bin 103), each the third harmonic.
+settle and settle_fs are set by a glitch of about 0.54 LSB at the rising clk edge 10 ns after
+each step, not by the step's own settling: the select edge that follows each rising edge kicks
+the held driver latches through the drawn driver bank's sel and selb tracks (design failures,
+section Select edges kicking the drawn latch). On the schematic switching core the same steps
+settle in 1.99, 2.53 and 1.79 ns.
+
+The model bench gave 62.45 dBc on the transistors and 64.22 dBc on the model near 4.88 MHz, and
+the model_10m bench 63.49 and 64.01 dBc near 9.96 MHz, each record at the corner's 1.2 V. With
+the ideal codes fitted out the transistors' own largest spur is 66.7 dBc near 4.88 MHz and
+67.1 dBc near 9.96 MHz, against 82.6 and 76.0 dBc in the model, whose coupling terms were fitted
+on the former switching core. On that core the transistors gave 88.6 and 77.0 dBc. The two
+model_spur_agreement rows are open for that reason.
 
 The project's own rows, from the same run:
 
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | iref_pin_in_pd | iref pin voltage in power-down (wakeup) | at most 1.08 V | 10.0 mV | 11.9 mV | 10.2 mV |
-| wakeup_after_pulse | release of a 40 ns pd pulse on a running macro to both outputs within 1 LSB of the level before it (wakeup) | at most 200 ns | 131.3 ns | 152.7 ns | 179.2 ns |
-| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 62.7 mV | 62.7 mV | 63.7 mV |
-| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 61.9 mV | 55.4 mV | 68.4 mV |
-| cascode_saturation_burst | lowest unary cascode margin 0.5 ns before each falling clk edge, 16-toggle full-scale burst and 2 us after (burst) | at least 50 mV | 64.9 mV | 59.2 mV | 71.1 mV |
-| vhi_pass_saturation | pass device margin to saturation (vhi_loop) | at least 0 mV | 141.1 mV | 25.9 mV | 240.3 mV |
-| driver_skew | spread of the 34 crossings (driver_check) | at most 20 ps | 2.0 ps | 5.6 ps | 8.1 ps |
-| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 156.9 ps | 278.1 ps | 101.9 ps |
-| driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.08 mV | 0.03 mV | 0.20 mV |
-| model_inl | the model's INL over the ramp (model_cells) | at most 0.5 LSB | 0.045 LSB | 0.054 LSB | 0.035 LSB |
-| model_spur_agreement | fitted-out spur near 4.88 MHz, model against transistors (model) | at most 3 dB at typ | 0.11 dB | not run | not run |
-| model_spur_agreement_10m | fitted-out spur near 9.96 MHz, model against transistors (model) | at most 3 dB at typ | 1.93 dB | not run | not run |
+| wakeup_after_pulse | release of a 40 ns pd pulse on a running macro to both outputs within 1 LSB of the level before it (wakeup) | at most 200 ns | 130.9 ns | 153.2 ns | 179.2 ns |
+| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 63.0 mV | 62.8 mV | 64.1 mV |
+| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 66.1 mV | 57.3 mV | 75.7 mV |
+| cascode_saturation_burst | lowest unary cascode margin 0.5 ns before each falling clk edge, 16-toggle full-scale burst and 2 us after (burst) | at least 50 mV | 72.3 mV | 64.4 mV | 81.8 mV |
+| vhi_pass_saturation | pass device margin to saturation with 170 uA on vhi (vhi_loop) | at least 0 mV | 240.2 mV | 119.7 mV | 346.3 mV |
+| driver_skew | spread of the 34 pair crossings (driver_check) | at most 20 ps | 7.0 ps | 13.8 ps | 5.9 ps |
+| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 143.0 ps | 247.9 ps | 94.7 ps |
+| driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.36 mV | 0.28 mV | 0.55 mV |
+| model_inl | the model's INL over the ramp (model_cells) | at most 0.5 LSB | 0.040 LSB | 0.049 LSB | 0.031 LSB |
+| model_spur_agreement | fitted-out spur near 4.88 MHz, model against transistors (model) | at most 3 dB at typ | 15.89 dB, open | not run | not run |
+| model_spur_agreement_10m | fitted-out spur near 9.96 MHz, model against transistors (model_10m) | at most 3 dB at typ | 8.90 dB, open | not run | not run |
 | *_crossings_slow | margins and phase margin at slow, 85 C | as above | | see Crossings | |
 | *_crossings_fast | margins and phase margin at fast, 1.08 V | as above | | | see Crossings |
 
-At the rows' own `at` points the same run gave a cascode margin of 52.6 mV at ss, 1.08 V, 85 C,
-a source margin of 59.3 mV at ff, 1.08 V, 85 C, and phase margins of 117.7 deg and 63.0 deg
-there. The pass device margin is +5.3 mV at ff, 1.08 V, 85 C and -101.9 mV at ss, 1.08 V, 85 C,
-the item that stays open.
+At the rows' own `at` points the same run gave the pass device +5.9 mV at ss, 1.08 V, 85 C
+(vhi_pass_saturation_crossings_slow, met, where the former switching core left it 101.9 mV into
+its linear region) and +111.6 mV at ff, 1.08 V, 85 C, a cascode margin of 66.4 mV at ss, 1.08 V,
+85 C and 68.3 mV at ff, 1.08 V, 85 C, a source margin of 59.7 mV at ff, 1.08 V, 85 C, and phase
+margins of 66.6 and 66.8 deg there.
 
-The eight mismatch samples of the walk gave INL of 0.092, 0.129, 0.152, 0.101, 0.117, 0.115,
-0.118 and 0.097 LSB and DNL of 0.088, 0.096, 0.065, 0.066, 0.091, 0.100, 0.124 and 0.093 LSB.
-`make mismatch-ramp` on the working tree that became commit ae23f79 gave INL of 0.093, 0.130, 0.151, 0.099, 0.118,
-0.115, 0.118 and 0.099 LSB and DNL of 0.091, 0.096, 0.063, 0.063, 0.092, 0.100, 0.128 and
-0.097 LSB on the ramp over the same samples.
+The eight mismatch samples of the walk gave INL of 0.113, 0.107, 0.118, 0.101, 0.092, 0.112,
+0.066 and 0.165 LSB and DNL of 0.092, 0.082, 0.073, 0.090, 0.045, 0.076, 0.079 and 0.078 LSB.
 
-The power, 3.18 mW, splits into 2.44 mW for the outputs, 0.68 mW for bias (which also feeds the
-switch gates through vhi), 0.05 mW for the logic and 0.01 mW for the drivers' own supply. The
-power-down current splits into 3.23 uA for power_down, 1.15 uA through the outputs, 1.09 uA for
-the logic, and 0.53 and 0.13 uA for bias_gen and the drivers. Most of power_down's share is the
-servo tail's leakage through the pull-up that holds vpass at vdd, and about 0.37 uA is the gate
-leakage of the precharge delay capacitor, which is held charged from vdd in power-down. Both
-benches print the bench's input buffers and reference apart, and leave them out.
+The steps bench prints the droop of vhi over the full-scale edges: 24.9, 25.0 and 26.3 mV at
+typical, slow and fast. The burst bench's margin dips by 8.5, 8.5 and 9.6 mV from its level
+before the burst, and the pass current rises by 136.3 to 136.9 uA over it. The driver_check bench
+puts the switch-gate crossing at 0.71, 0.84 and 0.64 of vhi, with a driver delay of 886, 1459 and
+627 ps from the clk pin's falling edge.
+
+The power, 3.25 mW, splits into 2.44 mW for the outputs, 0.73 mW for bias (which also feeds the
+switch gates through vhi), 0.06 mW for the logic and 0.03 mW for the drivers' own supply. The
+power-down current, 7.97 uA, splits into 3.46 uA for power_down, 2.00 uA for bias_gen, 1.26 uA
+through the outputs, 1.09 uA for the logic and 0.17 uA for the drivers. Most of power_down's share
+is the servo tail's leakage through the pull-up that holds vpass at vdd. bias_gen's share grew
+from 0.53 uA. Its larger thin-oxide decoupling, servo tail and pass device are the likely cause,
+which no run has separated. Both benches print the bench's input buffers and reference apart,
+and leave them out.
 
 The wake-up measure averages both outputs over four clock periods at code 128 (460 to 540 ns) and
 checks that they sum to 1.8 to 2.2 mA and differ by 1 +- 0.5 LSB before it times each release
@@ -154,85 +177,70 @@ before the burst, and the pass current rises by 52.3 uA over the burst. The driv
 puts the switch-gate crossing at 0.63, 0.69 and 0.65 of vhi, with a driver delay of 533, 820 and
 397 ps from the clk pin's falling edge.
 
-The headroom bench gives these operating points (V, one unary cell at full scale with 60 uA on
-vhi, schematic, same run):
-
-| Node | Typical | Slow | Fast |
-|---|---|---|---|
-| V2, switch source | 0.542 | 0.482 | 0.618 |
-| V3, source drain | 0.299 | 0.268 | 0.341 |
-| VB2 | 0.752 | 0.779 | 0.734 |
-| vhi | 0.935 | 0.946 | 0.935 |
-| V2r against V2t | 0.503 / 0.498 | 0.440 / 0.441 | 0.583 / 0.571 |
-
 ## vhi regulator
 
 vhi, the drivers' high level, comes from a servo in bias_gen. A replica cell (a unit source on
-vb1, a cascode on vb2 and a binary-1 switch with its gate on vhi) gives the switch source V2r, and
-a follower on vb2 run far below threshold gives the target V2t, one cascode threshold under vb2
-plus a margin. An NMOS pair compares the two and drives a PMOS pass mirror from vdd, whose pass
-device is 18 times its diode. The sense side's diode returns 0.7 of its current to the mirror
-diode, so the pass mirror can be that large at a modest tail current. The return acts at every
-frequency, so the gain at the crossover equals the DC gain and a step of the drivers' load
-leaves no slow tail on vhi. A 62.5 uA bleed keeps the pass device conducting while every driver
-is idle, and about 100 pF of MIM and thin-oxide capacitance decouple vhi and hold the crossover
-near 9 MHz.
+vb1, a cascode on vb2 and a switch at the unary density with its gate on vhi) gives the switch
+source V2r, and a follower on vb2 run far below threshold gives the target V2t, one cascode
+threshold under vb2 plus a margin. An NMOS pair with a 70 uA tail compares the two and drives a
+PMOS pass mirror from vdd, whose pass device (54 fingers of 8/0.3 um) is 18 times its diode. The
+sense side's diode returns 0.7 of its current to the mirror diode, so the pass mirror can be that
+large at a modest tail current. The return acts at every frequency, so the gain at the crossover
+equals the DC gain and a step of the drivers' load leaves no slow tail on vhi. A 62.5 uA bleed
+keeps the pass device conducting while every driver is idle, and about 160 pF of MIM and
+thin-oxide capacitance decouple vhi and hold the crossover near 9 MHz.
+
+The switches are 64/0.3 um, drawn as one finger each, so that they need about 0.31 V of gate drive
+at ss and 85 C and vhi can stay far enough under vdd for the pass device to saturate there. The
+drivers' output stages, the decoupling, the precharge and the servo were sized with them (design
+failures, section Switching core sized for the vhi pass device).
 
 The drivers draw their switch-gate charge from vhi. The heaviest pattern is a full-scale square
 wave at 25 MHz (codes 0 and 255 in turn), where every cell toggles at each falling clk edge. The
 vhi_toggle bench runs that pattern on the whole macro and prints the rise of the pass device's
 current over eight periods (driver_load_ua) and the shift of the mean vhi. Its configuration
-includes the crossings, and it took 71 to 106 s of CPU a corner here, so it stays out of CI:
+includes the crossings, and it stays out of CI:
 
     signoff sim benches/vhi_toggle.toml vhi_toggle --corner typ,slow,fast,ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_low_bcs,ff_hot_high_wcs --out build/vhi_toggle -j 2
 
 | Corner or crossing | driver_load_ua | Mean vhi shift |
 |---|---|---|
-| typical | 53.8 uA | -12.1 mV |
-| slow | 53.2 uA | -13.4 mV |
-| fast | 55.0 uA | -12.0 mV |
-| ss, 1.08 V, 85 C | 57.3 uA | -17.9 mV |
-| ff, 1.08 V, 85 C | 54.3 uA | -14.3 mV |
-| ff, 1.08 V, -20 C | 49.0 uA | -9.4 mV |
-| ss, 1.08 V, -20 C, passives bcs | 53.0 uA | -12.8 mV |
-| ff, 1.32 V, 85 C, passives wcs | 55.3 uA | -12.7 mV |
+| typical | 139.9 uA | -14.1 mV |
+| slow | 139.7 uA | -14.7 mV |
+| fast | 142.2 uA | -15.7 mV |
+| ss, 1.08 V, 85 C | 146.8 uA | -21.6 mV |
+| ff, 1.08 V, 85 C | 140.6 uA | -18.5 mV |
+| ff, 1.08 V, -20 C | 126.6 uA | -11.1 mV |
+| ss, 1.08 V, -20 C, passives bcs | 138.6 uA | -14.6 mV |
+| ff, 1.32 V, 85 C, passives wcs | 143.9 uA | -15.8 mV |
 
-These come from the command above on commit 10409d8 (extracted matrix), with the typical run
-repeated after a sign fix in the bench's last line, on the servo of that commit, which returned
-its sense current through a 0.2 MHz low-pass. The mean shift of vhi includes the droop after each
-edge. The bench was not rerun on the present servo.
+These come from the command above on commit 246ad7c (every drawn block extracted; that commit's
+driver bank had the track order that the design failures notes call the second arrangement). The
+same bench on the schematic switching core before the servo was resized gave 155.0 to 165.6 uA.
+The headroom and vhi_loop benches load vhi with 170 uA, above every figure of the table. A
+full-scale sine near 5 MHz draws about a third of that.
 
-With the low-pass, vhi first fell to the level that the crossover gain holds when the load stepped
-up, and recovered over about 1 us. The burst bench shows what is left of that. It runs the whole
-macro through 16 toggles of the square wave and then 2 us of code 0, and takes the lowest cascode
-margin of the 31 unary cells 0.5 ns before each falling clk edge, when the outputs are read. The
-nanoseconds after each edge are left out, because the low switch-gate crossing takes V2 down by up
-to 190 mV on every full-scale update, so the cascodes leave saturation briefly with either servo
-(-72.0 mV at typical over every time point). The settle and sfdr rows judge that part. The run
-fails unless the pass current rises by 30 to 90 uA over the burst and falls back after it. With
-the present servo the margin is lowest one period after the first toggle and then stays flat
-within 0.1 mV, where the former servo dipped by 7.5 mV and recovered over about 1 us (design
-failures, section Cascode margin after a full-scale burst).
+The burst bench runs the whole macro through 16 toggles of the square wave and then 2 us of
+code 0, and takes the lowest cascode margin of the 31 unary cells 0.5 ns before each falling clk
+edge, when the outputs are read. It reads each cascode through a sense replica, a device of the
+cascode's size at a millionth of its current placed across the cascode's own nodes, which gives the
+same Vds and Vdsat and also works on the extracted steering cells. The nanoseconds after each edge
+are left out, because the switch-gate crossing takes V2 down briefly on every full-scale update,
+and the settle and sfdr rows judge that part. The run fails unless the pass current rises by 80 to
+250 uA over the burst and falls back after it.
 
-The headroom and vhi_loop benches load vhi with 60 uA, above every figure of the table and the
-52.3 uA that the burst draws at typical. A full-scale sine near 5 MHz draws about a third of that.
-The figures below come from the CI run of commit 8628e60 (schematic). The pass margin and the
-phase margin are given with the bleed alone and with the 60 uA load.
+The figures below come from the CI run named in Results (headroom schematic with bias_gen, the
+rest of vhi_loop on the drawn core). The pass margin, the phase margin and the DC loop gain are
+given with the bleed alone and with the 170 uA load.
 
 | Figure (bench) | Typical | Slow | Fast |
 |---|---|---|---|
-| source margin (headroom) | 62.7 mV | 62.7 mV | 63.7 mV |
-| cascode margin (headroom) | 61.9 mV | 55.4 mV | 68.4 mV |
-| burst margin, dip from the level before the burst (burst) | 64.9 mV, 4.8 mV | 59.2 mV, 4.8 mV | 71.1 mV, 5.0 mV |
-| servo error V2r - V2t (headroom) | +5.4 mV | -0.9 mV | +11.5 mV |
-| pass margin with the load (vhi_loop) | +141.1 mV | +25.9 mV | +240.3 mV |
-| phase margin, bleed / load (vhi_loop) | 56.4 / 60.0 deg | 62.4 / 66.4 deg | 55.5 / 57.5 deg |
-| DC loop gain, bleed / load (vhi_loop) | 44.4 / 40.5 dB | 37.6 / 32.8 dB | 41.9 / 40.6 dB |
-
-The DC loop gain at fast is 2.4 dB lower than with the former servo, because the larger
-thin-oxide capacitor's gate leakage loads vhi at 85 C. The rows' own `at` points from the same run
-keep the cascode margin at 52.6 mV or more (ss, 1.08 V, 85 C). The pass margin with the load is
-+5.3 mV at ff, 1.08 V, 85 C.
+| V2, V3 and VB2 (headroom) | 0.546, 0.299, 0.752 V | 0.484, 0.268, 0.779 V | 0.626, 0.342, 0.734 V |
+| vhi with the load (headroom) | 0.833 V | 0.851 V | 0.826 V |
+| servo error V2r - V2t (headroom) | +4.6 mV | -2.0 mV | +11.9 mV |
+| pass margin, bleed / load (vhi_loop) | +235.5 / +240.2 mV | +114.7 / +119.7 mV | +339.6 / +346.3 mV |
+| phase margin, bleed / load (vhi_loop) | 56.1 / 63.3 deg | 59.6 / 67.8 deg | 61.9 / 61.4 deg |
+| DC loop gain, bleed / load (vhi_loop) | 49.4 / 41.8 dB | 46.5 / 36.8 dB | 44.0 / 42.3 dB |
 
 ## Crossings
 
@@ -243,39 +251,24 @@ Rows with an `at` key also run their own points at each crossing. The sign-off c
 itself holds the saturation margins, the vhi loop and the pass device's margin at the slow corner
 at both ends of temperature and at the fast corner at 1.08 V.
 
-The margins, the pass margin, the phase margin, the loop gain, the vhi droop, settle_fs and the
-burst margin come from `signoff sim benches/crossings.toml headroom vhi_loop steps burst --corner
-ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_low_bcs,ff_hot_high_wcs` on commit 4e23e80, the servo
-without the low-pass (headroom and vhi_loop schematic, 60 uA on vhi, the rest on the extracted
-matrix). Both wake-up figures come from the same command's wakeup bench on commit d107045, which
-adds the precharge that does not depend on how long pd was held (extracted matrix). The pass
+The table comes from `make crossings` on the tree of commit 6748f32 (every drawn block
+extracted, headroom schematic with bias_gen, 170 uA on vhi), run beside that commit's CI. The pass
 margin is taken with the load on, the phase margin is the lower of the two loads and the DC loop
-gain is the one with the load. The target exits non-zero, because the pass device's rows miss at
-ss, 1.08 V, 85 C.
+gain is the one with the load. Every row is met at every crossing except the stretch row
+settle_fs, which the select-edge glitch sets there as at the corners (finding settle_fs_drawn).
 
 | Crossing | Source margin | Cascode margin | Burst margin | Pass margin | Phase margin | DC loop gain | Wake-up | After a 40 ns pd | vhi droop | settle_fs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 65.0 mV | 52.6 mV | 56.2 mV | -101.9 mV, missed | 117.7 deg | 4.7 dB | 157.2 ns | 154.7 ns | 19.2 mV | 2.22 ns |
-| ff, 1.08 V, 85 C | 59.3 mV | 60.2 mV | 63.4 mV | +5.3 mV | 63.0 deg | 31.8 dB | 185.6 ns | 179.3 ns | 16.0 mV | 1.65 ns |
-| ss, 1.08 V, -20 C, passives bcs | 62.7 mV | 56.3 mV | 60.1 mV | +25.9 mV | 61.8 deg | 32.8 dB | 177.6 ns | 141.2 ns | 14.8 mV | 1.84 ns |
-| ff, 1.32 V, 85 C, passives wcs | 63.6 mV | 67.0 mV | 69.5 mV | +240.3 mV | 56.1 deg | 40.6 dB | 119.2 ns | 119.8 ns | 15.2 mV | 1.34 ns |
-| ff, 1.08 V, -20 C | 52.9 mV | 52.2 mV | 55.4 mV | +138.9 mV | 55.5 deg | 39.7 dB | 149.2 ns | 127.2 ns | 12.2 mV | 1.46 ns |
+| ss, 1.08 V, 85 C | 65.9 mV | 66.4 mV | 73.3 mV | +5.9 mV | 66.6 deg | 30.5 dB | 125.7 ns | 154.8 ns | 32.5 mV | 10.64 ns |
+| ff, 1.08 V, 85 C | 59.7 mV | 68.3 mV | 74.9 mV | +111.6 mV | 66.8 deg | 37.5 dB | 182.9 ns | 179.3 ns | 28.4 mV | 10.52 ns |
+| ss, 1.08 V, -20 C, passives bcs | 62.8 mV | 58.1 mV | 65.2 mV | +119.7 mV | 59.2 deg | 36.8 dB | 183.0 ns | 141.1 ns | 25.1 mV | 10.89 ns |
+| ff, 1.32 V, 85 C, passives wcs | 64.1 mV | 74.5 mV | 80.3 mV | +346.3 mV | 61.7 deg | 42.3 dB | 119.2 ns | 121.6 ns | 26.1 mV | 10.46 ns |
+| ff, 1.08 V, -20 C | 53.1 mV | 57.3 mV | 63.6 mV | +226.5 mV | 54.9 deg | 41.0 dB | 139.4 ns | 129.2 ns | 20.6 mV | 10.53 ns |
 
-At ss, 1.08 V, 85 C the pass device has little gain left, so the burst margin dips by 8.5 mV
-there and is lowest four periods after the first toggle, where elsewhere it dips by about 5 mV
-one period after it. Wake-up at ff, 1.08 V, 85 C is the closest to its limit, at 185.6 ns against
-200 ns, because the larger vhi decoupling charges more slowly. Linearity at ss, 1.08 V, 85 C on
-commit 43812e6 (`signoff sim benches/crossings.toml linearity --corner ss_hot_low --samples 0`,
-extracted matrix) gives a full scale of 1.971 mA, an INL of 0.045 LSB, a DNL of 0.047 LSB and a
-smallest step of 0.986 LSB, without mismatch. That run predates the servos of commits 10409d8 and
-4e23e80 and was not repeated.
-
-At ss, 1.08 V, 85 C the array needs vhi within about 48 mV of vdd, so the vhi pass device sits
-about 100 mV into its linear region. The loop still regulates there with a small DC gain, and both
-saturation margins hold. This stands open as vhi_pass_saturation_crossings_slow in
-`signoff/pending`, after the three attempts that doc/design_failures.rst records. The best of
-them, switches four times wider, reached +10.4 mV, and that change needs drivers and decoupling
-sized for four times the gate charge.
+The lowest phase margin of the rows' own `at` points is 49.2 deg, at ff, 1.32 V, -20 C with wcs
+passives. The burst margin dips by 6.6 to 14.1 mV from its level before the burst, most at ss,
+1.08 V, 85 C. The walk at ss, 1.08 V, 85 C gave INL of 0.033 LSB, a smallest step of 0.992 LSB
+and a full scale of 1.971 mA.
 
 ## Switch driver
 
@@ -287,7 +280,9 @@ towards outp as it switches towards outn. The selects are already retimed by the
 register, so the driver only has to close on the rising edge before the register's new selects
 reach it. The clock gate of each branch is a NAND of clk and not pd, and pd holds the latches open
 while the logic's reset holds every select at 0, cuts the output stage from vhi and pulls both
-switch gates low.
+switch gates low. The output stages are sized for the 64/0.3 um switches (12 um head, 8 um
+pull-ups, 1.2/0.3 um pull-downs), while the latch pass devices stay at 0.3 um, because wider ones
+kicked the held latch with the closing clock edge.
 
 The driver_check bench runs the whole macro with the synthesised logic as kit cells, steps every
 select both ways, and prints the hold margin (latch clock at 10 % of its swing against the first
@@ -482,54 +477,54 @@ short ones keep gear at reltol = 1e-4. doc/simulator_settings.rst compares each 
 tighter one on the same netlist at typical and slow and over the mismatch samples. KLU is not
 used.
 
-CPU time of the CI run of commit 4cd649c (`.ci/run` on a fresh clone with an empty HOME, 61 min
-38 s of wall time on 8 cores), from `benches/cpu_report.py`, which `make test` runs after the
+CPU time of the CI run of commit 6748f32 (`.ci/run` on a fresh clone with an empty HOME, 67 min
+45 s of wall time on 8 cores), from `benches/cpu_report.py`, which `make test` runs after the
 sign-off. The bench times are ngspice's analysis time from each run's logs (`rusage time`), and
 the total is the user and system time of each `signoff run`, from `/usr/bin/time`. `make test`
 runs at most four simulations at a time (`SIGNOFF_JOBS`). With eight at once the same runs cost
-up to 60 % more CPU time each.
+up to 60 % more CPU time each. In this run `make crossings` and `make linearity-ramp` ran beside
+CI for about 40 of its 68 minutes (two to three more simulations), so its figures lean high.
 
 | Bench | Runs | CPU s | s a run |
 |---|---|---|---|
-| sfdr | 3 | 1,587 | 529 |
-| linearity | 3 | 1,541 | 514 |
-| burst | 3 | 1,016 | 339 |
-| sfdr_1m | 1 | 1,014 | 1,014 |
-| mismatch (the held-code walk, 8 samples) | 8 | 1,005 | 126 |
-| the crossed-drains fault's reruns of mismatch | 8 | 929 | 116 |
-| the burst fault's reruns of burst | 3 | 829 | 276 |
-| model (characterisation and the transistor record near 4.88 MHz) | 1 | 639 | 639 |
-| wakeup, and the two wake-up faults' reruns of it | 9 | 963 | 107 |
-| model_10m (characterisation and the transistor record near 9.96 MHz) | 1 | 584 | 584 |
-| the model fault's rerun of model_10m | 1 | 513 | 513 |
-| driver_check | 3 | 460 | 153 |
-| model_cells, and the unit fault's reruns of it | 6 | 318 | 53 |
-| power | 1 | 288 | 288 |
-| steps | 3 | 146 | 49 |
-| vhi_loop | 6 | 99 | 16 |
+| sfdr | 3 | 2,128 | 709 |
+| sfdr_1m | 1 | 1,113 | 1,113 |
+| mismatch (the held-code walk, 8 samples) | 8 | 1,110 | 139 |
+| the crossed-drains fault's reruns of mismatch | 8 | 1,037 | 130 |
+| the burst fault's reruns of burst | 3 | 944 | 315 |
+| burst | 3 | 851 | 284 |
+| the model fault's rerun of model_10m | 1 | 818 | 818 |
+| model (characterisation and the transistor record near 4.88 MHz) | 1 | 809 | 809 |
+| model_10m (characterisation and the transistor record near 9.96 MHz) | 1 | 742 | 742 |
+| wakeup, and the two wake-up faults' reruns of it | 9 | 957 | 106 |
+| driver_check | 3 | 483 | 161 |
+| linearity (the held-code walk at each corner) | 3 | 469 | 156 |
+| model_cells, and the unit fault's reruns of it | 6 | 281 | 47 |
+| power | 1 | 236 | 236 |
+| steps | 3 | 196 | 65 |
+| driver_skew (driver_bank) | 3 | 177 | 59 |
+| vhi_loop | 6 | 117 | 20 |
 | pd_current | 1 | 38 | 38 |
-| matrix_drain (source_matrix) | 3 | 12 | 4 |
+| matrix_drain (source_matrix) | 3 | 10 | 3 |
+| steering_bus (steering_cells) | 3 | under 1 | under 1 |
 | headroom, and the V2 target fault's reruns of it | 9 | under 1 | under 1 |
-| logic_flow (OpenROAD, not in the ngspice total) | 1 | about 55 | |
-| ngspice in all | | 11,980 | |
-| `signoff run signoff/leesteer.toml` | | 12,355 | |
-| `signoff run signoff/source_matrix.toml` | | 37 | |
+| ngspice in all | | 12,517 | |
+| `signoff run signoff/leesteer.toml` | | 12,733 | |
+| `signoff run` of the driver bank, the source matrix and the steering cells | | 211, 34, 30 | |
 
-The whole sign-off took 206.5 CPU-minutes, within the budget of 220. The logic flow's time is the
-one measured with `/usr/bin/time` on `signoff sim signoff/leesteer.toml logic_flow` (43.3 s user
-and 11.1 s system on commit 0c5f0e8), since the CPU report has no log of its own for it.
+The whole sign-off took 216.8 CPU-minutes, within the budget of 220. Reading the static rows from
+the walk instead of the ramp saved the most: the three ramps would have cost about 1,350 s more on
+the drawn core (`make linearity-ramp` took 545 to 710 s a corner beside CI, against 156 s for the
+walk), which pays for most of the extraction. The extraction itself costs about 20 to 50 % a whole-circuit record against the
+schematic switching core: the typical steps deck took 65.9 s fully extracted against 42.8 s all
+schematic on a quiet host, and 79.4 s against 73.1 s with only the matrix extracted when both ran
+at once (`signoff sim signoff/leesteer.toml steps --corner typ`, with and without the switching
+core's layouts, on the tree that became commit 246ad7c). The typical sfdr record took 709 s here
+against 529 s in the CI run of commit 4cd649c.
 
-The host ran slower in this run than in the CI run of commit 8628e60: the unchanged decks took 36
-to 53 % more CPU a run (linearity 514 against 371 s, sfdr 529 against 385 s, burst 339 against
-223 s), and the same typical linearity deck took 396 s earlier in the same session. At the speed
-of that run the total would be about 135 to 150 CPU-minutes, against 187.7 then. The walk saved the most:
-at this run's speed the eight ramps would have cost about 68 CPU-minutes (8 x 514 s), where the
-walk took 16.8. Splitting the model bench brought the model fault's rerun down to the 9.96 MHz
-half (513 s, against 811 s for the whole bench in the CI run of 8628e60).
-
-On a machine of 2 cores the sign-off would take about 103 minutes (206.5 CPU-minutes over two) at
-this run's host speed, or about 70 to 75 minutes at that of 8628e60's run, plus about 2 minutes of tests
-and builds. The longest single run is sfdr_1m (1,014 s), which sets no bound there.
+On a machine of 2 cores the sign-off would take about 108 minutes (216.8 CPU-minutes over two)
+plus about 2 minutes of tests and builds, inside CI's 120 minutes with little to spare. The
+longest single run is sfdr_1m (1,113 s), which sets no bound there.
 
 ## Source matrix layout
 
@@ -592,6 +587,67 @@ An earlier comparison on the steps bench with the master-slave drivers gave abou
 understates the cost on the long decks. Budget a drawn block's extraction from the linearity
 figure.
 
+## Switching core layout
+
+layout/steering_cells.py and layout/driver_bank.py draw the steering cells and the switch drivers
+as one column per cell at the source matrix's drain pitch: the matrix's width over 36 columns,
+2.7 um, with the 34 cells in the order of the matrix's drain labels along its edge and a dummy
+column at each end. Each script reads its devices' sizes from the block's netlist, so a width
+changed in ip/ is drawn by `make layout`. Both use the kit's PCells one at a time.
+
+In the steering cells each transistor is one finger with its gate running along the column. The
+cascode sits at the bottom with its source on the dK pin, and the two 64/0.3 um switches share one
+active strip, with V2 on the middle diffusion and each drain on an outer one. The outp and outn
+buses run across the row on Metal3 between vss shields, with their pins in the middle of the row.
+A narrow-finger drawing was tried first and raises the switch's threshold (design failures,
+section Narrow switch fingers in the first drawing). The block is 99.8 x 78.8 um.
+
+The driver bank stacks each cell's driver in its column: the latch band on vdd above the output
+band on vhi, with sel at the top edge and swp and swn at the bottom edge, 0.72 and 1.56 um into
+each column, where the steering cells take them at 0.30 and 2.40 um, so the assembly joins each
+pair with a short jog. The clk pin sits at the middle of the top edge, and a Metal3 trunk of
+equal length reaches the two branch gates at the centres of the halves. Each branch line runs
+over the latch clock devices of its own 17 columns, so each latch's tap is short. The block is
+97.2 x 55.6 um.
+
+| Block | Port | Layer | Place |
+|---|---|---|---|
+| steering_cells | d0 to d33 | Metal2 | bottom edge, one column each |
+| steering_cells | swp0 to swp33, swn0 to swn33 | Metal2 | top edge, 0.30 and 2.40 um into each column |
+| steering_cells | outp, outn | Metal3 | middle of the row |
+| steering_cells | vb2 | Metal3 | left end |
+| steering_cells | vss | Metal2 | left end |
+| driver_bank | sel0 to sel33 | Metal2 | top edge, one column each |
+| driver_bank | clk | Metal3 | middle of the top edge |
+| driver_bank | pd | Metal2 | top edge, beside the pd buffers |
+| driver_bank | swp0 to swp33, swn0 to swn33 | Metal2 | bottom edge, 0.72 and 1.56 um into each column |
+| driver_bank | vdd, vhi, vss | Metal1 | rails, pins at the left end |
+
+![Steering cells](doc/steering_cells.png)
+
+![Driver bank](doc/driver_bank.png)
+
+Each block has its own configuration of kind analog (signoff/steering_cells.toml and
+signoff/driver_bank.toml) with DRC, LVS, capacitance-only extraction at the three corners, one
+row of the project's own on the block alone, and a planted layout fault:
+
+| Check or row | steering_cells | driver_bank |
+|---|---|---|
+| DRC, kit's KLayout deck | no violation | no violation |
+| LVS, Magic and Netgen | match | match |
+| extraction, capacitance only | 1,053 fF of wiring | 1,494 fF of wiring |
+| own row | bus_cap_match, abs(C_outp / C_outn - 1) at 5 MHz with every switch off: 0.0018, 0.0018 and 0.0019 % at typ, slow and fast (C_outp 1,940 fF at typ), at most 5 % | driver_skew, spread over the 34 drivers of each gate's half-vhi crossing after the falling clk edge, a unary cell on every driver: 4.01, 8.44 and 2.72 ps at typ, slow and fast, at most 20 ps |
+| planted fault | drain_on_wrong_bus (one outp drain on the outn bus), caught by LVS | switch_gate_on_neighbour (swp13 drawn on cell 21's track), caught by LVS |
+
+Magic writes every finger as a device, and ngspice evaluates each one, so layout/merge_fingers.py
+writes each extraction back with one device a transistor (fingers that share all four nets, the
+model and L become one device with the summed width and junctions and ng set to the finger
+count). `make merged` runs `signoff extract` and the merge into build/merged/, and the whole-circuit
+configuration names those netlists as the blocks' extractions, which signoff checks against the
+schematic and against Magic's capacitance. The driver bank's 1,107 fingers become 526 devices and
+the steering cells' 108 become 104. A 64/0.3 um device written as 34 fingers and as one merged
+device gave the same drain current within 1e-8.
+
 ## Commands
 
 You need ngspice 45, Icarus Verilog 13 (for the logic benches and the model), Yosys with read_slang, Python 3 with NumPy and pytest,
@@ -603,9 +659,11 @@ Run the main job, the typical whole-circuit SFDR bench (about 9 minutes of one c
 
     make sfdr
 
-Draw the source matrix (build/layout/source_matrix.gds, never committed):
+Draw the source matrix, the steering cells and the driver bank (build/layout/*.gds, never
+committed), then extract the two column blocks and merge their fingers (build/merged/*.spice):
 
     make layout
+    make merged
 
 Run the short benches and the burst at the crossings and linearity at the worst one (about
 30 minutes on 8 cores, outside CI):
@@ -621,6 +679,11 @@ Run the eight mismatch samples of the sign-off on the linearity ramp, the refere
 mismatch bench's walk (about 60 CPU-minutes, outside CI, runs in build/mismatch_ramp):
 
     make mismatch-ramp
+
+Run the 256-code ramp with the clock running at typical, slow and fast, the reference of the walk
+that the static rows read (about 25 CPU-minutes, outside CI, runs in build/linearity_ramp):
+
+    make linearity-ramp
 
 Run 64 mismatch samples of the walk at typical on a seed of their own (MISMATCH_SEED, default 64)
 and print the worst, the mean and the count above 0.25 LSB of INL and DNL (about 95 CPU-minutes,
@@ -645,15 +708,16 @@ Redraw the datasheet's plots (doc/datasheet.md) from a sign-off run, naming the 
     make datasheet-plots RUN=build/signoff/leesteer LABEL="CI run of COMMIT, extracted array"
 
 Run the tests (the measurement and placement tests, the logic benches and the whole sign-off of
-both configurations, then the CPU report):
+every configuration, then the CPU report):
 
     make test
 
-`make test` ends with `signoff run signoff/leesteer.toml` and `signoff run
-signoff/source_matrix.toml`, and then prints the CPU time by bench and in total. Only a run whose
-last line reads SIGNOFF PASS is signed off. Today the macro's run ends in SIGNOFF OPEN, because
-the items listed in `signoff/pending` are open: the pass device's margin at ss, 1.08 V, 85 C and
-the switch-gate crossing, each missed after three recorded attempts. CI (`.ci/run`) installs what it
+`make test` ends with `signoff run` of signoff/leesteer.toml, signoff/source_matrix.toml,
+signoff/steering_cells.toml and signoff/driver_bank.toml, and then prints the CPU time by bench
+and in total. Only a run whose last line reads SIGNOFF PASS is signed off. Today the macro's run
+ends in SIGNOFF OPEN, because the items listed in `signoff/pending` are open: settle_fs on the
+drawn driver bank, the switch-gate crossing and the binary cells' gate skew, each missed after
+three recorded attempts. CI (`.ci/run`) installs what it
 needs, calls `make test` and prints `signoff/pending`.
 
 ## Files
@@ -661,12 +725,12 @@ needs, calls `make test` and prints `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit for each block, with the sizing reason beside each device |
-| layout/ | the source matrix drawing script and the script that plots it |
+| layout/ | the drawing scripts of the source matrix, the steering cells and the driver bank, the scripts that plot them, and the finger merge of the extracted netlists |
 | rtl/ | the decoder, register and reset synchroniser, their Icarus benches, synthesis and the d_cosim wrapper |
 | model/ | the real-number SystemVerilog model, its testbenches, the characteriser and the model benches and targets |
 | flow/ | the OpenROAD flow script for the logic, its settings, constraints, track and routing set-up, and the timing report |
-| benches/ | the ngspice decks of the sign-off (the held-code walk among them), the model's characterisation decks (benches/model), their shared harness, `make_sine.py` (the sine code sources), the crossings, held-code and mismatch-ramp configurations, the held-code sweep, the square-wave load bench with its configuration, the CPU report and the mismatch samples' spread |
+| benches/ | the ngspice decks of the sign-off (the held-code walk among them), the model's characterisation decks (benches/model), their shared harness, `make_sine.py` (the sine code sources), the crossings, held-code, mismatch-ramp and linearity-ramp configurations, the drawn blocks' own benches (matrix_drain, steering_bus, driver_skew), the held-code sweep, the square-wave load bench with its configuration, the CPU report and the mismatch samples' spread |
 | measure/ | INL and DNL (from a ramp, a DC sweep or a walk of held codes), coherent SFDR, settling, wake-up and the burst margin, with `python3 -m measure.NAME --help` |
 | tests/ | pytest tests of the measurement code, the model and its characteriser and the matrix placement, their input cases, and the planted faults |
-| signoff/ | the sign-off configurations of the macro and the drawn matrix, the specification's locked limits, and the open items |
-| doc/ | the datasheet and its plot script, the design review table, the design failures met so far, the simulator-setting comparison and the matrix plot |
+| signoff/ | the sign-off configurations of the macro and the three drawn blocks, the specification's locked limits, and the open items |
+| doc/ | the datasheet and its plot script, the design review table, the design failures met so far, the simulator-setting comparison and the plots of the three drawn blocks |

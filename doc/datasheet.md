@@ -220,87 +220,89 @@ from its GDS by layout/plot_source_matrix.py (no simulation).*
 
 ## Results
 
-The figures below come from the CI run of commit 4cd649c (`signoff run signoff/leesteer.toml`),
-which ended in SIGNOFF OPEN with 37 of 38 spec items met and all eight planted faults caught. Every
-row but the two mismatch rows gave the same figure as in the CI run of 8628e60 to the digits
-shown. The mismatch rows now read the held-code walk instead of the ramp.
-Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives worst case) and fast
-(ff, 1.32 V, 85 C, passives best case). The Crossings column gives the rows that the same run
-also holds at 85 C on the slow process (ss, 1.08 V) and at 1.08 V on the fast process (ff, 85 C).
-The other end of the slow crossing, -20 C, is the slow corner itself.
+The figures below come from the CI run of commit 6748f32 (`signoff run signoff/leesteer.toml`),
+which ended in SIGNOFF OPEN with 36 of 38 spec items met and 7 of 8 planted faults caught (the eighth, aimed at an open row, is pending). The two items missed
+are the model's fitted-spur agreement rows (Limitations). Corners are typical (tt, 1.2 V, 27 C),
+slow (ss, 1.08 V, -20 C, passives worst case) and fast (ff, 1.32 V, 85 C, passives best case). The
+Crossings column gives the rows that the same run also holds at 85 C on the slow process
+(ss, 1.08 V) and at 1.08 V on the fast process (ff, 85 C). The other end of the slow crossing,
+-20 C, is the slow corner itself.
 
-In the Source column, *extracted array* is the whole macro with the drawn source matrix simulated
-from its extracted netlist (capacitance only) and every other block as a schematic, and
-*schematic* is a one-cell bench built from schematics alone. *Model* is the real-number model
-with its parameters from the same run's block simulations of that corner. signoff's own table
-marks all transistor rows "met on the schematic", because the blocks other than the matrix are
-schematics.
+In the Source column, *drawn core* is the whole macro with the source matrix, the steering cells
+and the driver bank simulated from their extracted netlists (capacitance only) and bias_gen and
+power_down as schematics, and *schematic* is a one-cell bench built from schematics alone.
+*Model* is the real-number model with its parameters from the same run's block simulations of
+that corner. signoff's own table marks all transistor rows "met on the schematic", because
+bias_gen and power_down are schematics.
 
 | Row | Limit | Typical | Slow | Fast | Crossings | Source | Run |
 |---|---|---|---|---|---|---|---|
-| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | extracted array | CI, 4cd649c |
-| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.968 | 2.084 | | extracted array | CI, 4cd649c |
-| monotonic, smallest step (LSB) | at least 0 | 0.987 | 0.982 | 0.992 | | extracted array | CI, 4cd649c |
-| settle, worst code step to 0.5 LSB (ns) | at most 20 | 1.64 | 1.98 | 1.45 | | extracted array | CI, 4cd649c |
-| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 64.20 | 64.16 | 64.25 | | extracted array | CI, 4cd649c |
-| inl, without mismatch (LSB) | at most 0.5 | 0.042 | 0.058 | 0.036 | | extracted array | CI, 4cd649c |
-| inl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 1.0 | 0.152 (sample 3) | | | | extracted array | CI, 4cd649c |
-| dnl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 0.5 | 0.124 (sample 7) | | | | extracted array | CI, 4cd649c |
-| wakeup, pd release to 1 LSB of the running level (ns) | at most 200 | 151.1 | 157.6 | 179.3 | | extracted array | CI, 4cd649c |
-| pd_current (uA) | at most 10, at fast | | | 6.12 | | extracted array | CI, 4cd649c |
-| power, full-scale sine (mW) | at most 7, at typical | 3.18 | | | | extracted array | CI, 4cd649c |
-| vhi_stability, phase margin (deg) | at least 45 | 56.4 | 62.4 | 55.5 | 117.7 (ss), 63.0 (ff) | schematic | CI, 4cd649c |
-| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 0.012 | | | | model and extracted array | CI, 4cd649c |
-| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 4cd649c |
-| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 4cd649c |
-| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 4cd649c |
-| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 4cd649c |
-| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.47 | | | | extracted array | CI, 4cd649c |
-| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 1.64 | 1.98 | 1.45 | | extracted array | CI, 4cd649c |
-| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | extracted array | CI, 4cd649c |
-| wakeup_after_pulse, after a 40 ns pd (ns) | at most 200 | 131.3 | 152.7 | 179.2 | | extracted array | CI, 4cd649c |
-| source_saturation, margin (mV) | at least 50 | 62.7 | 62.7 | 63.7 | 65.0 (ss), 59.3 (ff) | schematic | CI, 4cd649c |
-| cascode_saturation, margin (mV) | at least 50 | 61.9 | 55.4 | 68.4 | 52.6 (ss), 60.2 (ff) | schematic | CI, 4cd649c |
-| cascode_saturation_burst, margin before each edge (mV) | at least 50 | 64.9 | 59.2 | 71.1 | | extracted array | CI, 4cd649c |
-| vhi_pass_saturation, margin (mV) | at least 0 | 141.1 | 25.9 | 240.3 | -101.9 (ss, missed), 5.3 (ff) | schematic | CI, 4cd649c |
-| driver_skew (ps) | at most 20 | 2.0 | 5.6 | 8.1 | | extracted array | CI, 4cd649c |
-| driver_hold (ps) | at least 20 | 156.9 | 278.1 | 101.9 | | extracted array | CI, 4cd649c |
-| driver_pd_gates (mV) | at most 10 | 0.08 | 0.03 | 0.20 | | extracted array | CI, 4cd649c |
-| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.045 | 0.054 | 0.035 | | model | CI, 4cd649c |
-| model_spur_agreement, fitted-out spur near 4.88 MHz (dB) | at most 3, at typical | 0.11 | | | | model and extracted array | CI, 4cd649c |
-| model_spur_agreement_10m, fitted-out spur near 9.96 MHz (dB) | at most 3, at typical | 1.93 | | | | model and extracted array | CI, 4cd649c |
+| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | drawn core, held-code walk | CI, 6748f32 |
+| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.969 | 2.085 | | drawn core, held-code walk | CI, 6748f32 |
+| monotonic, smallest step (LSB) | at least 0 | 0.992 | 0.989 | 0.995 | | drawn core, held-code walk | CI, 6748f32 |
+| settle, worst code step to 0.5 LSB (ns) | at most 20 | 10.53 | 10.66 | 10.64 | | drawn core | CI, 6748f32 |
+| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 62.45 | 62.45 | 62.58 | | drawn core | CI, 6748f32 |
+| inl, without mismatch (LSB) | at most 0.5 | 0.034 | 0.043 | 0.026 | | drawn core, held-code walk | CI, 6748f32 |
+| inl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 1.0 | 0.165 (sample 8) | | | | drawn core | CI, 6748f32 |
+| dnl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 0.5 | 0.092 (sample 1) | | | | drawn core | CI, 6748f32 |
+| wakeup, pd release to 1 LSB of the running level (ns) | at most 200 | 139.3 | 159.3 | 179.4 | | drawn core | CI, 6748f32 |
+| pd_current (uA) | at most 10, at fast | | | 7.97 | | drawn core | CI, 6748f32 |
+| power, full-scale sine (mW) | at most 7, at typical | 3.25 | | | | drawn core | CI, 6748f32 |
+| vhi_stability, phase margin (deg) | at least 45 | 56.1 | 59.6 | 61.4 | 66.6 (ss), 66.8 (ff) | drawn core | CI, 6748f32 |
+| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 1.77 | | | | model and drawn core | CI, 6748f32 |
+| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 6748f32 |
+| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 6748f32 |
+| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 6748f32 |
+| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 6748f32 |
+| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.37 | | | | drawn core | CI, 6748f32 |
+| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 10.53, missed | 10.66, missed | 10.64, missed | | drawn core | CI, 6748f32 |
+| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | drawn core | CI, 6748f32 |
+| wakeup_after_pulse, after a 40 ns pd (ns) | at most 200 | 130.9 | 153.2 | 179.2 | | drawn core | CI, 6748f32 |
+| source_saturation, margin (mV) | at least 50 | 63.0 | 62.8 | 64.1 | 65.9 (ss), 59.7 (ff) | schematic | CI, 6748f32 |
+| cascode_saturation, margin (mV) | at least 50 | 66.1 | 57.3 | 75.7 | 66.4 (ss), 68.3 (ff) | schematic | CI, 6748f32 |
+| cascode_saturation_burst, margin before each edge (mV) | at least 50 | 72.3 | 64.4 | 81.8 | | drawn core | CI, 6748f32 |
+| vhi_pass_saturation, margin with 170 uA (mV) | at least 0 | 240.2 | 119.7 | 346.3 | 5.9 (ss), 111.6 (ff) | drawn core | CI, 6748f32 |
+| driver_skew, pair crossings (ps) | at most 20 | 7.0 | 13.8 | 5.9 | | drawn core | CI, 6748f32 |
+| driver_hold (ps) | at least 20 | 143.0 | 247.9 | 94.7 | | drawn core | CI, 6748f32 |
+| driver_pd_gates (mV) | at most 10 | 0.36 | 0.28 | 0.55 | | drawn core | CI, 6748f32 |
+| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.040 | 0.049 | 0.031 | | model | CI, 6748f32 |
+| model_spur_agreement, fitted-out spur near 4.88 MHz (dB) | at most 3, at typical | 15.89, open | | | | model and drawn core | CI, 6748f32 |
+| model_spur_agreement_10m, fitted-out spur near 9.96 MHz (dB) | at most 3, at typical | 8.90, open | | | | model and drawn core | CI, 6748f32 |
 
-The headroom and vhi_loop benches load vhi with 60 uA, the drivers' current for a full-scale
-square wave at 25 MHz. The mismatch rows are eight samples with fixed seeds at typical,
-untrimmed, in which each of the 255 drawn units takes its own draw. Each sample holds 36 codes with
-the clock stopped and builds every other code from them, which agrees with the 256-code ramp
-within 0.0037 LSB. The wake-up, step and
-linearity figures at the crossings come from `make crossings`, outside CI, and the Crossings
-section of the README lists them.
+The headroom and vhi_loop benches load vhi with 170 uA, above the 127 to 147 uA that the drivers
+draw for a full-scale square wave at 25 MHz on the drawn core. The mismatch rows are eight samples
+with fixed seeds at typical, untrimmed, in which each drawn unit and each merged transistor takes
+its own draw. Each sample holds 36 codes with the clock stopped and builds every other code from
+them, and the linearity rows at every corner read the same walk. The wake-up, step and burst
+figures at the crossings come from `make crossings`, outside CI, and the Crossings section of the
+README lists them.
 
-In the model and model_10m benches the transistors gave an SFDR of 64.199 dBc and the model
-64.187 dBc near 4.88 MHz, and 63.954 and 63.952 dBc near 9.96 MHz. With the ideal codes fitted out, the largest
-spur was 88.61 and 88.72 dBc near 4.88 MHz and 76.96 and 78.89 dBc near 9.96 MHz, each the third
-harmonic.
+In the model and model_10m benches the transistors gave an SFDR of 62.45 dBc and the model
+64.22 dBc near 4.88 MHz, and 63.49 and 64.01 dBc near 9.96 MHz. With the ideal codes fitted out,
+the transistors' largest spur was 66.7 dBc near 4.88 MHz and 67.1 dBc near 9.96 MHz, against
+82.6 and 76.0 dBc in the model.
 
 ## Limitations
 
-- At ss, 1.08 V, 85 C the pass device of the switch-gate regulator (vhi) sits 101.9 mV into its
-  linear region, so vhi_pass_saturation stays open there. The loop still regulates with about
-  4.7 dB of DC gain (vhi_loop, schematic) and both saturation margins of the array hold (52.6 mV
-  on the cascode, CI run of 8628e60).
-- When a full-scale square wave at 25 MHz starts, the cascode margin read before each update
-  dips by about 5 mV one period after the first toggle (8.5 mV at ss, 1.08 V, 85 C) and then stays
-  flat, because the regulator's gain at its crossover equals its DC gain. The burst row holds it
-  above 50 mV at every corner.
-- The switch gates cross at 0.63 to 0.69 of vhi, so both switches of a cell are nearly off at the
-  crossing and the cell's common-source node dips on each switching. A higher crossing was
-  reached in three recorded attempts but not adopted, because the best one removed the latch
-  keepers and made the fitted-out third harmonic 2.3 dB worse.
-- Every rising clk edge moves both outputs together by a few uA for about 150 ps. At code 128 it
-  is +1.2 uA then -1.4 uA at typical (wakeup bench, CI run of 43812e6, extracted array), which
-  makes the marks on the wake-up plot.
+- A glitch of about 0.54 LSB follows every rising clk edge that moves the selects, 10 ns after
+  the output update. The select tracks of the drawn driver bank run beside the latch nodes and
+  kick the held latches. It sets settle and settle_fs (10.5 to 10.7 ns, where the schematic core
+  settles in 2.5 ns or less) and is the likely cause of the circuit's own spur at 66.7 dBc near
+  4.88 MHz with the ideal codes fitted out. SFDR stays at 62.45 dBc, above the 48 dBc limit.
+- The model's coupling terms were fitted on the former switching core, so with the ideal codes
+  fitted out it reads the drawn core's own spurs 15.9 dB (near 4.88 MHz) and 8.9 dB (near
+  9.96 MHz) too clean. Its SFDR agrees within 1.8 dB. Treat its long spectra as optimistic until
+  it is refitted.
+- The switch gates cross at 0.64 to 0.84 of vhi, so both switches of a cell are nearly off at the
+  crossing and the cell's common-source node dips on each switching. Higher crossings were
+  reached in recorded attempts but not adopted (design failures notes).
+- Binary cells 0 and 1 carry an eighth and a quarter of the unary current through the same
+  switch, so their switch gates cross half of vhi up to 22 ps early (rising) and 24 ps late
+  (falling) at slow. Their pair crossings stay within 13.8 ps of the unary cells'.
 - The model gives no wake-up transient. Its bias returns at once when pd falls.
+
+The plots of the Main curves section were drawn from the CI runs named in their captions, on the
+schematic steering cells and drivers, and were not redrawn for the drawn core.
 
 ## Regenerating the plots
 
