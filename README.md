@@ -715,9 +715,10 @@ every configuration, then the CPU report):
 `make test` ends with `signoff run` of signoff/leesteer.toml, signoff/source_matrix.toml,
 signoff/steering_cells.toml and signoff/driver_bank.toml, and then prints the CPU time by bench
 and in total. Only a run whose last line reads SIGNOFF PASS is signed off. Today the macro's run
-ends in SIGNOFF OPEN, because the items listed in `signoff/pending` are open: settle_fs on the
-drawn driver bank, the switch-gate crossing and the binary cells' gate skew, each missed after
-three recorded attempts. CI (`.ci/run`) installs what it
+ends in SIGNOFF OPEN, because the items listed in `signoff/pending` are open: the model's two
+fitted-spur rows on the drawn core and the fault aimed at one of them, not yet attempted, and the
+findings settle_fs_drawn, driver_crossing and binary_gate_skew, each missed after three recorded
+attempts. CI (`.ci/run`) installs what it
 needs, calls `make test` and prints `signoff/pending`.
 
 ## Files
