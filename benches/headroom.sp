@@ -15,7 +15,7 @@ xpd pd iref vb1 vb2 vhi pgate vpass vdd 0 power_down
 
 * load vhi with the drivers' average current
 * 170 uA stands for a full-scale square wave at 25 MHz, every cell toggling each period, which
-* the whole macro draws at up to 165.6 uA (ss, 1.08 V, 85 C). A 5 MHz sine draws about a third.
+* the drawn macro draws at up to 146.8 uA (ss, 1.08 V, 85 C, vhi_toggle). A 5 MHz sine draws about a third.
 iload vhi 0 170u
 
 * one unary cell, switch on

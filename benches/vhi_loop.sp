@@ -68,7 +68,7 @@ vinject v2sense v2r dc 0 ac 1
 
 * load vhi with the drivers' average current in the second pass
 * 170 uA stands for a full-scale square wave at 25 MHz, every cell toggling each period, which
-* the whole macro draws at up to 165.6 uA (ss, 1.08 V, 85 C). A 5 MHz sine draws about a third.
+* the drawn macro draws at up to 146.8 uA (ss, 1.08 V, 85 C, vhi_toggle). A 5 MHz sine draws about a third.
 iload xcore.vhi 0 dc 0
 
 .options method=gear reltol=1e-4
