@@ -4,8 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: all sine layout merged test measure-tests signoff sfdr crossings held-codes mismatch-ramp linearity-ramp mismatch-64 datasheet-plots clean
-all: logic-cosim logic-netlist sine layout merged
+.PHONY: all sine layout merged test measure-tests signoff sfdr crossings held-codes mismatch-ramp linearity-ramp mismatch-64 datasheet-plots iq-plots clean
+all: logic-cosim logic-netlist iq-logic-cosim iq-logic-netlist sine layout merged
 
 # Draw the source matrix, the steering cells and the driver bank
 layout: build/layout/source_matrix.gds build/layout/steering_cells.gds build/layout/driver_bank.gds
@@ -33,10 +33,13 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml ip/%.sp layout/merge_fin
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
-# Regenerate the sfdr decks' code sources
+# Regenerate the sfdr decks' and the pair's code sources
 sine:
 	$(PYTHON) benches/make_sine.py --cycles 25 benches/sine_5m.inc
 	$(PYTHON) benches/make_sine.py --cycles 5 benches/sine_1m.inc
+	$(PYTHON) benches/make_sine.py --samples 64 --cycles 7 --prefix i --cosine --twos benches/iq_cos_7.inc
+	$(PYTHON) benches/make_sine.py --samples 64 --cycles 7 --prefix q --twos benches/iq_sin_7.inc
+	$(PYTHON) benches/make_sine.py --samples 64 --cycles 7 --prefix i --records 3 benches/iq_sine_7x3.inc
 
 # Run the measurement tests, then the whole sign-off
 test: all measure-tests signoff
@@ -115,9 +118,14 @@ datasheet-plots:
 	$(PYTHON) doc/plot_datasheet.py --run $(RUN) --label "$(LABEL)" --out doc \
 	  $(if $(YIELD),--yield $(YIELD) --yield-label "$(YIELD_LABEL)")
 
+# Draw the pair's plots from a whole run of signoff/leesteer_iq.toml
+iq-plots:
+	$(PYTHON) doc/plot_iq.py --run $(IQ_RUN) --label "$(LABEL)" --out doc
+
 clean:
 	rm -rf build
 
 include rtl/logic.mk
+include rtl/iq_logic.mk
 include model/model.mk
 include flow/flow.mk

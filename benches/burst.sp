@@ -60,7 +60,7 @@ xsense31 xcore.xarray.xsteer.v2_31 xcore.vb2 xcore.xarray.d31 0 sg13_lv_nmos w=8
 xsense32 xcore.xarray.xsteer.v2_32 xcore.vb2 xcore.xarray.d32 0 sg13_lv_nmos w=8u l=0.5u m=1e-6
 xsense33 xcore.xarray.xsteer.v2_33 xcore.vb2 xcore.xarray.d33 0 sg13_lv_nmos w=8u l=0.5u m=1e-6
 
-.save v(xcore.vhi) @n.xcore.xbias.xa5.nsg13_lv_pmos[ids] @n.xsense3.nsg13_lv_nmos[vds] @n.xsense3.nsg13_lv_nmos[vdss] @n.xsense4.nsg13_lv_nmos[vds] @n.xsense4.nsg13_lv_nmos[vdss] @n.xsense5.nsg13_lv_nmos[vds] @n.xsense5.nsg13_lv_nmos[vdss] @n.xsense6.nsg13_lv_nmos[vds] @n.xsense6.nsg13_lv_nmos[vdss] @n.xsense7.nsg13_lv_nmos[vds] @n.xsense7.nsg13_lv_nmos[vdss] @n.xsense8.nsg13_lv_nmos[vds] @n.xsense8.nsg13_lv_nmos[vdss] @n.xsense9.nsg13_lv_nmos[vds] @n.xsense9.nsg13_lv_nmos[vdss] @n.xsense10.nsg13_lv_nmos[vds] @n.xsense10.nsg13_lv_nmos[vdss] @n.xsense11.nsg13_lv_nmos[vds] @n.xsense11.nsg13_lv_nmos[vdss] @n.xsense12.nsg13_lv_nmos[vds] @n.xsense12.nsg13_lv_nmos[vdss] @n.xsense13.nsg13_lv_nmos[vds] @n.xsense13.nsg13_lv_nmos[vdss] @n.xsense14.nsg13_lv_nmos[vds] @n.xsense14.nsg13_lv_nmos[vdss] @n.xsense15.nsg13_lv_nmos[vds] @n.xsense15.nsg13_lv_nmos[vdss] @n.xsense16.nsg13_lv_nmos[vds] @n.xsense16.nsg13_lv_nmos[vdss] @n.xsense17.nsg13_lv_nmos[vds] @n.xsense17.nsg13_lv_nmos[vdss] @n.xsense18.nsg13_lv_nmos[vds] @n.xsense18.nsg13_lv_nmos[vdss] @n.xsense19.nsg13_lv_nmos[vds] @n.xsense19.nsg13_lv_nmos[vdss] @n.xsense20.nsg13_lv_nmos[vds] @n.xsense20.nsg13_lv_nmos[vdss] @n.xsense21.nsg13_lv_nmos[vds] @n.xsense21.nsg13_lv_nmos[vdss] @n.xsense22.nsg13_lv_nmos[vds] @n.xsense22.nsg13_lv_nmos[vdss] @n.xsense23.nsg13_lv_nmos[vds] @n.xsense23.nsg13_lv_nmos[vdss] @n.xsense24.nsg13_lv_nmos[vds] @n.xsense24.nsg13_lv_nmos[vdss] @n.xsense25.nsg13_lv_nmos[vds] @n.xsense25.nsg13_lv_nmos[vdss] @n.xsense26.nsg13_lv_nmos[vds] @n.xsense26.nsg13_lv_nmos[vdss] @n.xsense27.nsg13_lv_nmos[vds] @n.xsense27.nsg13_lv_nmos[vdss] @n.xsense28.nsg13_lv_nmos[vds] @n.xsense28.nsg13_lv_nmos[vdss] @n.xsense29.nsg13_lv_nmos[vds] @n.xsense29.nsg13_lv_nmos[vdss] @n.xsense30.nsg13_lv_nmos[vds] @n.xsense30.nsg13_lv_nmos[vdss] @n.xsense31.nsg13_lv_nmos[vds] @n.xsense31.nsg13_lv_nmos[vdss] @n.xsense32.nsg13_lv_nmos[vds] @n.xsense32.nsg13_lv_nmos[vdss] @n.xsense33.nsg13_lv_nmos[vds] @n.xsense33.nsg13_lv_nmos[vdss]
+.save v(xcore.vhi) @n.xcore.xbias.xservo.xa5.nsg13_lv_pmos[ids] @n.xsense3.nsg13_lv_nmos[vds] @n.xsense3.nsg13_lv_nmos[vdss] @n.xsense4.nsg13_lv_nmos[vds] @n.xsense4.nsg13_lv_nmos[vdss] @n.xsense5.nsg13_lv_nmos[vds] @n.xsense5.nsg13_lv_nmos[vdss] @n.xsense6.nsg13_lv_nmos[vds] @n.xsense6.nsg13_lv_nmos[vdss] @n.xsense7.nsg13_lv_nmos[vds] @n.xsense7.nsg13_lv_nmos[vdss] @n.xsense8.nsg13_lv_nmos[vds] @n.xsense8.nsg13_lv_nmos[vdss] @n.xsense9.nsg13_lv_nmos[vds] @n.xsense9.nsg13_lv_nmos[vdss] @n.xsense10.nsg13_lv_nmos[vds] @n.xsense10.nsg13_lv_nmos[vdss] @n.xsense11.nsg13_lv_nmos[vds] @n.xsense11.nsg13_lv_nmos[vdss] @n.xsense12.nsg13_lv_nmos[vds] @n.xsense12.nsg13_lv_nmos[vdss] @n.xsense13.nsg13_lv_nmos[vds] @n.xsense13.nsg13_lv_nmos[vdss] @n.xsense14.nsg13_lv_nmos[vds] @n.xsense14.nsg13_lv_nmos[vdss] @n.xsense15.nsg13_lv_nmos[vds] @n.xsense15.nsg13_lv_nmos[vdss] @n.xsense16.nsg13_lv_nmos[vds] @n.xsense16.nsg13_lv_nmos[vdss] @n.xsense17.nsg13_lv_nmos[vds] @n.xsense17.nsg13_lv_nmos[vdss] @n.xsense18.nsg13_lv_nmos[vds] @n.xsense18.nsg13_lv_nmos[vdss] @n.xsense19.nsg13_lv_nmos[vds] @n.xsense19.nsg13_lv_nmos[vdss] @n.xsense20.nsg13_lv_nmos[vds] @n.xsense20.nsg13_lv_nmos[vdss] @n.xsense21.nsg13_lv_nmos[vds] @n.xsense21.nsg13_lv_nmos[vdss] @n.xsense22.nsg13_lv_nmos[vds] @n.xsense22.nsg13_lv_nmos[vdss] @n.xsense23.nsg13_lv_nmos[vds] @n.xsense23.nsg13_lv_nmos[vdss] @n.xsense24.nsg13_lv_nmos[vds] @n.xsense24.nsg13_lv_nmos[vdss] @n.xsense25.nsg13_lv_nmos[vds] @n.xsense25.nsg13_lv_nmos[vdss] @n.xsense26.nsg13_lv_nmos[vds] @n.xsense26.nsg13_lv_nmos[vdss] @n.xsense27.nsg13_lv_nmos[vds] @n.xsense27.nsg13_lv_nmos[vdss] @n.xsense28.nsg13_lv_nmos[vds] @n.xsense28.nsg13_lv_nmos[vdss] @n.xsense29.nsg13_lv_nmos[vds] @n.xsense29.nsg13_lv_nmos[vdss] @n.xsense30.nsg13_lv_nmos[vds] @n.xsense30.nsg13_lv_nmos[vdss] @n.xsense31.nsg13_lv_nmos[vds] @n.xsense31.nsg13_lv_nmos[vdss] @n.xsense32.nsg13_lv_nmos[vds] @n.xsense32.nsg13_lv_nmos[vdss] @n.xsense33.nsg13_lv_nmos[vds] @n.xsense33.nsg13_lv_nmos[vdss]
 .control
 tran 0.5n 2452n 0 2n
 
@@ -129,7 +129,7 @@ let lowest = (lowest + margin - abs(lowest - margin)) / 2
 let margin = @n.xsense33.nsg13_lv_nmos[vds] - @n.xsense33.nsg13_lv_nmos[vdss]
 let lowest = (lowest + margin - abs(lowest - margin)) / 2
 let cascode_mv = lowest * 1e3
-let pass_ua = @n.xcore.xbias.xa5.nsg13_lv_pmos[ids] * 1e6
+let pass_ua = @n.xcore.xbias.xservo.xa5.nsg13_lv_pmos[ids] * 1e6
 let vhi_mv = v(xcore.vhi) * 1e3
 set wr_singlescale
 set wr_vecnames

@@ -10,8 +10,8 @@ cref vdd iref 1p
 
 * bias generator awake, servo loop closed
 vpd pd 0 0
-xbias iref vb1 vb2 vhi pgate vpass v2r v2r vdd 0 bias_gen
-xpd pd iref vb1 vb2 vhi pgate vpass vdd 0 power_down
+xbias pd pdb pren iref vb1 vb2 vhi pgate vpass v2r v2r vdd 0 bias_gen
+xpd pd iref vb1 vb2 pgate pdb pren vdd 0 power_down
 
 * load vhi with the drivers' average current
 * 170 uA stands for a full-scale square wave at 25 MHz, every cell toggling each period, which
@@ -49,7 +49,7 @@ let source_margin_mv = (@n.xsource.nsg13_lv_nmos[vds] - @n.xsource.nsg13_lv_nmos
 let cascode_margin_mv = (@n.xcascode.nsg13_lv_nmos[vds] - @n.xcascode.nsg13_lv_nmos[vdss]) * 1e3
 let switch_margin_mv = (@n.xswitch.nsg13_lv_nmos[vds] - @n.xswitch.nsg13_lv_nmos[vdss]) * 1e3
 let vhi_headroom_mv = (v(vdd) - v(vhi)) * 1e3
-let pass_dropout_margin_mv = (@n.xbias.xa5.nsg13_lv_pmos[vds] - @n.xbias.xa5.nsg13_lv_pmos[vdss]) * 1e3
+let pass_dropout_margin_mv = (@n.xbias.xservo.xa5.nsg13_lv_pmos[vds] - @n.xbias.xservo.xa5.nsg13_lv_pmos[vdss]) * 1e3
 let cell_current_ua = @n.xsource.nsg13_lv_nmos[ids] * 1e6
 print servo_error_mv source_margin_mv cascode_margin_mv switch_margin_mv vhi_headroom_mv pass_dropout_margin_mv cell_current_ua
 rusage time

@@ -78,7 +78,7 @@ echo "vhi_loop: operating point, bleed only"
 op
 let vhi_v = v(xcore.vhi)
 let servo_error_mv = (v(v2r) - v(xcore.xbias.v2t)) * 1e3
-let pass_dropout_margin_mv = (@n.xcore.xbias.xa5.nsg13_lv_pmos[vds] - @n.xcore.xbias.xa5.nsg13_lv_pmos[vdss]) * 1e3
+let pass_dropout_margin_mv = (@n.xcore.xbias.xservo.xa5.nsg13_lv_pmos[vds] - @n.xcore.xbias.xservo.xa5.nsg13_lv_pmos[vdss]) * 1e3
 let gate_swing_v = abs(v(xcore.swp3) - v(xcore.swn3))
 print vhi_v servo_error_mv pass_dropout_margin_mv gate_swing_v
 
@@ -107,7 +107,7 @@ alter iload dc = 170u
 op
 let vhi_load_v = v(xcore.vhi)
 let servo_error_load_mv = (v(v2r) - v(xcore.xbias.v2t)) * 1e3
-let pass_dropout_load_mv = (@n.xcore.xbias.xa5.nsg13_lv_pmos[vds] - @n.xcore.xbias.xa5.nsg13_lv_pmos[vdss]) * 1e3
+let pass_dropout_load_mv = (@n.xcore.xbias.xservo.xa5.nsg13_lv_pmos[vds] - @n.xcore.xbias.xservo.xa5.nsg13_lv_pmos[vdss]) * 1e3
 print vhi_load_v servo_error_load_mv pass_dropout_load_mv
 
 echo "vhi_loop: loop gain, drivers' average current added"

@@ -23,14 +23,14 @@ vcode6 code_src6 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {
 vcode7 code_src7 0 pwl(0 0 130.0n {0*vdd} 130.1n {1*vdd} 150.0n {1*vdd} 150.1n {0*vdd} 170.0n {0*vdd} 170.1n {1*vdd} 190.0n {1*vdd} 190.1n {0*vdd} 210.0n {0*vdd} 210.1n {1*vdd} 230.0n {1*vdd} 230.1n {0*vdd} 250.0n {0*vdd} 250.1n {1*vdd} 270.0n {1*vdd} 270.1n {0*vdd} 290.0n {0*vdd} 290.1n {1*vdd} 310.0n {1*vdd} 310.1n {0*vdd} 330.0n {0*vdd} 330.1n {1*vdd} 350.0n {1*vdd} 350.1n {0*vdd})
 
 .options method=trap reltol=1e-3
-.save v(xcore.vhi) @n.xcore.xbias.xa5.nsg13_lv_pmos[ids]
+.save v(xcore.vhi) @n.xcore.xbias.xservo.xa5.nsg13_lv_pmos[ids]
 .control
 tran 0.5n 371n 0 2n
 
 * average the pass current with a static code and while every cell toggles
 * Both windows hold whole clock periods and start 1 ns before a falling edge, where vhi has recovered.
-meas tran pass_static avg @n.xcore.xbias.xa5.nsg13_lv_pmos[ids] from=100n to=140n
-meas tran pass_toggle avg @n.xcore.xbias.xa5.nsg13_lv_pmos[ids] from=209n to=369n
+meas tran pass_static avg @n.xcore.xbias.xservo.xa5.nsg13_lv_pmos[ids] from=100n to=140n
+meas tran pass_toggle avg @n.xcore.xbias.xservo.xa5.nsg13_lv_pmos[ids] from=209n to=369n
 meas tran vhi_static avg v(xcore.vhi) from=100n to=140n
 meas tran vhi_toggle avg v(xcore.vhi) from=209n to=369n
 meas tran vhi_start find v(xcore.vhi) at=209n

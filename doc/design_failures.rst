@@ -856,3 +856,97 @@ The same glitch shows in the clocked ramp (``make linearity-ramp``): its INL is 
 against 0.034 LSB from the held-code walk, and the transistors' own largest spur near 4.88 MHz
 with the ideal codes fitted out fell from 88.6 to 66.7 dBc, which leaves the model's fitted-spur
 rows open.
+
+The pair's wake-up on a shared reference
+----------------------------------------
+
+The pair's shared vb1 diode carries both arrays' gates (about 74 pF), so its feed, its precharge
+and the pgate boost were scaled up with it. The first attempts kept the single channel's RC
+precharge pulse. Each line gives the wake-up of the pair at typ, slow and fast
+(``signoff sim signoff/leesteer_iq.toml iq_wakeup``, extracted switching core, working tree
+before the pair's first commit), against the 200 ns row.
+
+1. Diode, feed and precharge doubled, boost of two irefs: 199.4 ns at typ. The waveforms showed
+   vb2 as the last bias to settle (its replica still ran on 31 uA against twice the cascode
+   gates) and pgate still falling when the pulse ended.
+2. The VB2 replica and its feed scaled with the diode as well: 202.6 ns at typ.
+3. The boost raised to three irefs: 139.3, 219.9 and 242.2 ns. The RC pulse lasted 77 ns at slow,
+   long enough to pull pgate 80 mV under its level and charge vb1 to 0.572 V against 0.498 V,
+   and 37 ns at fast, where pgate was still at 0.96 V against 0.85 V and vb1 at 0.064 V.
+4. A pulse that ends when a source unit on vb1 outruns 0.7 of a mirror unit on pgate:
+   222.8, 219.5 and 259.2 ns. The detector's load sat on the boosted pgate, so it tripped late
+   and vb1 overshot (0.53 V against 0.46 V at typ).
+5. A timer in place of the RC: a quarter of iref discharges a MOS capacitor to half of vdd, so
+   the pulse no longer follows the rhigh resistor's corner. With 150 um2 of gate the pulse lasted
+   112 ns at slow and the pair missed at every corner.
+6. The timer's capacitor cut to 55 um2: the pulse lasts 56 to 57 ns at every corner, and the pair
+   woke in 139.3, 172.7 and 199.3 ns (179.3, 179.4 and 200.5 ns after a 40 ns pd pulse), with vb1
+   still 60 to 130 mV short of its level when the pulse ended.
+7. The vb1 precharge raised from 40 to 50 mirror units: 129.5, 173.6 and 199.2 ns, and 179.3,
+   179.5 and 199.3 ns after a 40 ns pulse. vb1 still ended the pulse 60 to 130 mV short, because
+   the precharge mirror hangs on pgate, which reaches its level only as the pulse ends.
+8. The boost raised to four and to five irefs: 203.0, 173.6 and 239.2 ns with four, 219.3,
+   199.4 and 259.2 ns with five. pgate then fell under its level and vb1 overshot (0.469 V against
+   0.429 V at fast with four).
+9. Three and a half irefs: 185.2, 171.0 and 219.3 ns, with vb1 at its level at fast when the
+   pulse ended, yet slower.
+
+The seventh is kept: boost of three irefs, 50 precharge units, the timer of 55 um2. At fast the
+outputs then enter the 1 LSB band at 199.2 ns, 0.8 ns inside the row. Saved waveforms at fast
+show why more drive does not help there: the mirrors overshoot while pgate is boosted, vb1
+overshoots its level by 13 mV and vb2 by 63 mV at 190 ns, and the outputs follow vb1's decay
+through the diode (about 50 ns) into the band. The select-edge glitch at every rising clk edge
+makes the figure move in steps of a clock period, which is why small changes moved it by 20 ns.
+A boost that ends on pgate's level, apart from the vb1 precharge, is the next step; it was not
+tried.
+
+The single channel runs the same power_down with one iref of boost, 20 precharge units and the
+same timer. Its wake-up moved from 139.3, 159.3 and 179.4 ns (RC pulse, CI run of commit 6748f32)
+to 149.2, 173.8 and 149.2 ns, and after a 40 ns pulse to 139.3, 124.3 and 141.8 ns
+(``signoff sim signoff/leesteer.toml wakeup`` on the working tree before the pair's first commit).
+
+The planted fault iref_shunt_on_delayed_pd still holds the reference shunt on the delayed pd.
+With the timer it no longer only delays the start: the timer runs from a copy of iref, which the
+shunt holds off, so the pulse never ends and the macro never starts.
+
+I/Q skew levels read from too few points
+----------------------------------------
+
+The first skew run failed its own measure: the level before each edge was averaged over 2 ns,
+where the transient's 2 ns largest step left two points. The measure now averages 6 ns before
+each edge and at each window's end, which holds at least four points, and the deck keeps its
+step. Both channels then crossed their midpoints within 0.01 ps of each other at typ, because
+the two channels' netlists and clock routes are alike.
+
+The isolation record and the package's ringing
+----------------------------------------------
+
+The isolation record first took 2,204 s at typ with a lossless 1 nH bond wire on each supply:
+the wires rang against the macro's own capacitance after every clock edge and held the time
+step down. A 10 ohm resistor across each wire, standing for its loss above about 1.6 GHz, cut it
+to 1,088 s. Q's tone at I's frequency read 9.13 nA (106.8 dBc) with Q at 255 and 0.051 nA
+(151.7 dBc) at mid-scale with the lossless wires, 5.05 nA (111.9 dBc) and 0.026 nA (157.8 dBc)
+with the damped ones, and 4.98 nA (112.0 dBc) and 0.030 nA (156.5 dBc) with resistance alone
+(843 s). The damped wires are kept. Every figure lies more than 30 dB inside the 75 dBc row.
+
+The pair's simulation cost
+--------------------------
+
+The pair's configuration runs two channels in every transient, so each of its records costs about
+twice the single channel's (the typical image record took 422 s of analysis for 1.53 us, about
+276 s a microsecond, against about 132 s for the single channel's sfdr record). Three attempts cut
+its cost without cutting a record, a code or a sample:
+
+1. Records of 64 updates (7 cycles, 5.47 MHz) for image rejection and isolation, in place of the
+   single channel's 256. At 276 s a microsecond, 256-update records would have cost about 1,060 s
+   more for the image and about 2,800 s more for the two isolation records. The 64-update record
+   resolves the image and the tone on Q exactly, because both fall in their own bins of a coherent
+   record.
+2. The isolation package's bond wires damped, which took that record from 2,204 s to 1,088 s
+   (section The isolation record and the package's ringing).
+3. Two skew edges in place of four (one rising and one falling full-scale step), which cut the
+   skew deck from 410 to 270 ns and so about a third of it and of its fault's three reruns.
+
+The sign-off is still over its budget of 220 CPU-minutes with the pair in it, and signoff/pending
+lists the figure as ci_cpu. Its largest items are the power record with both channels' logic as
+kit cells, the isolation record and the wake-up at three corners.

@@ -305,27 +305,34 @@ work, as the last column says. F4 was closed by the held-code walk of G1.
        bound on the worst of 8 samples is about 1.1 sigma. All eight samples pass with a
        probability near 0.1, and the median worst of eight is about 0.16 %.
      - Blocks the pair's gain-match row
-     - The plan sets the untrimmed bound at 0.3 % (3 sigma) with image rejection of at least
-       55 dB from it, a gain trim for 0.05 % and 66 dB, and vss returned from both arrays to one
-       point.
-     - Later work: the pair's gain-match row over the 8 samples and the corners.
+     - The untrimmed bound is 0.3 % (3 sigma) with image rejection of at least 55 dB from it,
+       and vss is returned from both arrays to one point (ip/leesteer_iq_core.sp). The gain trim
+       for 0.05 % and 66 dB is not built.
+     - The rows iq_gain_match (every corner) and iq_gain_match_mismatch (worst of 8 samples)
+       of signoff/leesteer_iq.toml, with the planted fault q_return_strap_narrow aimed at the
+       first. The arrays' returns are estimated alike (0.1 ohm each) until the pair is drawn.
    * - F2
      - One vb1 diode of 40 units sized for one array would carry about 580 unit gates (about
        74 pF) for the pair, so the 150 to 179 ns wake-up scales to about 265 to 320 ns, and the RC
        precharge delivers under half of the charge needed. The per-channel ports had no bias for
        each vhi servo's tail.
      - Blocks the pair's wake-up row
-     - The plan doubles the shared diode, its feed and its precharge (80 units at 625 uA) and
-       adds pgate to each channel's ports.
-     - Later work: the pair's wake-up row at every corner.
+     - Fixed. The shared diode is 80 units at 625 uA with its feed and its precharge scaled
+       alike, and each channel's servo takes its tail from pgate. More was needed (design
+       failures, section The pair's wake-up on a shared reference): the VB2 replica scales with
+       the diode, the pgate boost is three irefs, and the precharge pulse comes from a timer
+       run by iref in place of the RC.
+     - The rows iq_wakeup and iq_wakeup_after_pulse of signoff/leesteer_iq.toml at every
+       corner, and the single channel's wakeup rows on the same power_down.
    * - F3
      - With Q held at mid-scale, a disturbance on the shared vb1 or vb2 scales Q's 128 and 127
        units alike, so Q's differential output moves by one unit's share and the isolation row
        under-reads that path by about 48 dB.
      - Blocks the meaning of the isolation row
-     - The plan holds Q at codes 0 and 255 for the shared-bias paths and at mid-scale for the
-       supplies and the clock, and each case names its input format.
-     - Later work: the isolation row.
+     - Q is held at 255 for the shared-bias paths and at 128 for the supplies and the clock,
+       and each case names its input format. Code 0 is not run.
+     - The rows iq_isolation_q255 and iq_isolation_qmid, one record with Q held at 255 and
+       then at 128, offset binary, through a package shared by both channels.
    * - F4
      - A fresh whole-macro operating point restarts gmin stepping and costs about 2 to 4 s, so a
        static mismatch bench of 256 fresh points a sample costs 8 to 17 minutes, more than the
@@ -468,8 +475,10 @@ mismatch seeds that the benches do not use were run outside CI.
      - The pair's gain match over the mismatch samples was to come from codes 0 and 255 of the
        DC sweep, which does not converge on mismatch samples.
      - Blocks the pair's gain-match row in the samples
-     - Covered by the pair's work: codes 0 and 255 held in the same kind of walk.
-     - The pair's gain-match row over the eight samples, when the pair is built.
+     - Fixed. Codes 0 and 255 are held in the same kind of walk, a 300 ns transient with clk
+       low.
+     - The row iq_gain_match_mismatch: codes 0 and 255 of both channels held with the clock
+       stopped (benches/iq_gain.sp) on each of the eight samples.
    * - G4
      - On two records between 8 and 12 MHz that the model never saw, its fitted-out spur read
        2.31 and 2.33 dB cleaner than the transistors', the same sign as the 1.93 dB of the
@@ -535,3 +544,49 @@ design failures notes and is covered as the last column says.
        ng set, and the whole-circuit configuration names the merged netlists, which signoff
        checks against the schematic and Magic's capacitance.
      - The README's CPU table.
+
+Review of the budget and the assembly plan
+------------------------------------------
+
+The plan's simulation budget, the I/Q pair and its assembly were reviewed by hand calculation
+against the landed circuit, its flow script and its configuration, and the plan was amended.
+H3 and H5 belong to the assembly, which is not built, and are left out of this table until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - A gain trim that steers fractional sources to the outputs adds a static current, which
+       moves one output at code 255 but leaves the swing D(255) - D(0) unchanged, so a row that
+       reads one output would report a gain match that is not there.
+     - Blocks the trimmed gain match and image rejection
+     - The gain-match figure is the ratio of the channels' swings D(255) - D(0), each from both
+       outputs, and the measure checks each held level against its code. The trim is not built.
+     - The rows iq_gain_match and iq_gain_match_mismatch (``measure.iq gain``) and the
+       measure's tests.
+   * - H2
+     - The pgate boost of power_down is sized for one channel. The pair's pgate carries about
+       2,080 um2 of gate, so it is still falling when the pulse ends, the vb1 precharge delivers
+       little and the wake-up reaches about 220 ns at fast.
+     - Blocks the pair's wake-up at fast
+     - Fixed. It happened as predicted (242.2 ns at fast with the RC pulse). The boost is three
+       irefs for the pair and one for the channel, and a timer run by iref replaces the RC, so the
+       pulse lasts 56 to 57 ns at every corner. The pair's wake-up bench prints pgate and vb1
+       when the pulse ends.
+     - The rows iq_wakeup and iq_wakeup_after_pulse at every corner. The crossings are not run
+       for the pair.
+   * - H4
+     - The pair's runs and the extraction bring the sign-off near 245 CPU-minutes if the power
+       comes from a whole two-channel record with kit-cell logic, and a power figure from a
+       d_cosim record leaves the logic out.
+     - Risks the 220 CPU-minute budget and CI on 2 cores
+     - The pair's power comes from a 750 ns record with both channels' logic as kit cells
+       (benches/iq_power.sp). The static rows already read the walk. The budget is still
+       exceeded; signoff/pending lists it as ci_cpu with the figure and what was tried.
+     - The row iq_power and the README's CPU table.

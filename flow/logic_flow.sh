@@ -4,9 +4,19 @@
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work="$root/build/flow"
-results="$work/results/ihp-sg13g2/leesteer_logic/base"
-reports="$work/reports/ihp-sg13g2/leesteer_logic/base"
+
+# Take the design's config and work folder, both under the project root
+config="$root/${1:-flow/config.mk}"
+folder=${2:-build/flow}
+work="$root/$folder"
+design=$(sed -n 's/^export DESIGN_NICKNAME = *//p' "$config")
+sdc=$(sed -n 's/^export SDC_FILE = *//p' "$config" | sed "s|\$(LEESTEER_ROOT)|$root|")
+if [ -z "$design" ] || [ ! -f "$sdc" ]; then
+  echo "logic-flow: $config names no DESIGN_NICKNAME or no readable SDC_FILE" >&2
+  exit 1
+fi
+results="$work/results/ihp-sg13g2/$design/base"
+reports="$work/reports/ihp-sg13g2/$design/base"
 : "${FLOW_HOME:=/opt/orfs/flow}"
 : "${PDK_ROOT:=/opt/pdk}"
 export FLOW_HOME PDK_ROOT
@@ -18,9 +28,9 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # Run synthesis to detailed routing on one thread
-say "synthesis to detailed routing, log in build/flow/flow.log"
+say "synthesis to detailed routing, log in $folder/flow.log"
 if ! /usr/bin/time -f "%U %S %e" -o "$work/flow.time" \
-    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" \
     LEESTEER_ROOT="$root" PDK_ROOT="$PDK_ROOT" NUM_CORES=1 route > "$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   say "the flow failed"
@@ -30,7 +40,7 @@ fi
 # Count the violations left by the last routing iteration
 # The router's report lists each one, and its log gives the count of every iteration.
 drc="$reports/5_route_drc.rpt"
-route_log="$work/logs/ihp-sg13g2/leesteer_logic/base/5_2_route.log"
+route_log="$work/logs/ihp-sg13g2/$design/base/5_2_route.log"
 if [ ! -f "$results/5_route.odb" ] || [ ! -f "$drc" ] || [ ! -f "$route_log" ]; then
   say "no routed block or no routing report"
   exit 1
@@ -43,8 +53,8 @@ if [ -z "$last" ] || [ "$last" != "$violations" ]; then
 fi
 
 # Time both corners on the extracted wires
-say "timing the routed block at the slow and fast corners, log in build/flow/report.log"
-if ! LEESTEER_ROOT="$root" LEESTEER_RESULTS="$results" PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2" \
+say "timing the routed block at the slow and fast corners, log in $folder/report.log"
+if ! LEESTEER_ROOT="$root" LEESTEER_SDC="$sdc" LEESTEER_RESULTS="$results" PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2" \
     /usr/bin/time -f "%U %S %e" -o "$work/report.time" \
     openroad -threads 1 -no_splash -exit "$root/flow/report.tcl" > "$work/report.log" 2>&1; then
   tail -n 30 "$work/report.log" >&2

@@ -8,7 +8,7 @@ define_corners slow fast
 read_liberty -corner slow $lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_db $results/5_route.odb
-read_sdc $::env(LEESTEER_ROOT)/flow/constraint.sdc
+read_sdc $::env(LEESTEER_SDC)
 set_propagated_clock [all_clocks]
 
 # Extract the routed wires with the platform's rules

@@ -12,7 +12,8 @@ from measure.waveform import (MeasureError, check_density, interval_averages, qu
 PHASE_5M = 0.01153  # middle of the span giving the best floor, 63.89 dBc (the worst phase gives 58.39)
 PHASE_1M = 0.01153  # 5 cycles reorder the 25-cycle codes, so the same span and floor apply
 PHASE_10M = 0.01153  # 51 cycles reorder them too
-RECORD_PHASES = {(256, 25): PHASE_5M, (256, 5): PHASE_1M, (256, 51): PHASE_10M}
+PHASE_IQ = 0.01412  # 7 in 64, over 2 pi / 64: middle of the best span, 60.15 dBc (the worst phase gives 52.55)
+RECORD_PHASES = {(256, 25): PHASE_5M, (256, 5): PHASE_1M, (256, 51): PHASE_10M, (64, 7): PHASE_IQ}
 
 
 def record_phase(samples, cycles, phase=None):

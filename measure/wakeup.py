@@ -61,8 +61,11 @@ def main(argv=None):
                     "the level that the same run holds while running, after checking that level "
                     "against the held code.")
     parser.add_argument("file", help="wrdata file (wr_singlescale, wr_vecnames)")
-    parser.add_argument("--plus", required=True, help="output column that carries the code's units")
-    parser.add_argument("--minus", required=True, help="output column that carries the rest")
+    parser.add_argument("--plus", action="append", required=True,
+                        help="output column that carries the code's units, once per channel")
+    parser.add_argument("--minus", action="append", required=True,
+                        help="output column that carries the rest, once per channel in the same "
+                             "order as --plus")
     parser.add_argument("--code", type=int, required=True, help="code held throughout")
     parser.add_argument("--level", required=True,
                         help="START,END of a stretch where the macro runs settled (s)")
@@ -88,6 +91,9 @@ def main(argv=None):
                            f"{len(options.name)} --name, give one of each per release")
     if not 0 <= options.code <= CODES:
         raise MeasureError(f"--code {options.code} is not an 8-bit code")
+    if len(options.plus) != len(options.minus):
+        raise MeasureError(f"{len(options.plus)} --plus but {len(options.minus)} --minus, give one "
+                           "of each per channel")
     level_window = pairs(options.level, "--level")
     full_scale = pairs(options.full_scale, "--full-scale")
 
@@ -98,17 +104,26 @@ def main(argv=None):
 
     table = read_table(options.file)
     print(f"read {len(table.time)} points from {options.file}")
-    columns = [options.plus, options.minus]
-    signals = [table.column(column) for column in columns]
-    level_plus, level_minus, lsb = running_level(table.time, *signals, level_window, options.code,
-                                                 full_scale, options.difference)
-    print(f"running level {level_plus * 1e3:.6f} and {level_minus * 1e3:.6f} mA, "
-          f"LSB {lsb * 1e6:.4f} uA")
+    columns, signals, levels = [], [], []
+    for plus, minus in zip(options.plus, options.minus):
+        channel = [table.column(plus), table.column(minus)]
+        label = "" if len(options.plus) == 1 else f"{plus} and {minus}: "
+        try:
+            level_plus, level_minus, lsb = running_level(table.time, *channel, level_window,
+                                                         options.code, full_scale,
+                                                         options.difference)
+        except MeasureError as error:
+            raise MeasureError(f"{label}{error}") from None
+        print(f"{label}running level {level_plus * 1e3:.6f} and {level_minus * 1e3:.6f} mA, "
+              f"LSB {lsb * 1e6:.4f} uA")
+        columns += [plus, minus]
+        signals += channel
+        levels += [level_plus, level_minus]
 
     figures = []
     for release, window, name in zip(options.release, options.window, options.name):
         worst = None
-        for column, values, level in zip(columns, signals, (level_plus, level_minus)):
+        for column, values, level in zip(columns, signals, levels):
             wake = wake_time(table.time, values, level, release, window, options.hold,
                              options.tolerance)
             if release + wake > level_window[0] and release < level_window[1]:

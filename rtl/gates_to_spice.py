@@ -6,6 +6,18 @@ import re
 import sys
 
 
+def bus(name, width):
+    return [f'{name}{index}' for index in range(width)]
+
+
+# Subcircuit port order that the benches rely on
+PORTS = {
+    'leesteer_logic': ['clk', 'pd'] + bus('code', 8) + bus('sel', 34),
+    'leesteer_iq_logic': ['clk', 'pd', 'twos'] + bus('code_i', 8) + bus('code_q', 8)
+                         + bus('sel_i', 34) + bus('sel_q', 34),
+}
+
+
 def read_pin_orders(path):
     orders = {}
     with open(path) as cells:
@@ -39,13 +51,16 @@ def net_names(module):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit('usage: gates_to_spice.py NETLIST.json CELLS.spice OUT.sp')
-    json_path, cells_path, out_path = sys.argv[1:]
+    if len(sys.argv) not in (4, 5):
+        sys.exit('usage: gates_to_spice.py NETLIST.json CELLS.spice OUT.sp [MODULE]')
+    json_path, cells_path, out_path = sys.argv[1:4]
+    top = sys.argv[4] if len(sys.argv) == 5 else 'leesteer_logic'
+    if top not in PORTS:
+        sys.exit(f'gates_to_spice: no port order for {top}')
 
     with open(json_path) as handle:
         design = json.load(handle)
-    module = design['modules']['leesteer_logic']
+    module = design['modules'][top]
     orders = read_pin_orders(cells_path)
     names = net_names(module)
 
@@ -54,7 +69,7 @@ def main():
             names[bit] = f'n{bit}'
         return names[bit]
 
-    ports = ['clk', 'pd'] + [f'code{i}' for i in range(8)] + [f'sel{k}' for k in range(34)]
+    ports = PORTS[top]
     missing = [port for port in ports if port not in names.values()]
     if missing:
         sys.exit(f'gates_to_spice: ports missing from the netlist: {missing}')
@@ -62,7 +77,7 @@ def main():
     lines = ['* Leesteer logic, kit-cell netlist',
              '* Written by rtl/gates_to_spice.py from the Yosys netlist. Do not edit.',
              '',
-             '.subckt leesteer_logic_gates ' + ' '.join(ports) + ' vdd vss']
+             f'.subckt {top}_gates ' + ' '.join(ports) + ' vdd vss']
     counts = {}
     for index, (name, cell) in enumerate(sorted(module['cells'].items())):
         kind = cell['type']
@@ -89,7 +104,7 @@ def main():
             sys.exit(f'gates_to_spice: {name} pins {sorted(extra)} not in the kit subcircuit')
         lines.append(f'x{index} ' + ' '.join(pins) + f' {kind}')
         counts[kind] = counts.get(kind, 0) + 1
-    lines += ['.ends leesteer_logic_gates', '']
+    lines += [f'.ends {top}_gates', '']
 
     with open(out_path, 'w') as handle:
         handle.write('\n'.join(lines))

@@ -4,12 +4,13 @@ yosys -import
 
 set liberty $::env(LOGIC_LIBERTY)
 set build $::env(LOGIC_BUILD)
+set top [expr {[info exists ::env(LOGIC_TOP)] ? $::env(LOGIC_TOP) : "leesteer_logic"}]
 
 # Read cells and RTL
 read_liberty -lib $liberty
-read_slang rtl/leesteer_logic.sv --top leesteer_logic
-hierarchy -check -top leesteer_logic
-synth -top leesteer_logic -flatten
+read_slang rtl/$top.sv --top $top
+hierarchy -check -top $top
+synth -top $top -flatten
 
 # Map to kit cells
 dfflibmap -liberty $liberty
@@ -20,7 +21,7 @@ setundef -zero
 opt_clean -purge
 
 # Report and write
-tee -o $build/leesteer_logic_stat.txt stat -liberty $liberty
+tee -o $build/${top}_stat.txt stat -liberty $liberty
 check -assert
-write_json $build/leesteer_logic_gates.json
-write_verilog -noattr $build/leesteer_logic_gates.v
+write_json $build/${top}_gates.json
+write_verilog -noattr $build/${top}_gates.v

@@ -144,3 +144,71 @@ def test_level_outside_every_window_fails(tmp_path):
     code, _, error = run_cli(write_record(tmp_path), "--level", "80n,89n")
     assert code != 0
     assert "lies inside no release's window" in error
+
+
+# both channels of the pair
+
+PAIR_COLUMNS = ["time", "i(vsensep_i)", "i(vsensen_i)", "i(vsensep_q)", "i(vsensen_q)"]
+
+
+def write_pair(tmp_path, first=None, second=None):
+    # one grid for both channels, each with its own shape
+    time, *channel_i = wakeup_record(**(first or {}))
+    _, *channel_q = wakeup_record(**(second or {}))
+    path = tmp_path / "wakeup_pair.txt"
+    write_table(path, PAIR_COLUMNS, [time, *channel_i, *channel_q])
+    return path
+
+
+def run_pair(path, *extra):
+    arguments = [path, "--plus", "i(vsensep_i)", "--minus", "i(vsensen_i)",
+                 "--plus", "i(vsensep_q)", "--minus", "i(vsensen_q)", "--code", "128",
+                 "--level", "59n,79n", "--release", "10n", "--window", "69n", "--name", "wake_ns",
+                 "--release", "90n", "--window", "60n", "--name", "pulse_wake_ns", "--hold", "5n",
+                 "--tolerance", TOLERANCE, *extra]
+    result = run_measure("wakeup", *arguments)
+    return result.returncode, result.figures, result.stdout, result.stderr
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_pair_takes_the_worst_channel(tmp_path, slow):
+    shapes = [{"taus": ((2e-9, 2e-9), (2e-9, 2e-9))}, {"taus": ((2e-9, 2e-9), (2e-9, 2e-9))}]
+    shapes[slow] = {"taus": ((2e-9, 4.5e-9), (5e-9, 2e-9))}
+    code, figures, output, _ = run_pair(write_pair(tmp_path, *shapes))
+    assert code == 0
+    assert figures["wake_ns"] == pytest.approx(expected(DELAYS[0], 4.5e-9, 127) * 1e9, abs=0.02)
+    assert figures["pulse_wake_ns"] == pytest.approx(expected(DELAYS[1], 5e-9, 128) * 1e9,
+                                                     abs=0.02)
+    assert "i(vsensep_q) and i(vsensen_q): running level" in output
+
+
+def test_pair_channel_at_the_wrong_level_fails(tmp_path):
+    code, figures, _, error = run_pair(write_pair(tmp_path, second={"unit": UNIT / 2}))
+    assert code != 0 and not figures
+    assert "i(vsensep_q) and i(vsensen_q): the outputs sum to 0.9961 mA" in error
+
+
+def test_pair_channel_that_never_recovers_fails(tmp_path):
+    code, figures, _, error = run_pair(write_pair(tmp_path, second={"recovered_code": 130}))
+    assert code != 0 and not figures
+    assert "not settled after the release at 9e-08 s" in error
+
+
+def test_pair_unpaired_outputs_fail(tmp_path):
+    path = write_pair(tmp_path)
+    arguments = [path, "--plus", "i(vsensep_i)", "--minus", "i(vsensen_i)",
+                 "--plus", "i(vsensep_q)", "--code", "128", "--level", "59n,79n",
+                 "--release", "10n", "--window", "69n", "--name", "wake_ns", "--hold", "5n",
+                 "--tolerance", TOLERANCE]
+    result = run_measure("wakeup", *arguments)
+    assert result.returncode != 0
+    assert "2 --plus but 1 --minus" in result.stderr
+
+
+def test_single_channel_output_carries_no_label(tmp_path):
+    result = run_measure("wakeup", write_record(tmp_path), "--plus", "i(vsensep)", "--minus",
+                         "i(vsensen)", "--code", "128", "--level", "59n,79n", "--release", "10n",
+                         "--window", "69n", "--name", "wake_ns", "--hold", "5n",
+                         "--tolerance", TOLERANCE)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[1].startswith("running level ")

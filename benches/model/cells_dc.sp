@@ -9,8 +9,8 @@ cref vdd iref 1p
 
 * bias generator and power-down awake, as in the core
 vpd pd 0 0
-xbias iref vb1 vb2 vhi pgate vpass v2r v2r vdd 0 bias_gen
-xpd pd iref vb1 vb2 vhi pgate vpass vdd 0 power_down
+xbias pd pdb pren iref vb1 vb2 vhi pgate vpass v2r v2r vdd 0 bias_gen
+xpd pd iref vb1 vb2 pgate pdb pren vdd 0 power_down
 cwire_vb1 vb1 0 200f $ as in leesteer_core
 cwire_vhi vhi 0 150f $ as in leesteer_core
 
