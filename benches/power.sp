@@ -28,7 +28,9 @@ vcode7 code_src7 0 pwl(0 {1*vdd} 110.0n {1*vdd} 110.1n {0*vdd} 210.0n {0*vdd} 21
 
 * The logic starts from an operating point, so the first 110 ns are a lead-in in which the
 * reset synchroniser and the registers reach their running state.
-.options method=trap reltol=1e-3
+* Trapezoidal steps stopped at 220 ns (timestep too small at outp) once power_down took its
+* release timer, so this deck integrates with gear.
+.options method=gear reltol=1e-3
 .save v(vdd) i(vsupply) i(vrefsense) i(vmeter_logic) i(vmeter_drv) i(vmeter_bias) i(vmeter_pd) i(vsensep) i(vsensen)
 .control
 tran 0.5n 750n 0 2n

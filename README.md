@@ -4,7 +4,9 @@ Leesteer is an 8-bit segmented current-steering DAC hard macro on IHP SG13G2 for
 baseband of a Bluetooth transmitter. It converts a code at 50 MS/s into a differential current of
 2 mA full scale, which flows from two 50 ohm rsil loads tied to vdd, each shunted by 2 pF of
 filter input capacitance. It runs from one 1.08 to 1.32 V supply on sg13_lv MOS over -20 to
-85 C, and a PD pin removes all bias and brings the macro back within 200 ns.
+85 C, and a PD pin removes all bias and brings the macro back within 200 ns. The same blocks also
+make leesteer_iq, the I and Q pair on one shared reference with a two's complement input mode
+(section I/Q pair).
 
 The five most significant code bits drive 31 unary cells of 8 units through a thermometer
 decoder, and the three least significant bits drive binary cells of 4, 2 and 1 unit. Every
@@ -15,7 +17,8 @@ follows *Design strategy of current source in current-steering CMOS DAC*, sectio
 
 Every block is transistors and the logic is synthesisable SystemVerilog. The source matrix, the
 steering cells and the driver bank are drawn, and every whole-circuit run simulates their
-extracted netlists (capacitance only). bias_gen and power_down are schematics with junction areas
+extracted netlists (capacitance only). bias_gen (the reference and the vhi servo) and power_down
+are schematics with junction areas
 from the kit's own formula (the kit's MOS subcircuit computes as, ad, ps and pd from W and the
 finger count when an instance leaves them at 0) and estimated wire capacitors on their long nets
 and on the routes between blocks (cwire_*). The kit's rsil resistors and cap_cmim capacitors are
@@ -171,11 +174,100 @@ checks that they sum to 1.8 to 2.2 mA and differ by 1 +- 0.5 LSB before it times
 against that level. The steps measure judges each edge against the mean level of the other
 windows at the same code. Both fail when an output never leaves its band or never comes back.
 
-The steps bench also prints the droop of vhi over the full-scale edges: 14.7, 14.6 and 15.3 mV
-at typical, slow and fast. The burst bench's margin dips by 4.8 mV at typical from its level
-before the burst, and the pass current rises by 52.3 uA over the burst. The driver_check bench
-puts the switch-gate crossing at 0.63, 0.69 and 0.65 of vhi, with a driver delay of 533, 820 and
-397 ps from the clk pin's falling edge.
+## I/Q pair
+
+leesteer_iq is the transmitter's I and Q baseband pair: two channels built from the single
+channel's blocks on one shared reference, in one macro. Each channel has its own driver bank,
+vhi servo with its decoupling, steering cells and source matrix, so that one channel's switching
+never moves the other's switch gates. The reference (iref input, mirrors, one vb1 diode of 80
+units at 625 uA and the VB2 replica) drives both arrays' vb1 and vb2, which are gate lines only,
+so each full scale is set by its own array and the two gains share every bias error. One
+power_down serves both, with its pgate boost and vb1 precharge scaled for the doubled load. The
+logic holds two decoders and registers and one reset synchroniser, so both channels leave
+power-down on the same clock edge.
+
+With twos high both codes are read as two's complement: each code's MSB is inverted ahead of its
+decoder, so 0x80 (-128) is full scale on outn, 0x00 is mid-scale and 0x7f (+127) is full scale
+on outp. With twos low the codes are offset binary, as in the single channel. Change twos only
+while pd is asserted, because it is not timed against clk.
+
+```
+code_i[7:0] --+                                   +--> driver bank I --> steering I + matrix I --> outp_i, outn_i
+code_q[7:0] --+--> two decoders and registers ----+     (vhi servo I, its decoupling)
+twos, clk ----+    one reset synchroniser  (rtl/leesteer_iq_logic.sv)
+pd -----------+                                   +--> driver bank Q --> steering Q + matrix Q --> outp_q, outn_q
+                                                         (vhi servo Q, its decoupling)
+iref --> reference (ip/reference.sp): vb1, vb2, v2t, pgate to both channels
+pd ----> power_down (ip/power_down.sp): clamps, cuts, timed precharge on release
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| code_i[7:0], code_q[7:0] | input | I and Q codes, sampled on the rising clk edge |
+| clk | input | 50 MHz update clock, shared |
+| pd | input | power-down of both channels, active high, asynchronous |
+| twos | input | high: two's complement codes; low: offset binary; static |
+| iref | input | 62.5 uA reference current sourced into the pin, shared |
+| outp_i, outn_i, outp_q, outn_q | output | each channel's differential current outputs into loads tied to vdd |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+ip/leesteer_iq.sp is the top, ip/leesteer_iq_core.sp its analog part. bias_gen of the single
+channel is now its reference (ip/reference.sp, with 40 units) and one vhi servo
+(ip/vhi_servo.sp), and the single channel's power_down takes the same file with its own sizes,
+so both macros are built from the same blocks. Each array returns its vss to the point where the
+vb1 diode sits, through straps estimated alike (0.1 ohm each), and the clock reaches both driver
+banks on routes estimated alike, until the pair is drawn.
+
+### Results of the pair
+
+The figures come from `signoff run signoff/leesteer_iq.toml` on the tree of commit 0ddf61a (four
+simulations at a time, 30 min 50 s of wall time, 4,525 s of user and system time), with the
+switching core extracted in both channels and the reference, the servos and power_down as
+schematics. The run ended in SIGNOFF FAIL only because signoff read the skew figure, about
+1e-9 ps, as a figure in seconds; the bench now declares it as printed (`as_printed`), and every
+row was met and every planted fault caught. The CI run of the same commit repeats it.
+
+| Row | Figure (bench, input format) | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| iq_gain_match | abs(FS_I / FS_Q - 1), each FS the swing D(255) - D(0) (iq_gain, offset binary, clock stopped) | at most 0.3 % | under 1e-9 % | under 1e-9 % | under 1e-9 % |
+| iq_gain_match_mismatch | the same, worst of 8 samples (iq_gain_mismatch) | at most 0.3 % | 0.092 % (sample 2) | not run | not run |
+| iq_skew | largest gap between I's and Q's midpoint crossings, one rising and one falling full-scale step (iq_skew, two's complement 0x80 and 0x7f) | at most 10 ps | under 0.01 ps | under 0.01 ps | under 0.01 ps |
+| iq_image_rejection | wanted tone over image of I + jQ, 5.47 MHz (iq_image, two's complement) | at least 55 dB | 119.3 dB | not run | not run |
+| iq_isolation_q255 | I's full-scale tone over Q's output at I's frequency, Q at 255 (iq_isolation, offset binary, shared package) | at least 75 dBc | 111.9 dBc | not run | not run |
+| iq_isolation_qmid | the same, Q at 128 | at least 75 dBc | 157.8 dBc | not run | not run |
+| iq_wakeup | pd release to every output of both channels within 1 LSB of its running level (iq_wakeup, two's complement 0x00) | at most 200 ns | 129.5 ns | 173.6 ns | 199.2 ns |
+| iq_wakeup_after_pulse | release of a 40 ns pd pulse on the running pair, the same band (iq_wakeup) | at most 200 ns | 179.3 ns | 179.5 ns | 199.3 ns |
+| iq_pd_current | supply current in power-down, clock stopped, reference off (iq_pd_current) | at most 20 uA at fast | not run | not run | 15.37 uA |
+| iq_power | supply power, cosine on I and sine on Q at full scale, logic as kit cells (iq_power, offset binary) | at most 14 mW at typ | 6.42 mW | not run | not run |
+| iq_logic_bench, iq_logic_reset, iq_logic_split_release | failures over both modes and channels, unknown outputs after reset, releases where the channels part (Icarus) | 0 | 0, 0, 0 | | |
+| iq_logic_slack_slow, iq_logic_slack_fast | worst setup or hold slack, 5 % derate (iq_logic_flow) | at least 0 ns | 0.295 ns (slow Liberty), 0.124 ns (fast Liberty) | | |
+| iq_logic_routing | detailed-routing violations (iq_logic_flow) | 0 | 0 | | |
+
+Each channel's swing D(255) - D(0) is 4.053, 3.931 and 4.163 mA at typical, slow and fast, so
+each full scale is 2.027, 1.965 and 2.081 mA. Without mismatch the two channels' netlists, clock
+routes and vss returns are alike, so the gain match, skew and image rejection at the corners read
+the simulator's resolution. They show that the channels share every bias error and the clock, not
+what a drawing of the pair will add. The eight samples give 0.069, 0.092, 0.092, 0.056, 0.089,
+0.082, 0.016 and 0.049 %, all but the seventh with Q the larger. That spread is smaller than the
+0.09 % (one sigma) that the arrays' unit mismatch predicts, which no run has explained.
+
+The wake-up bench prints pgate and vb1 when the precharge pulse ends: the pulse lasts 55.7, 57.2
+and 56.7 ns, pgate is then at 0.643, 0.486 and 0.807 V against 0.664, 0.490 and 0.852 V while
+running, and vb1 at 0.367, 0.364 and 0.377 V against 0.462, 0.498 and 0.429 V. At fast the
+outputs enter the band 0.8 ns inside the row (design failures, section The pair's wake-up on a
+shared reference).
+
+The isolation record feeds vdd and vss through one package model shared by both channels: a bond
+wire of 1 nH and 100 mohm on each pin, 10 ohm across each wire for its loss above about 1.6 GHz,
+and an ideal board supply to which the loads also return. Q's tone at I's frequency is 5.06 nA
+with Q at 255 and 0.026 nA at mid-scale. Lossless wires gave 106.8 and 151.7 dBc at twice the
+CPU time.
+
+Planted faults of the pair: q_return_strap_narrow (Q's vss strap a tenth as wide) gave gain match
+of 1.39, 1.56 and 1.20 %; q_clock_route_long (Q's clock route taken round the macro) gave skew
+of 444, 458 and 441 ps; twos_q_msb_kept (Q's MSB not inverted in two's complement) gave 5,349
+failures in the logic bench. The image, isolation, wake-up, pd-current and power rows of the pair
+have no planted fault of their own, because each would rerun the pair's dearest records.
 
 ## vhi regulator
 
@@ -341,6 +433,15 @@ timing and port repair and 48 other gates. The run took 43.3 s of user and 11.1 
 time with 50.6 s of wall time, of which the report took 0.3 s. The flow's 16 steps log 26.7 s of
 user and 2.3 s of system time between them, and the rest goes to the flow's make and Python runs
 around the steps.
+
+`make iq-logic-flow` runs the same script on the pair's logic (rtl/leesteer_iq_logic.sv) with
+flow/iq_config.mk and flow/iq_constraint.sdc, in build/flow_iq. Its constraints are the single
+channel's, applied to both codes and both sets of selects, and twos is a false path like pd,
+because it may change only while pd is asserted. The routed block holds 297 cells on a die
+138.55 um square at 50 % utilisation, 162 of them from synthesis (70 flip-flops) and the rest
+clock tree and repair buffers. It gives 0 routing violations and slacks of 0.295 ns (slow
+Liberty) and 0.124 ns (fast Liberty), with about 78 s of CPU time (the pair's signoff run on the
+tree of commit 0ddf61a, and a run of `make iq-logic-flow` on the tree before it).
 
 ## Model
 
@@ -702,6 +803,12 @@ in build/model_targets and recorded in the datasheet):
     make model-spectra
     make model-yield
 
+Run the pair's logic through the same flow (about one CPU-minute), and redraw the pair's two
+plots from a run of its configuration (outside CI):
+
+    make iq-logic-flow
+    make iq-plots IQ_RUN=build/signoff/leesteer_iq LABEL="signoff run of leesteer_iq on COMMIT"
+
 Redraw the datasheet's plots (doc/datasheet.md) from a sign-off run, naming the run in LABEL
 (needs the packages in requirements-doc.txt, outside CI):
 
@@ -712,9 +819,9 @@ every configuration, then the CPU report):
 
     make test
 
-`make test` ends with `signoff run` of signoff/leesteer.toml, signoff/source_matrix.toml,
-signoff/steering_cells.toml and signoff/driver_bank.toml, and then prints the CPU time by bench
-and in total. Only a run whose last line reads SIGNOFF PASS is signed off. Today the macro's run
+`make test` ends with `signoff run` of signoff/driver_bank.toml, signoff/leesteer.toml,
+signoff/leesteer_iq.toml, signoff/source_matrix.toml and signoff/steering_cells.toml, and then
+prints the CPU time by bench and in total. Only a run whose last line reads SIGNOFF PASS is signed off. Today the macro's run
 ends in SIGNOFF OPEN, because the items listed in `signoff/pending` are open: the model's two
 fitted-spur rows on the drawn core and the fault aimed at one of them, not yet attempted, and the
 findings settle_fs_drawn, driver_crossing and binary_gate_skew, each missed after three recorded
@@ -725,13 +832,13 @@ needs, calls `make test` and prints `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit for each block, with the sizing reason beside each device |
+| ip/ | one SPICE subcircuit for each block, with the sizing reason beside each device, the single channel's core and the pair's top and core |
 | layout/ | the drawing scripts of the source matrix, the steering cells and the driver bank, the scripts that plot them, and the finger merge of the extracted netlists |
-| rtl/ | the decoder, register and reset synchroniser, their Icarus benches, synthesis and the d_cosim wrapper |
+| rtl/ | the decoder, register and reset synchroniser of the channel and of the pair, their Icarus benches, synthesis and the d_cosim wrappers |
 | model/ | the real-number SystemVerilog model, its testbenches, the characteriser and the model benches and targets |
 | flow/ | the OpenROAD flow script for the logic, its settings, constraints, track and routing set-up, and the timing report |
-| benches/ | the ngspice decks of the sign-off (the held-code walk among them), the model's characterisation decks (benches/model), their shared harness, `make_sine.py` (the sine code sources), the crossings, held-code, mismatch-ramp and linearity-ramp configurations, the drawn blocks' own benches (matrix_drain, steering_bus, driver_skew), the held-code sweep, the square-wave load bench with its configuration, the CPU report and the mismatch samples' spread |
-| measure/ | INL and DNL (from a ramp, a DC sweep or a walk of held codes), coherent SFDR, settling, wake-up and the burst margin, with `python3 -m measure.NAME --help` |
+| benches/ | the ngspice decks of the sign-off (the held-code walk among them) and of the pair (iq_*.sp, their harness and the pair's code sources), the model's characterisation decks (benches/model), their shared harness, `make_sine.py` (the sine code sources), the crossings, held-code, mismatch-ramp and linearity-ramp configurations, the drawn blocks' own benches (matrix_drain, steering_bus, driver_skew), the held-code sweep, the square-wave load bench with its configuration, the CPU report and the mismatch samples' spread |
+| measure/ | INL and DNL (from a ramp, a DC sweep or a walk of held codes), coherent SFDR, settling, wake-up, the burst margin and the pair's gain match, skew, image rejection and isolation, with `python3 -m measure.NAME --help` |
 | tests/ | pytest tests of the measurement code, the model and its characteriser and the matrix placement, their input cases, and the planted faults |
-| signoff/ | the sign-off configurations of the macro and the three drawn blocks, the specification's locked limits, and the open items |
-| doc/ | the datasheet and its plot script, the design review table, the design failures met so far, the simulator-setting comparison and the plots of the three drawn blocks |
+| signoff/ | the sign-off configurations of the macro, the pair and the three drawn blocks, the specification's locked limits, and the open items |
+| doc/ | the datasheet and its plot scripts, the design review table, the design failures met so far, the simulator-setting comparison, the plots of the three drawn blocks and the pair's two plots |

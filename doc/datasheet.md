@@ -282,6 +282,48 @@ In the model and model_10m benches the transistors gave an SFDR of 62.45 dBc and
 the transistors' largest spur was 66.7 dBc near 4.88 MHz and 67.1 dBc near 9.96 MHz, against
 82.6 and 76.0 dBc in the model.
 
+## I/Q pair
+
+leesteer_iq holds an I and a Q channel on one shared reference, one power-down and one logic
+block. Each channel behaves as the single channel does, with its own outputs and 50 ohm loads.
+Drive twos high to give both codes in two's complement, as a baseband does (0x80 is -128, full
+scale on outn; 0x00 is mid-scale), or low for offset binary. Change twos only while pd is
+asserted. Both channels leave power-down on the same clock edge.
+
+| Figure | Condition | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| Gain match abs(FS_I / FS_Q - 1) | swings D(255) - D(0), offset binary, no mismatch | at most 0.3 % | under 1e-9 % | under 1e-9 % | under 1e-9 % |
+| Gain match, worst of 8 mismatch samples | the same, at typical | at most 0.3 % | 0.092 % | | |
+| I/Q skew | midpoint crossings of common full-scale steps, two's complement | at most 10 ps | under 0.01 ps | under 0.01 ps | under 0.01 ps |
+| Image rejection | cosine on I, sine on Q, 5.47 MHz, two's complement | at least 55 dB | 119.3 dB | | |
+| Isolation, Q at 255 | I at full scale near 5.47 MHz, shared package, offset binary | at least 75 dBc | 111.9 dBc | | |
+| Isolation, Q at 128 | the same | at least 75 dBc | 157.8 dBc | | |
+| Wake-up, both channels | pd release to every output within 1 LSB, two's complement 0x00 | at most 200 ns | 129.5 ns | 173.6 ns | 199.2 ns |
+| Wake-up after a 40 ns pd pulse | the same band | at most 200 ns | 179.3 ns | 179.5 ns | 199.3 ns |
+| Power-down current | clock stopped, reference off | at most 20 uA | | | 15.37 uA |
+| Power | full-scale cosine and sine, logic as kit cells | at most 14 mW | 6.42 mW | | |
+
+The two channels' netlists, clock routes and vss returns are alike until the pair is drawn, so
+without mismatch the channels agree to within the simulator's resolution: the gain match, skew
+and image rejection at the corners show what the two channels share, not what a drawing adds.
+The mismatch samples give the random part of the gain match. The figures come from
+`signoff run signoff/leesteer_iq.toml` on the tree of commit 0ddf61a, with the switching core extracted and the
+reference, servos and power-down as schematics.
+
+![I/Q spectrum](iq_spectrum.png)
+
+*Complex spectrum of I + jQ with a cosine on I and a sine on Q of 7 cycles in 64 updates
+(5.47 MHz), two's complement, with the wanted tone and its image marked. From the signoff run of leesteer_iq on the tree of commit 0ddf61a, extracted switching core.*
+
+![I/Q gain match](iq_gain_match.png)
+
+*Gain match 100 (FS_I / FS_Q - 1) of the eight mismatch samples at typical and of the three
+corners, against the 0.3 % limit, from codes 0 and 255 held with the clock stopped. From the signoff run of leesteer_iq on the tree of commit 0ddf61a, extracted switching core.*
+
+Ports are the single channel's with a suffix for each channel (code_i, code_q, outp_i, outn_i,
+outp_q, outn_q), plus twos. At fast the pair's wake-up leaves 0.8 ns of its 200 ns, and the
+crossings of supply and temperature were not run for the pair. The gain trim is not built.
+
 ## Limitations
 
 - A glitch of about 0.54 LSB follows every rising clk edge that moves the selects, 10 ns after
@@ -311,3 +353,7 @@ packages in requirements-doc.txt. Name the run in LABEL, and give the model's yi
 with its run in YIELD_LABEL to add the yield histograms:
 
     make datasheet-plots RUN=build/signoff/leesteer LABEL="CI run of COMMIT, extracted array"
+
+The pair's two plots are drawn by doc/plot_iq.py from a run of signoff/leesteer_iq.toml:
+
+    make iq-plots IQ_RUN=build/signoff/leesteer_iq LABEL="signoff run of leesteer_iq on COMMIT"
