@@ -907,7 +907,24 @@ to 149.2, 173.8 and 149.2 ns, and after a 40 ns pulse to 139.3, 124.3 and 141.8 
 
 The planted fault iref_shunt_on_delayed_pd still holds the reference shunt on the delayed pd.
 With the timer it no longer only delays the start: the timer runs from a copy of iref, which the
-shunt holds off, so the pulse never ends and the macro never starts.
+shunt holds off, so the pulse never ends and the macro never starts. The wakeup bench then gives
+no value, which signoff does not count as a row going from pass to fail (CI run of commit
+0ddf61a, stopped during the pair's configuration), so both of its entries are listed as misses in
+signoff/pending. Four candidates for a fault that the rows catch with a value were run at the
+three corners (working tree before commit 3c389af):
+
+1. The boost switch's gate on vss: 182.3, 193.0 and 189.2 ns, inside the row.
+2. The vhi precharge switch's gate on vdd: 179.2, 211.6 and 151.3 ns, and inside the row after a
+   pulse.
+3. The timer on a tenth of its current: the outputs never settled inside the bench's window.
+4. The timer's capacitor drawn three times too long: 219.2, 199.3 and 239.2 ns, and 209.4, 199.3
+   and 239.2 ns after a 40 ns pulse.
+
+The fourth is planted as release_timer_capacitor_long for both rows.
+
+The power deck stopped at 220 ns with trapezoidal integration on the new power_down (timestep
+too small at outp). It runs with gear now, and gives 3.2513 mW at typ (simulator settings notes,
+section Power deck with gear).
 
 I/Q skew levels read from too few points
 ----------------------------------------

@@ -606,3 +606,14 @@ Every sample taken before a clock edge, the row's figure among them, moved by at
 the loose setting took about a third of the CPU time, so the burst deck uses it. The lowest point
 of the whole record falls inside a switching glitch, whose depth depends on the time points, and
 it moved by up to 3.8 mV. No row reads it.
+
+Power deck with gear
+--------------------
+
+Once power_down took its release timer, the power deck stopped at 220 ns at typical with
+trapezoidal integration (timestep too small at outp, the CI run of commit 0ddf61a and a rerun of
+``signoff sim signoff/leesteer.toml power --corner typ`` on the same tree). With gear at the same
+reltol of 1e-3 it ran through and gave 3.2513 mW in 371 s of analysis, against 3.25 mW with
+trapezoidal integration on the former power_down (CI run of commit 6748f32, 236 s). Gear is the
+configuration's own default and damps what trapezoidal integration lets ring, so this is not a
+loosening. The row is held at typical only, and no run at slow was made.

@@ -101,9 +101,9 @@ real-number model with parameters from the same run's block simulations.
 | inl_mismatch | INL, worst of 8 samples (mismatch, the walk) | at most 1.0 LSB | 0.165 LSB (sample 8) | not run | not run |
 | dnl_mismatch | DNL, worst of 8 samples (mismatch, the walk) | at most 0.5 LSB | 0.092 LSB (sample 1) | not run | not run |
 | settle | worst code step to 0.5 LSB of its code's level (steps) | at most 20 ns | 10.53 ns | 10.66 ns | 10.64 ns |
-| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 62.45 dBc | 62.45 dBc | 62.58 dBc |
-| wakeup | PD release to both outputs within 1 LSB of the run's own code-128 level (wakeup) | at most 200 ns | 139.3 ns | 159.3 ns | 179.4 ns |
-| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 7.97 uA |
+| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 62.45 dBc | 62.43 dBc | 62.58 dBc |
+| wakeup | PD release to both outputs within 1 LSB of the run's own code-128 level (wakeup) | at most 200 ns | 149.2 ns | 173.8 ns | 149.2 ns |
+| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 7.83 uA |
 | power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.25 mW | not run | not run |
 | vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 56.1 deg | 59.6 deg | 61.4 deg |
 | model_agreement | model SFDR against transistor SFDR (model) | at most 3 dB at typ | 1.77 dB | not run | not run |
@@ -131,13 +131,13 @@ The project's own rows, from the same run:
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | iref_pin_in_pd | iref pin voltage in power-down (wakeup) | at most 1.08 V | 10.0 mV | 11.9 mV | 10.2 mV |
-| wakeup_after_pulse | release of a 40 ns pd pulse on a running macro to both outputs within 1 LSB of the level before it (wakeup) | at most 200 ns | 130.9 ns | 153.2 ns | 179.2 ns |
+| wakeup_after_pulse | release of a 40 ns pd pulse on a running macro to both outputs within 1 LSB of the level before it (wakeup) | at most 200 ns | 139.3 ns | 124.3 ns | 141.8 ns |
 | source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 63.0 mV | 62.8 mV | 64.1 mV |
 | cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 66.1 mV | 57.3 mV | 75.7 mV |
 | cascode_saturation_burst | lowest unary cascode margin 0.5 ns before each falling clk edge, 16-toggle full-scale burst and 2 us after (burst) | at least 50 mV | 72.3 mV | 64.4 mV | 81.8 mV |
 | vhi_pass_saturation | pass device margin to saturation with 170 uA on vhi (vhi_loop) | at least 0 mV | 240.2 mV | 119.7 mV | 346.3 mV |
-| driver_skew | spread of the 34 pair crossings (driver_check) | at most 20 ps | 7.0 ps | 13.8 ps | 5.9 ps |
-| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 143.0 ps | 247.9 ps | 94.7 ps |
+| driver_skew | spread of the 34 pair crossings (driver_check) | at most 20 ps | 7.1 ps | 13.8 ps | 5.9 ps |
+| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 142.7 ps | 247.9 ps | 94.7 ps |
 | driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.36 mV | 0.28 mV | 0.55 mV |
 | model_inl | the model's INL over the ramp (model_cells) | at most 0.5 LSB | 0.040 LSB | 0.049 LSB | 0.031 LSB |
 | model_spur_agreement | fitted-out spur near 4.88 MHz, model against transistors (model) | at most 3 dB at typ | 15.89 dB, open | not run | not run |
@@ -162,11 +162,11 @@ puts the switch-gate crossing at 0.71, 0.84 and 0.64 of vhi, with a driver delay
 
 The power, 3.25 mW, splits into 2.44 mW for the outputs, 0.73 mW for bias (which also feeds the
 switch gates through vhi), 0.06 mW for the logic and 0.03 mW for the drivers' own supply. The
-power-down current, 7.97 uA, splits into 3.46 uA for power_down, 2.00 uA for bias_gen, 1.26 uA
-through the outputs, 1.09 uA for the logic and 0.17 uA for the drivers. Most of power_down's share
-is the servo tail's leakage through the pull-up that holds vpass at vdd. bias_gen's share grew
-from 0.53 uA. Its larger thin-oxide decoupling, servo tail and pass device are the likely cause,
-which no run has separated. Both benches print the bench's input buffers and reference apart,
+power-down current, 7.83 uA, splits into 4.99 uA for bias_gen, 1.26 uA through the outputs,
+1.09 uA for the logic, 0.32 uA for power_down and 0.17 uA for the drivers. bias_gen's share now
+holds the servo tail's leakage through the pull-up that holds vpass at vdd, which moved from
+power_down into each vhi servo with the I/Q pair (3.46 uA for power_down and 2.00 uA for bias_gen
+before). No run has separated the rest of bias_gen's share. Both benches print the bench's input buffers and reference apart,
 and leave them out.
 
 The wake-up measure averages both outputs over four clock periods at code 128 (460 to 540 ns) and
@@ -356,6 +356,11 @@ settle_fs, which the select-edge glitch sets there as at the corners (finding se
 | ss, 1.08 V, -20 C, passives bcs | 62.8 mV | 58.1 mV | 65.2 mV | +119.7 mV | 59.2 deg | 36.8 dB | 183.0 ns | 141.1 ns | 25.1 mV | 10.89 ns |
 | ff, 1.32 V, 85 C, passives wcs | 64.1 mV | 74.5 mV | 80.3 mV | +346.3 mV | 61.7 deg | 42.3 dB | 119.2 ns | 121.6 ns | 26.1 mV | 10.46 ns |
 | ff, 1.08 V, -20 C | 53.1 mV | 57.3 mV | 63.6 mV | +226.5 mV | 54.9 deg | 41.0 dB | 139.4 ns | 129.2 ns | 20.6 mV | 10.53 ns |
+
+The wake-up columns predate the release timer that power_down took with the I/Q pair (commit
+0ddf61a), which changed the wake-up at the corners, so they no longer describe the circuit, and
+`make crossings` was not run again. The other columns come from blocks that the timer does not
+touch. The crossings were not run for the pair.
 
 The lowest phase margin of the rows' own `at` points is 49.2 deg, at ff, 1.32 V, -20 C with wcs
 passives. The burst margin dips by 6.6 to 14.1 mV from its level before the burst, most at ss,
@@ -623,9 +628,31 @@ at once (`signoff sim signoff/leesteer.toml steps --corner typ`, with and withou
 core's layouts, on the tree that became commit 246ad7c). The typical sfdr record took 709 s here
 against 529 s in the CI run of commit 4cd649c.
 
-On a machine of 2 cores the sign-off would take about 108 minutes (216.8 CPU-minutes over two)
-plus about 2 minutes of tests and builds, inside CI's 120 minutes with little to spare. The
-longest single run is sfdr_1m (1,113 s), which sets no bound there.
+On a machine of 2 cores the sign-off of the single channel and its blocks would take about 108
+minutes (216.8 CPU-minutes over two) plus about 2 minutes of tests and builds. The longest single
+run is sfdr_1m (1,113 s).
+
+The pair's configuration adds its own share. Its run on the tree of commit 0ddf61a (`signoff run
+signoff/leesteer_iq.toml`, four simulations at a time, nothing else running but its own) took
+4,525 s of user and system time, 75.4 CPU-minutes, in 30 min 50 s:
+
+| Bench of leesteer_iq | Runs | CPU s | s a run |
+|---|---|---|---|
+| iq_isolation (two records of 64 updates, package) | 1 | 1,086 | 1,086 |
+| iq_wakeup | 3 | 821 | 274 |
+| iq_power (kit-cell logic of both channels) | 1 | 698 | 698 |
+| iq_image (one record of 64 updates) | 1 | 483 | 483 |
+| the skew fault's reruns of iq_skew | 3 | 385 | 128 |
+| iq_skew | 3 | 307 | 102 |
+| iq_gain_mismatch (8 samples) | 8 | 170 | 21 |
+| iq_pd_current | 1 | 119 | 119 |
+| iq_gain, and the return-strap fault's reruns of it | 6 | 161 | 27 |
+| iq_logic, iq_logic_reset, iq_logic_flow and the twos fault (Icarus and OpenROAD, no ngspice time) | 4 | | |
+| ngspice in all | | 4,231 | |
+
+With the pair the whole sign-off takes about 292 CPU-minutes, over the budget of 220, and a
+machine of 2 cores would need about 148 minutes, over CI's 120. signoff/pending lists this as
+ci_cpu, and the design failures notes (section The pair's simulation cost) record what was tried.
 
 ## Source matrix layout
 
@@ -823,9 +850,11 @@ every configuration, then the CPU report):
 signoff/leesteer_iq.toml, signoff/source_matrix.toml and signoff/steering_cells.toml, and then
 prints the CPU time by bench and in total. Only a run whose last line reads SIGNOFF PASS is signed off. Today the macro's run
 ends in SIGNOFF OPEN, because the items listed in `signoff/pending` are open: the model's two
-fitted-spur rows on the drawn core and the fault aimed at one of them, not yet attempted, and the
-findings settle_fs_drawn, driver_crossing and binary_gate_skew, each missed after three recorded
-attempts. CI (`.ci/run`) installs what it
+fitted-spur rows on the drawn core and the fault aimed at one of them, not yet attempted, the two
+entries of the reference-shunt fault, which now stops the macro for good so that its bench gives
+no value, and the findings settle_fs_drawn, driver_crossing and binary_gate_skew, each missed
+after three recorded attempts. The list also holds ci_cpu: with the pair the whole sign-off is
+over its budget of 220 CPU-minutes. CI (`.ci/run`) installs what it
 needs, calls `make test` and prints `signoff/pending`.
 
 ## Files

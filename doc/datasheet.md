@@ -69,18 +69,20 @@ other blocks as schematics).*
 
 Assert pd to remove all bias currents. pd also resets the logic's register to code 0, holds the
 driver latches open and pulls all switch gates low. With the clock stopped and the
-reference switched off, the macro then draws 6.12 uA at the fast corner (1.32 V, 85 C). You
+reference switched off, the macro then draws 7.83 uA at the fast corner (1.32 V, 85 C). You
 may leave the reference on in power-down. The pin is then shunted to vss and stays at 10 to
 12 mV, and your source's 62.5 uA flows through the shunt.
 
 Keep clk running when you release pd, because the release passes through a two-flop synchroniser.
 Until the synchroniser lets go, the register holds code 0, so the current that comes up flows to
 outn. Both outputs are within 1 LSB of the level that they hold while running at code 128
-151.1 ns after the release at typical, 157.6 ns at slow and 179.3 ns at fast. These times are for
+149.2 ns after the release at typical, 173.8 ns at slow and 149.2 ns at fast. These times are for
 a release just after a rising clk edge, which makes the synchroniser wait the longest. A short pd
 on a running macro gives the same precharge as a long one: after a 40 ns pulse the outputs are
-back within 1 LSB of their level before the pulse after 131.3 ns at typical, 152.7 ns at slow and
-179.2 ns at fast.
+back within 1 LSB of their level before the pulse after 139.3 ns at typical, 124.3 ns at slow and
+141.8 ns at fast. The precharge pulse after a release is timed by a copy of iref and lasts about
+56 ns at every corner. These figures come from the CI run of commit 3c389af; the plot below is
+older.
 
 ![Wake-up](wakeup.png)
 
@@ -220,8 +222,8 @@ from its GDS by layout/plot_source_matrix.py (no simulation).*
 
 ## Results
 
-The figures below come from the CI run of commit 6748f32 (`signoff run signoff/leesteer.toml`),
-which ended in SIGNOFF OPEN with 36 of 38 spec items met and 7 of 8 planted faults caught (the eighth, aimed at an open row, is pending). The two items missed
+The figures below come from the CI run of commit 3c389af (`signoff run signoff/leesteer.toml`),
+which ended in SIGNOFF OPEN with 36 of 38 spec items met and FAULTLINE. The two items missed
 are the model's fitted-spur agreement rows (Limitations). Corners are typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C, passives worst case) and fast (ff, 1.32 V, 85 C, passives best case). The
 Crossings column gives the rows that the same run also holds at 85 C on the slow process
@@ -237,37 +239,37 @@ bias_gen and power_down are schematics.
 
 | Row | Limit | Typical | Slow | Fast | Crossings | Source | Run |
 |---|---|---|---|---|---|---|---|
-| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | drawn core, held-code walk | CI, 6748f32 |
-| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.969 | 2.085 | | drawn core, held-code walk | CI, 6748f32 |
-| monotonic, smallest step (LSB) | at least 0 | 0.992 | 0.989 | 0.995 | | drawn core, held-code walk | CI, 6748f32 |
-| settle, worst code step to 0.5 LSB (ns) | at most 20 | 10.53 | 10.66 | 10.64 | | drawn core | CI, 6748f32 |
-| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 62.45 | 62.45 | 62.58 | | drawn core | CI, 6748f32 |
-| inl, without mismatch (LSB) | at most 0.5 | 0.034 | 0.043 | 0.026 | | drawn core, held-code walk | CI, 6748f32 |
-| inl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 1.0 | 0.165 (sample 8) | | | | drawn core | CI, 6748f32 |
-| dnl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 0.5 | 0.092 (sample 1) | | | | drawn core | CI, 6748f32 |
-| wakeup, pd release to 1 LSB of the running level (ns) | at most 200 | 139.3 | 159.3 | 179.4 | | drawn core | CI, 6748f32 |
-| pd_current (uA) | at most 10, at fast | | | 7.97 | | drawn core | CI, 6748f32 |
-| power, full-scale sine (mW) | at most 7, at typical | 3.25 | | | | drawn core | CI, 6748f32 |
-| vhi_stability, phase margin (deg) | at least 45 | 56.1 | 59.6 | 61.4 | 66.6 (ss), 66.8 (ff) | drawn core | CI, 6748f32 |
-| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 1.77 | | | | model and drawn core | CI, 6748f32 |
-| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 6748f32 |
-| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 6748f32 |
-| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 6748f32 |
-| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 6748f32 |
-| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.37 | | | | drawn core | CI, 6748f32 |
-| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 10.53, missed | 10.66, missed | 10.64, missed | | drawn core | CI, 6748f32 |
-| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | drawn core | CI, 6748f32 |
-| wakeup_after_pulse, after a 40 ns pd (ns) | at most 200 | 130.9 | 153.2 | 179.2 | | drawn core | CI, 6748f32 |
-| source_saturation, margin (mV) | at least 50 | 63.0 | 62.8 | 64.1 | 65.9 (ss), 59.7 (ff) | schematic | CI, 6748f32 |
-| cascode_saturation, margin (mV) | at least 50 | 66.1 | 57.3 | 75.7 | 66.4 (ss), 68.3 (ff) | schematic | CI, 6748f32 |
-| cascode_saturation_burst, margin before each edge (mV) | at least 50 | 72.3 | 64.4 | 81.8 | | drawn core | CI, 6748f32 |
-| vhi_pass_saturation, margin with 170 uA (mV) | at least 0 | 240.2 | 119.7 | 346.3 | 5.9 (ss), 111.6 (ff) | drawn core | CI, 6748f32 |
-| driver_skew, pair crossings (ps) | at most 20 | 7.0 | 13.8 | 5.9 | | drawn core | CI, 6748f32 |
-| driver_hold (ps) | at least 20 | 143.0 | 247.9 | 94.7 | | drawn core | CI, 6748f32 |
-| driver_pd_gates (mV) | at most 10 | 0.36 | 0.28 | 0.55 | | drawn core | CI, 6748f32 |
-| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.040 | 0.049 | 0.031 | | model | CI, 6748f32 |
-| model_spur_agreement, fitted-out spur near 4.88 MHz (dB) | at most 3, at typical | 15.89, open | | | | model and drawn core | CI, 6748f32 |
-| model_spur_agreement_10m, fitted-out spur near 9.96 MHz (dB) | at most 3, at typical | 8.90, open | | | | model and drawn core | CI, 6748f32 |
+| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | drawn core, held-code walk | CI, 3c389af |
+| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.969 | 2.085 | | drawn core, held-code walk | CI, 3c389af |
+| monotonic, smallest step (LSB) | at least 0 | 0.992 | 0.989 | 0.995 | | drawn core, held-code walk | CI, 3c389af |
+| settle, worst code step to 0.5 LSB (ns) | at most 20 | 10.53 | 10.66 | 10.64 | | drawn core | CI, 3c389af |
+| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 62.45 | 62.43 | 62.58 | | drawn core | CI, 3c389af |
+| inl, without mismatch (LSB) | at most 0.5 | 0.034 | 0.043 | 0.026 | | drawn core, held-code walk | CI, 3c389af |
+| inl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 1.0 | 0.165 (sample 8) | | | | drawn core | CI, 3c389af |
+| dnl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 0.5 | 0.092 (sample 1) | | | | drawn core | CI, 3c389af |
+| wakeup, pd release to 1 LSB of the running level (ns) | at most 200 | 149.2 | 173.8 | 149.2 | | drawn core | CI, 3c389af |
+| pd_current (uA) | at most 10, at fast | | | 7.83 | | drawn core | CI, 3c389af |
+| power, full-scale sine (mW) | at most 7, at typical | 3.25 | | | | drawn core | CI, 3c389af |
+| vhi_stability, phase margin (deg) | at least 45 | 56.1 | 59.6 | 61.4 | 66.6 (ss), 66.8 (ff) | drawn core | CI, 3c389af |
+| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 1.77 | | | | model and drawn core | CI, 3c389af |
+| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 3c389af |
+| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 3c389af |
+| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 3c389af |
+| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 3c389af |
+| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.37 | | | | drawn core | CI, 3c389af |
+| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 10.53, missed | 10.66, missed | 10.64, missed | | drawn core | CI, 3c389af |
+| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | drawn core | CI, 3c389af |
+| wakeup_after_pulse, after a 40 ns pd (ns) | at most 200 | 139.3 | 124.3 | 141.8 | | drawn core | CI, 3c389af |
+| source_saturation, margin (mV) | at least 50 | 63.0 | 62.8 | 64.1 | 65.9 (ss), 59.7 (ff) | schematic | CI, 3c389af |
+| cascode_saturation, margin (mV) | at least 50 | 66.1 | 57.3 | 75.7 | 66.4 (ss), 68.3 (ff) | schematic | CI, 3c389af |
+| cascode_saturation_burst, margin before each edge (mV) | at least 50 | 72.3 | 64.4 | 81.8 | | drawn core | CI, 3c389af |
+| vhi_pass_saturation, margin with 170 uA (mV) | at least 0 | 240.2 | 119.7 | 346.3 | 5.9 (ss), 111.6 (ff) | drawn core | CI, 3c389af |
+| driver_skew, pair crossings (ps) | at most 20 | 7.1 | 13.8 | 5.9 | | drawn core | CI, 3c389af |
+| driver_hold (ps) | at least 20 | 142.7 | 247.9 | 94.7 | | drawn core | CI, 3c389af |
+| driver_pd_gates (mV) | at most 10 | 0.36 | 0.28 | 0.55 | | drawn core | CI, 3c389af |
+| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.040 | 0.049 | 0.031 | | model | CI, 3c389af |
+| model_spur_agreement, fitted-out spur near 4.88 MHz (dB) | at most 3, at typical | 15.89, open | | | | model and drawn core | CI, 3c389af |
+| model_spur_agreement_10m, fitted-out spur near 9.96 MHz (dB) | at most 3, at typical | 8.90, open | | | | model and drawn core | CI, 3c389af |
 
 The headroom and vhi_loop benches load vhi with 170 uA, above the 127 to 147 uA that the drivers
 draw for a full-scale square wave at 25 MHz on the drawn core. The mismatch rows are eight samples
