@@ -52,15 +52,17 @@ and a half periods plus one driver delay.
 
 ## Results
 
-The typical, slow and fast columns come from the CI run of commit 6748f32 (`.ci/run` on a fresh
-clone with an empty HOME, 67 min 45 s on 8 cores with four simulations at a time, exit 0).
+The typical, slow and fast columns come from the CI run of commit 3c389af (`.ci/run` on a fresh
+clone with an empty HOME, on 8 cores with six simulations at a time, 80 min 42 s, exit 0).
 `signoff run signoff/leesteer.toml` ended in SIGNOFF OPEN with 36 of 38 spec items met and
-7 of 8 planted faults caught (the eighth, aimed at an open row, is pending), and the configurations of the source matrix, the steering cells and the driver bank each
-ended in SIGNOFF PASS. The spec items missed are model_spur_agreement and
-model_spur_agreement_10m, which signoff/pending lists with the fault aimed at the second, and the
-stretch row settle_fs misses too (finding settle_fs_drawn). The same figures came from an earlier
-CI run of commit 9d33b00, stopped before its faults, which differs from 6748f32 only in
-signoff/pending.
+7 of 10 planted faults caught. The three others are pending: model_rate_after_store, aimed at an
+open row, and both entries of iref_shunt_on_delayed_pd, which now stops the macro for good, so
+that its bench gives no value. The configurations of the source matrix, the steering cells and
+the driver bank each ended in SIGNOFF PASS. The spec items missed are model_spur_agreement and
+model_spur_agreement_10m, and the stretch row settle_fs misses too (finding settle_fs_drawn).
+Against the CI run of commit 6748f32 only the rows that the release timer of power_down touches
+moved (wakeup, wakeup_after_pulse, pd_current), with sfdr_5m at slow by 0.02 dB and the driver
+skew and hold at typ by 0.1 and 0.3 ps.
 
 Every whole-circuit bench (linearity, mismatch, steps, burst, sfdr, sfdr_1m, wakeup, pd_current,
 power, driver_check, vhi_loop and the model's characterisation) simulates the extracted source
@@ -225,7 +227,9 @@ simulations at a time, 30 min 50 s of wall time, 4,525 s of user and system time
 switching core extracted in both channels and the reference, the servos and power_down as
 schematics. The run ended in SIGNOFF FAIL only because signoff read the skew figure, about
 1e-9 ps, as a figure in seconds; the bench now declares it as printed (`as_printed`), and every
-row was met and every planted fault caught. The CI run of the same commit repeats it.
+row was met and every planted fault caught. The CI run of commit 3c389af (six simulations at a
+time) ended in SIGNOFF PASS for leesteer_iq with 16 of 16 spec items and 3 of 3 faults, and took
+4,586 s of user and system time for it.
 
 | Row | Figure (bench, input format) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
@@ -651,7 +655,10 @@ signoff/leesteer_iq.toml`, four simulations at a time, nothing else running but 
 | ngspice in all | | 4,231 | |
 
 With the pair the whole sign-off takes about 292 CPU-minutes, over the budget of 220, and a
-machine of 2 cores would need about 148 minutes, over CI's 120. signoff/pending lists this as
+machine of 2 cores would need about 148 minutes, over CI's 120. The CI run of commit 3c389af,
+with six simulations at a time to finish inside this session, took 311.4 CPU-minutes (13,771 s
+for leesteer, 4,586 s for leesteer_iq, 329 s for the three drawn blocks) in 80 min 42 s; running
+six at once raises each run's CPU time, so that figure leans high. signoff/pending lists this as
 ci_cpu, and the design failures notes (section The pair's simulation cost) record what was tried.
 
 ## Source matrix layout

@@ -223,7 +223,7 @@ from its GDS by layout/plot_source_matrix.py (no simulation).*
 ## Results
 
 The figures below come from the CI run of commit 3c389af (`signoff run signoff/leesteer.toml`),
-which ended in SIGNOFF OPEN with 36 of 38 spec items met and FAULTLINE. The two items missed
+which ended in SIGNOFF OPEN with 36 of 38 spec items met and 7 of 10 planted faults caught (the other three are pending: the one aimed at an open row and both entries of the reference-shunt fault, whose bench gives no value). The two items missed
 are the model's fitted-spur agreement rows (Limitations). Corners are typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C, passives worst case) and fast (ff, 1.32 V, 85 C, passives best case). The
 Crossings column gives the rows that the same run also holds at 85 C on the slow process
