@@ -32,13 +32,16 @@ vcode_q5 code_q_src5 0 0
 vcode_q6 code_q_src6 0 0
 vcode_q7 code_q_src7 0 0
 
-* release pd at 101 ns, then pulse it for 40 ns from 541 ns, as for the single channel
-vpd pd_src 0 pwl(0 {vdd} 101.0n {vdd} 101.1n 0 541.0n 0 541.1n {vdd} 581.0n {vdd} 581.1n 0)
+* release pd at 101 ns, pulse it for 40 ns from 541 ns as for the single channel, then for 15 ns
+* from 885.3 ns
+* The 15 ns pulse leaves vb1 and pgate part-way to their power-down levels, and is released 0.3 ns
+* after a rising clk edge.
+vpd pd_src 0 pwl(0 {vdd} 101.0n {vdd} 101.1n 0 541.0n 0 541.1n {vdd} 581.0n {vdd} 581.1n 0 885.3n 0 885.4n {vdd} 900.3n {vdd} 900.4n 0)
 
 .options method=trap reltol=1e-3
 .save i(vsensep_i) i(vsensen_i) i(vsensep_q) i(vsensen_q) v(xiq.xcore.pgate) v(xiq.xcore.pren) v(xiq.xcore.vb1)
 .control
-tran 0.5n 881.0n 0 2n
+tran 0.5n 1201.0n 0 2n
 
 * print pgate and vb1 where the first precharge pulse ends
 let half = @vsupply[dc] / 2

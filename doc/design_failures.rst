@@ -967,3 +967,78 @@ its cost without cutting a record, a code or a sample:
 The sign-off is still over its budget of 220 CPU-minutes with the pair in it, and signoff/pending
 lists the figure as ci_cpu. Its largest items are the power record with both channels' logic as
 kit cells, the isolation record and the wake-up at three corners.
+
+Wake-up after a short pd on the pair
+------------------------------------
+
+A pd pulse of 15 ns on the running pair, released 0.3 ns after a rising clk edge, gave 220.0,
+200.2 and 239.9 ns at typ, slow and fast against the 200 ns row (``signoff sim
+signoff/leesteer_iq.toml iq_wakeup`` with the pulse added to the deck, on commit dd9d8af). At
+fast the clamps had taken vb1 only to 0.26 V (0.43 V running) and pgate only to 1.04 V (0.85 V
+running) when the pulse ended. The timer is reset at once by pd, so the whole 56 ns pulse still
+ran with a boost of three irefs and 50 precharge units, sized for a vb1 that starts at vss. vb1
+reached 0.58 V and the outputs rose 440 LSB over their level. They then came back with pgate,
+whose diode settles every mirror unit's gate on its own 62.5 uA, with a time constant near 40 ns.
+The same tail set the 199.2 ns of the long power-down at fast. The 40 ns pulse of the bench
+left both nodes near their power-down levels and met the row with 0.7 ns to spare.
+
+The attempts were made on a reduced deck: the reference, power_down, both servos and both
+extracted arrays, with the switch gates driven from each vhi by behavioural sources and no
+drivers or logic. It gave 227.7 ns at fast after the 15 ns pulse (239.9 ns on the full bench) and
+174.8 ns at slow after a long power-down (173.6 ns).
+
+1. A PMOS diode switched onto pgate beside the boost and an NMOS diode switched onto vb1 beside
+   the precharge, each at its mirror's density, so that both nodes head for their running
+   levels from any start: 239.5 ns after a long power-down and 228.8 ns after 15 ns at fast.
+   The diodes took the precharge's current, and pgate ended the pulse at 0.905 V.
+2. The PMOS mirror units cut from 10/2 um to 5/1 um, a quarter of the gate, with the boost and
+   precharge unchanged: 156.5 and 160.1 ns at fast. Three irefs now pulled pgate to 0.71 V and
+   vb1 to 0.66 V.
+3. The same units with the boost cut to one iref and the precharge to 20 units on the pair (half
+   an iref and 10 units on the single channel): 101.7 and 125 ns at fast, and at most 157 ns at
+   any corner for pulses of 1 to 100 ns.
+4. Units of 7/1.4 um with the same boost and precharge, to keep more of the source margin (see
+   below): 156.3 ns after a long power-down at fast and 178.2 ns at slow.
+
+The third is kept. On the full benches (``signoff sim`` of iq_wakeup and wakeup at typ, slow and
+fast, working tree before the commit that brings it) the pair wakes in 109.6, 156.3 and
+102.8 ns, in 101.6, 104.0 and 109.4 ns after a 40 ns pulse and in 120.0, 114.0 and 124.8 ns after
+a 15 ns pulse. The single channel wakes in 102.0, 153.6 and 112.1 ns and in 73.7, 85.1 and
+109.2 ns after a 40 ns pulse. Scratch copies of both decks with the pulse's length changed gave,
+at typ, slow and fast:
+
+==============  ===========================  ===========================
+pd pulse        Pair                         Single channel
+==============  ===========================  ===========================
+1 ns            102.0, 83.8, 114.4 ns        90.0, 80.1, 100.1 ns
+2 ns            102.2, 73.3, 122.6 ns        103.1, 80.0, 119.9 ns
+5 ns            121.4, 112.9, 139.9 ns       110.4, 105.8, 119.9 ns
+8 ns            121.5, 115.1, 130.7 ns       not run
+15 ns           (the bench's row)            86.6, 100.0, 83.9 ns
+25 ns           110.2, 110.4, 119.9 ns       not run
+100 ns          100.0, 100.5, 103.5 ns       74.0, 85.7, 109.9 ns
+==============  ===========================  ===========================
+
+Smaller mirror units cost some accuracy and headroom. The vb1 feed runs at a higher Vds than the
+diode and the VB2 replica's feed at a lower one, and channel-length modulation grows at L = 1 um,
+so the full scale rises and vb2 falls by about 4 mV. The headroom bench's source margin fell
+from 63.0, 62.8 and 64.1 mV to 60.1, 58.7 and 61.9 mV at typ, slow and fast, and to 50.5 mV at
+ff, 1.08 V, -20 C, a crossing outside CI, against the 50 mV row. The cascode margin did not move,
+so the slow corner now sits nearer the middle of its two limits (58.7 and 57.4 mV). The diode's
+eight units hold a quarter of their former gate area, so the spread of full scale over mismatch
+grows about twofold. No row judges the full scale over mismatch, and both channels of the pair
+share the feed.
+
+At the crossings (``signoff sim`` of iq_wakeup with benches/crossings.toml's corners added to the
+pair's configuration, same working tree) the pair wakes in 141.7, 130.8, 104.6, 154.9 and
+102.3 ns at ss, 1.08 V, 85 C; ff, 1.08 V, 85 C; ff, 1.08 V, -20 C; ss, 1.08 V, -20 C with bcs
+passives; and ff, 1.32 V, 85 C with wcs passives, in 79.8, 113.0, 92.2, 103.9 and 108.1 ns after
+a 40 ns pulse and in 127.9, 113.5, 105.3, 113.9 and 124.9 ns after a 15 ns pulse.
+
+The planted fault release_timer_capacitor_long drew the timer's capacitor three times too long.
+With the smaller boost the longer pulse no longer overran the biases, and the reduced deck gave
+the single channel 188.8, 166.4 and 174.2 ns, inside the row. The capacitor is now drawn five
+times too long. On the full benches (same working tree with the patch applied) the single
+channel then wakes in 239.2, 232.5 and 259.2 ns, and as late after a 40 ns pulse, and the pair in
+249.9, 244.1 and 264.2 ns and in 240.7, 216.7 and 261.9 ns after a 15 ns pulse. The same patch is
+aimed at the pair's short-pulse row.

@@ -320,8 +320,8 @@ work, as the last column says. F4 was closed by the held-code walk of G1.
      - Fixed. The shared diode is 80 units at 625 uA with its feed and its precharge scaled
        alike, and each channel's servo takes its tail from pgate. More was needed (design
        failures, section The pair's wake-up on a shared reference): the VB2 replica scales with
-       the diode, the pgate boost is three irefs, and the precharge pulse comes from a timer
-       run by iref in place of the RC.
+       the diode, the pgate boost scales with pgate's load (H5), and the precharge pulse comes
+       from a timer run by iref in place of the RC.
      - The rows iq_wakeup and iq_wakeup_after_pulse of signoff/leesteer_iq.toml at every
        corner, and the single channel's wakeup rows on the same power_down.
    * - F3
@@ -575,12 +575,10 @@ H3 and H5 belong to the assembly, which is not built, and are left out of this t
        2,080 um2 of gate, so it is still falling when the pulse ends, the vb1 precharge delivers
        little and the wake-up reaches about 220 ns at fast.
      - Blocks the pair's wake-up at fast
-     - Fixed. It happened as predicted (242.2 ns at fast with the RC pulse). The boost is three
-       irefs for the pair and one for the channel, and a timer run by iref replaces the RC, so the
-       pulse lasts 56 to 57 ns at every corner. The pair's wake-up bench prints pgate and vb1
-       when the pulse ends.
-     - The rows iq_wakeup and iq_wakeup_after_pulse at every corner. The crossings are not run
-       for the pair.
+     - Fixed. It happened as predicted (242.2 ns at fast with the RC pulse). A timer run by iref
+       replaces the RC, so the pulse lasts 55 to 57 ns at every corner, and the boost scales with
+       pgate's load (H5). The pair's wake-up bench prints pgate and vb1 when the pulse ends.
+     - The rows iq_wakeup and iq_wakeup_after_pulse at every corner.
    * - H4
      - The pair's runs and the extraction bring the sign-off near 245 CPU-minutes if the power
        comes from a whole two-channel record with kit-cell logic, and a power figure from a
@@ -590,3 +588,9 @@ H3 and H5 belong to the assembly, which is not built, and are left out of this t
        (benches/iq_power.sp). The static rows already read the walk. The budget is still
        exceeded; signoff/pending lists it as ci_cpu with the figure and what was tried.
      - The row iq_power and the README's CPU table.
+   * - H5
+     - A 15 ns pd on the running pair left vb1 and pgate part-way, and the full boost and precharge
+       overshot: 220, 200 and 240 ns.
+     - Blocks the pair's wake-up
+     - Fixed. Mirror units quartered, boost and precharge cut.
+     - The row iq_wakeup_after_short_pulse.

@@ -4,7 +4,7 @@
 * pgate boost in fingers of xpg1, four to an iref, and precharge the vb1 precharge in mirror units.
 * Each channel's vhi servo holds its own pass gate pull-up, vhi pull-down and vhi precharge, on pdb
 * and pren from here.
-.subckt power_down pd iref vb1 vb2 pgate pdb pren vdd vss params: units=40 boost=4 precharge=20
+.subckt power_down pd iref vb1 vb2 pgate pdb pren vdd vss params: units=40 boost=2 precharge=10
 
 * pd inverse
 xi1 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ logic inverter
@@ -15,7 +15,7 @@ xi2 pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u $ logic inverter
 xsh iref pd vss vss sg13_lv_nmos w=4u l=0.13u $ 62.5 uA at under 50 mV
 
 * bias clamps
-xcl1 vb1 pd vss vss sg13_lv_nmos w=2u l=0.13u $ vb1 to vss, 40 units and the matrix gates
+xcl1 vb1 pd vss vss sg13_lv_nmos w=2u l=0.13u $ vb1 to vss, the diode and the matrix gates
 xcl2 vb2 pd vss vss sg13_lv_nmos w=1u l=0.13u $ vb2 to vss
 xpu1 pgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u $ PMOS mirror gate to vdd
 
@@ -44,13 +44,14 @@ xi13 pren pre vss vss sg13_lv_nmos w=2u l=0.13u $ drives the vb1 precharge switc
 xi14 pren pre vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the vb1 precharge switch and every servo's vhi precharge switch
 
 * pgate boost, extra iref while the pulse lasts
-* pgate starts at vdd and carries the gates of every PMOS mirror unit, so iref alone took about 50 ns
-* to bring it down and the vb1 precharge was still cut off when the pulse ended.
-xpg1 pgs iref vss vss sg13_lv_nmos w=1u l=2u m={boost} $ W/L of xn1 at a sixteenth of its gate area a finger; one iref for one channel, three for the pair's 2,160 um2 of pgate
+* pgate starts at vdd and carries the gates of every PMOS mirror unit, so the boost brings it down
+* ahead of the vb1 precharge. A boost of three irefs on the pair pulled pgate under its level while
+* the pulse lasted, and after a short pd, when pgate had not yet reached vdd, the outputs overshot.
+xpg1 pgs iref vss vss sg13_lv_nmos w=1u l=2u m={boost} $ W/L of xn1 at a sixteenth of its gate area a finger; half an iref for one channel, one for the pair
 xpg2 pgate pre pgs vss sg13_lv_nmos w=2u l=0.13u $ switch, small beside xpg1
 
-* vb1 precharge current added to the diode's feed, 156 uA for one channel
-xpc1 pcs pgate vdd vdd sg13_lv_pmos w=5u l=1u m={precharge} $ mirror unit W/L at a quarter of its area, to keep pgate light
+* vb1 precharge current added to the diode's feed, 78 uA for one channel
+xpc1 pcs pgate vdd vdd sg13_lv_pmos w=5u l=1u m={precharge} $ mirror units
 xpc2 vb1 pren pcs vdd sg13_lv_pmos w=4u l=0.13u $ precharge switch
 
 .ends power_down

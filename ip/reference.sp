@@ -8,10 +8,12 @@ xn0 iref iref vss vss sg13_lv_nmos w=4u l=8u m=4 $ iref diode, L = 8u so the Vds
 xn1 pgate iref vss vss sg13_lv_nmos w=4u l=8u m=4 $ copies iref into the PMOS diode
 cwire_iref iref vss 30f $ pin route, estimate
 
-* PMOS mirror, unit W = 10u, L = 2u at 7.8125 uA
-xp0 pgate pgate vdd vdd sg13_lv_pmos w=10u l=2u m=8 $ diode, 62.5 uA
-xp1 vb1 pgate vdd vdd sg13_lv_pmos w=10u l=2u m={units} $ 7.8125 uA a diode unit, 312.5 uA for one array
-xp2 vb2 pgate vdd vdd sg13_lv_pmos w=10u l=2u m={units/10} $ 31.25 uA into the VB2 replica for one array
+* PMOS mirror, unit W = 5u, L = 1u at 7.8125 uA
+* Small units keep pgate fast after power-down. Its diode alone settles every unit's gate, and units
+* of 10u by 2u left the pair's outputs a tail of about 40 ns after each release.
+xp0 pgate pgate vdd vdd sg13_lv_pmos w=5u l=1u m=8 $ diode, 62.5 uA
+xp1 vb1 pgate vdd vdd sg13_lv_pmos w=5u l=1u m={units} $ 7.8125 uA a diode unit, 312.5 uA for one array
+xp2 vb2 pgate vdd vdd sg13_lv_pmos w=5u l=1u m={units/10} $ 31.25 uA into the VB2 replica for one array
 cwire_pgate pgate vss 40f $ mirror gate line, estimate
 
 * vb1 diode of matched units

@@ -24,7 +24,7 @@ xa4 vpass vpass vdd vdd sg13_lv_pmos w=8u l=0.3u m=3 $ pass mirror diode
 
 * amplifier tail
 * A vb1 tail needs 0.2 V and left the pair starved at ss and -20 C, so the tail has its own diode.
-xa9 vtb pgate vdd vdd sg13_lv_pmos w=10u l=2u $ one mirror unit, cut with pgate in power-down
+xa9 vtb pgate vdd vdd sg13_lv_pmos w=5u l=1u $ one mirror unit, cut with pgate in power-down
 xa8 vtb vtb vss vss sg13_lv_nmos w=20u l=2u m=2 $ tail diode
 xa3 vtail vtb vss vss sg13_lv_nmos w=20u l=2u m=18 $ tail, about 70 uA, so the pair balances near the square-wave load; W/L = 10 a finger keeps it saturated at 0.13 V
 
