@@ -20,12 +20,13 @@ build/layout/steering_cells.gds: layout/steering_cells.py layout/source_matrix.p
 build/layout/driver_bank.gds: layout/driver_bank.py layout/source_matrix.py ip/driver_bank.sp
 	$(KLAYOUT_PYTHON) layout/driver_bank.py $@
 
-# Extract the column blocks and merge their fingers for the whole-circuit runs
-# Magic writes one device per finger (1,107 in the driver bank, against 522 transistors), which
-# ngspice would evaluate one by one in every whole-circuit run. The merged netlist is the same
-# circuit with one device per transistor, and signoff checks it against the schematic and
-# Magic's capacitance.
-MERGED := build/merged/steering_cells.spice build/merged/driver_bank.spice
+# Extract the drawn blocks and merge their parallel devices for the whole-circuit runs
+# Magic writes one device per finger (1,107 in the driver bank, against 522 transistors) and one
+# per unit source (324 in the matrix, against its 34 cells and one dummy), which ngspice would
+# evaluate one by one in every whole-circuit run. The merged netlist is the same circuit with one
+# device per transistor or cell, and signoff checks it against the schematic and Magic's
+# capacitance.
+MERGED := build/merged/source_matrix.spice build/merged/steering_cells.spice build/merged/driver_bank.spice
 merged: $(MERGED)
 
 build/merged/%.spice: build/layout/%.gds signoff/%.toml ip/%.sp layout/merge_fingers.py

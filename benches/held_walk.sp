@@ -46,10 +46,13 @@ vdec33 dec33 0 pwl(0 0 {34*hold} 0 {34*hold+edge} {vdd})
 * code held, from the select sources, for the measure
 bcode code 0 v = (v(dec0) + 2 * v(dec1) + 4 * v(dec2) + 8 * (v(dec3) + v(dec4) + v(dec5) + v(dec6) + v(dec7) + v(dec8) + v(dec9) + v(dec10) + v(dec11) + v(dec12) + v(dec13) + v(dec14) + v(dec15) + v(dec16) + v(dec17) + v(dec18) + v(dec19) + v(dec20) + v(dec21) + v(dec22) + v(dec23) + v(dec24) + v(dec25) + v(dec26) + v(dec27) + v(dec28) + v(dec29) + v(dec30) + v(dec31) + v(dec32) + v(dec33))) / {vdd}
 
-.options method=gear reltol=1e-4
+* Trap at reltol = 1e-3 with a 10 ns cap on the time step, since nothing moves between the code
+* changes; against gear at 1e-4 with a 2 ns cap it reads the same levels within 2e-4 LSB at typ,
+* slow, fast and on the eight samples, at about a third of the time (doc/simulator_settings.rst).
+.options method=trap reltol=1e-3
 .save v(code) i(vsensep) i(vsensen)
 .control
-tran 0.5n 5400n 0 2n
+tran 0.5n 5400n 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata held_walk.dat v(code) i(vsensep) i(vsensen)

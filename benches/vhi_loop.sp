@@ -89,11 +89,17 @@ let loop_deg = cph(-v(v2r)/v(v2sense)) * 180 / pi
 meas ac loop_gain_bleed_db find loop_db at=1
 
 * skip the phase when the gain never reaches 0 dB
+* The phase runs on from 0 at DC. A phase above 0 at the crossover is the same angle as one a whole
+* circle lower, which is the one that gives the margin, so a loop that lost its decoupling reads as
+* unstable.
 * A regulator in dropout or at its rail has no crossover, so its phase margin stays unmeasured.
 let ugf_bleed = 0
 meas ac ugf_bleed when loop_db=0 fall=last
 if ugf_bleed > 0
   meas ac phase_bleed find loop_deg at=ugf_bleed
+  if phase_bleed > 0
+    let phase_bleed = phase_bleed - 360
+  end
   let phase_margin_bleed_deg = 180 + phase_bleed
   let ugf_bleed_mhz = ugf_bleed / 1e6
   print phase_margin_bleed_deg ugf_bleed_mhz
@@ -119,6 +125,9 @@ let ugf_load = 0
 meas ac ugf_load when loop_db=0 fall=last
 if ugf_load > 0
   meas ac phase_load find loop_deg at=ugf_load
+  if phase_load > 0
+    let phase_load = phase_load - 360
+  end
   let phase_margin_load_deg = 180 + phase_load
   let ugf_load_mhz = ugf_load / 1e6
   print phase_margin_load_deg ugf_load_mhz

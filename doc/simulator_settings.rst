@@ -566,6 +566,159 @@ The ramp's figures come from ``signoff sim signoff/leesteer.toml linearity --cor
 (511 points, 40 s of analysis). At slow and on a mismatch sample the sweep did not finish in a
 useful time, so those two comparisons were not made. The design failures notes give the attempts.
 
+Held-code walk with trapezoidal integration
+-------------------------------------------
+
+The walk first ran with gear at reltol = 1e-4 and a 2 ns cap on the time step. Between its code
+changes nothing moves, so most of its time points came from the cap. A scratch copy of
+benches/held_walk.sp with trapezoidal integration at reltol = 1e-3 and a 10 ns cap, differing
+from the deck in those two lines only, was run beside it (``signoff sim`` of both decks at typ,
+slow and fast and with ``--samples 8`` at typ, the sign-off's seed, on the tree of commit 36dd372
+with the source matrix's unit sources merged into one device a cell). Up to twelve runs shared
+the host's eight cores, so the CPU times compare the two decks with each other, not with CI.
+
+.. list-table:: walk, gear at 1e-4 and 2 ns (tight) against trap at 1e-3 and 10 ns (loose)
+   :header-rows: 1
+
+   * - Run
+     - inl, tight
+     - inl, loose
+     - dnl, tight
+     - dnl, loose
+     - step_min, tight
+     - step_min, loose
+     - full scale (mA), tight
+     - full scale (mA), loose
+     - CPU s, tight
+     - CPU s, loose
+   * - typ
+     - 0.03471
+     - 0.03475
+     - 0.03585
+     - 0.03593
+     - 0.99216
+     - 0.99217
+     - 2.03889
+     - 2.03889
+     - 208
+     - 76
+   * - slow
+     - 0.04442
+     - 0.04439
+     - 0.04586
+     - 0.04586
+     - 0.98896
+     - 0.98900
+     - 1.96674
+     - 1.96674
+     - 260
+     - 87
+   * - fast
+     - 0.02598
+     - 0.02603
+     - 0.02682
+     - 0.02689
+     - 0.99487
+     - 0.99490
+     - 2.10257
+     - 2.10257
+     - 215
+     - 73
+   * - sample 1
+     - 0.11900
+     - 0.11899
+     - 0.10609
+     - 0.10610
+     - 0.98202
+     - 0.98208
+     - 2.02201
+     - 2.02201
+     - 222
+     - 80
+   * - sample 2
+     - 0.13028
+     - 0.13027
+     - 0.06464
+     - 0.06462
+     - 0.95529
+     - 0.95532
+     - 2.03262
+     - 2.03262
+     - 280
+     - 113
+   * - sample 3
+     - 0.07806
+     - 0.07805
+     - 0.06356
+     - 0.06352
+     - 0.96249
+     - 0.96251
+     - 2.04652
+     - 2.04652
+     - 191
+     - 83
+   * - sample 4
+     - 0.09455
+     - 0.09455
+     - 0.08034
+     - 0.08047
+     - 0.98191
+     - 0.98190
+     - 2.04695
+     - 2.04695
+     - 184
+     - 87
+   * - sample 5
+     - 0.09751
+     - 0.09750
+     - 0.08173
+     - 0.08175
+     - 0.97412
+     - 0.97415
+     - 2.03132
+     - 2.03132
+     - 159
+     - 85
+   * - sample 6
+     - 0.09738
+     - 0.09738
+     - 0.09821
+     - 0.09823
+     - 0.98445
+     - 0.98433
+     - 2.04445
+     - 2.04445
+     - 161
+     - 78
+   * - sample 7
+     - 0.07574
+     - 0.07577
+     - 0.07271
+     - 0.07272
+     - 0.98129
+     - 0.98134
+     - 2.05251
+     - 2.05251
+     - 168
+     - 74
+   * - sample 8
+     - 0.07499
+     - 0.07497
+     - 0.06611
+     - 0.06610
+     - 0.95294
+     - 0.95292
+     - 2.04729
+     - 2.04729
+     - 166
+     - 72
+
+Every figure agrees within 0.00013 LSB and full scale within 0.00001 mA, with about a third of the
+analysis time (1,393 time points against 4,781 at typ), so the linearity and mismatch benches,
+which share the deck, use the loose setting. Gear at 1e-4 with the 10 ns cap alone was also
+tried on typ, slow and samples 1 to 6 before it was stopped: it took 146 to 195 s and differed
+from the tight run by up to 0.0003 LSB, more than the loose setting did.
+
 Burst bench
 -----------
 

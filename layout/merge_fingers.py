@@ -7,6 +7,9 @@ import sys
 # each one. Fingers that share all four nets, the model and L are one transistor, so they are
 # written back as one device with the summed width and junctions and ng set to the finger count,
 # the form that the kit's MOS subcircuit takes for a multi-finger device. Capacitors pass as they are.
+# The source matrix's unit sources of one cell share all four nets in the same way and always switch
+# together, so they become one device too. Its mismatch draw takes the kit's spread for the summed
+# area, which is the spread of the cell's total current, as the schematic's m gives it.
 
 DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s+(.*)$", re.IGNORECASE)
 SUMMED = ("w", "ad", "as", "pd", "ps")
