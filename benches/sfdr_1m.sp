@@ -15,7 +15,9 @@ vpd pd_src 0 0
 .include sine_1m.inc
 
 * The record runs from 250 ns to 5370 ns; its last 8 updates are played first so it starts in steady state.
-.options method=trap reltol=1e-3
+* reltol = 2e-3 read the same figures as 1e-3 at typ and slow with about 15 % fewer time points
+* (doc/simulator_settings.rst, section Clocked records at reltol 2e-3).
+.options method=trap reltol=2e-3
 .save i(vsensep) i(vsensen)
 .control
 tran 0.5n 5370.5n 0 2n

@@ -27,7 +27,9 @@ vcode7 code_src7 0 {vdd}
 * time a wake-up well past 200 ns.
 vpd pd_src 0 pwl(0 {vdd} 101.0n {vdd} 101.1n 0 541.0n 0 541.1n {vdd} 581.0n {vdd} 581.1n 0)
 
-.options method=trap reltol=1e-3
+* reltol = 2e-3 read the same figures as 1e-3 at typ and slow with about 15 % fewer time points
+* (doc/simulator_settings.rst, section Clocked records at reltol 2e-3).
+.options method=trap reltol=2e-3
 .save i(vsensep) i(vsensen) v(iref)
 .meas tran iref_pd_v find v(iref) at=95n
 .meas tran iref_run_v find v(iref) at=535n

@@ -964,9 +964,53 @@ its cost without cutting a record, a code or a sample:
 3. Two skew edges in place of four (one rising and one falling full-scale step), which cut the
    skew deck from 410 to 270 ns and so about a third of it and of its fault's three reruns.
 
-The sign-off is still over its budget of 220 CPU-minutes with the pair in it, and signoff/pending
-lists the figure as ci_cpu. Its largest items are the power record with both channels' logic as
-kit cells, the isolation record and the wake-up at three corners.
+The sign-off stayed over its budget of 220 CPU-minutes with the pair in it. The CI run of commit
+36dd372 on a machine of 2 cores then stopped at CI's limit of 7,200 s just as the pair's
+configuration began: the single channel alone had taken about 6,900 s there, its faults 2,556 s.
+More changes followed, again without cutting a record, a code or a sample:
+
+4. The source matrix's extraction merged like the column blocks'. Magic writes the 255 unit
+   sources and the ring's 69 dummies as 324 devices, and ngspice evaluates each one. The units
+   of one cell share all four nets and always switch together, so layout/merge_fingers.py now
+   writes them as one device a cell (35 devices). The kit draws the mismatch of that device from
+   its summed area, which is the spread of the cell's total current, as the schematic's m gives
+   it, so the samples change draw but not spread. At typ (``signoff sim`` with and without the
+   merge, same tree, runs side by side) the steps deck took 79.0 s against 100.8 s with the same
+   settle figure (10.530 ns) and time points, the walk 208.5 s against 253.9 s with INL 0.03471
+   against 0.03472 LSB, and the sfdr deck 875 s against 1,075 s with 62.493 against 62.494 dBc.
+   The planted fault unary_cell_missing_unit left one unit's via out of the drawing only; the
+   merged netlist is written only for a layout that matches the schematic, so its build failed
+   (a scratch configuration with model_inl at typ and that fault), and the patch now writes the
+   schematic to match (caught at 0.965 LSB in the same configuration).
+5. The held-code walk with trapezoidal integration at reltol = 1e-3 and a 10 ns step cap, in place
+   of gear at 1e-4 and 2 ns: the same figures within 0.00013 LSB at about a third of the time
+   (simulator settings notes, section Held-code walk with trapezoidal integration). Fourteen runs
+   of the walk are in the sign-off: three corners, eight samples and the three reruns of the fault
+   below.
+6. Two planted faults aimed at the shortest bench that catches them. binary_drains_crossed reran
+   the eight mismatch samples for dnl_mismatch; it also makes the walk's step from code 1 to 2
+   fall (-0.91 LSB at typ, scratch run of the fault's patch), so it is aimed at monotonic, three
+   runs of the walk. vhi_decoupling_gate_on_vss reran the burst record at three corners for
+   cascode_saturation_burst; without the decoupling the vhi loop's phase margin falls to about
+   zero (-1.67 to 1.53 deg at typ, slow and fast, scratch run), so it is aimed at vhi_stability,
+   three short AC runs. In the CI run of commit 36dd372 the two faults were caught on their former
+   rows at 1.93 LSB of DNL (sample 8) and 31.3 mV of cascode margin (slow).
+
+7. The clocked records at reltol = 2e-3 in place of 1e-3: the wake-up decks of the channel and
+   the pair, and the sfdr and sfdr_1m decks (the model's record near 4.88 MHz is the sfdr deck).
+   They read the same figures at typ and slow with 9 to 16 % fewer time points (simulator
+   settings notes, section Clocked records at reltol 2e-3). The single channel's wake-up deck
+   alone runs fifteen times in the sign-off, twelve of them for its four wake-up faults.
+8. The pair's short-pulse wake-up row without a planted fault of its own (section Wake-up after a
+   short pd on the pair): its three reruns of the pair's wake-up bench would cost 500 to 590 s of
+   analysis each (the bench's own runs at typ, slow and fast in a partial run of the pair's
+   configuration on commit 69c60b3, four simulations at a time).
+
+That scratch run of the decoupling fault also showed vhi_loop reading phase margins of 352.5 and
+361.6 deg at the fast corner's temperature points: the measure added 180 deg to the continuous
+phase at the crossover, which had risen above 0 there, so a loop that had lost its decoupling read
+as stable. A phase above 0 at the crossover is now taken one circle lower. The design's margins
+(56.1, 59.6 and 61.4 deg) did not move.
 
 Wake-up after a short pd on the pair
 ------------------------------------
@@ -1040,5 +1084,8 @@ With the smaller boost the longer pulse no longer overran the biases, and the re
 the single channel 188.8, 166.4 and 174.2 ns, inside the row. The capacitor is now drawn five
 times too long. On the full benches (same working tree with the patch applied) the single
 channel then wakes in 239.2, 232.5 and 259.2 ns, and as late after a 40 ns pulse, and the pair in
-249.9, 244.1 and 264.2 ns and in 240.7, 216.7 and 261.9 ns after a 15 ns pulse. The same patch is
-aimed at the pair's short-pulse row.
+249.9, 244.1 and 264.2 ns and in 240.7, 216.7 and 261.9 ns after a 15 ns pulse. The same patch
+was first also aimed at the pair's short-pulse row; its three reruns of the pair's wake-up bench
+did not fit the CI budget (section The pair's simulation cost), so the pair's wake-up rows have no
+planted fault of their own, and the row's 239.9 ns at fast before the fix is the record that it
+fails on a late wake-up.

@@ -770,3 +770,69 @@ reltol of 1e-3 it ran through and gave 3.2513 mW in 371 s of analysis, against 3
 trapezoidal integration on the former power_down (CI run of commit 6748f32, 236 s). Gear is the
 configuration's own default and damps what trapezoidal integration lets ring, so this is not a
 loosening. The row is held at typical only, and no run at slow was made.
+
+Clocked records at reltol 2e-3
+------------------------------
+
+The wake-up decks of the channel and the pair and the sfdr and sfdr_1m decks run trapezoidal
+integration with a 2 ns cap, where the running clock sets most time points. Scratch copies that
+differ from each deck only in reltol = 2e-3 (against 1e-3) were run with ``signoff sim`` at typ and
+slow on the tree of commit 69c60b3 (the source matrix's units merged). The tight figures at typ
+and slow come from ``signoff sim`` of the deck as it was, on the same tree, except the wake-up
+decks', which come from the runs of commit 69c60b3's CI that were stopped after these benches.
+Several runs shared the host at once, so the time points, not the CPU times, show the saving.
+
+.. list-table:: clocked records, reltol 1e-3 (tight) against 2e-3 (loose)
+   :header-rows: 1
+
+   * - Deck, corner
+     - Figures, tight
+     - Figures, loose
+     - Time points, tight
+     - Time points, loose
+   * - wakeup, typ
+     - 101.69, 74.12 ns
+     - 101.94, 75.09 ns
+     - 3,019
+     - 2,570
+   * - wakeup, slow
+     - 153.32, 86.12 ns
+     - 153.35, 86.12 ns
+     - 2,967
+     - 2,525
+   * - iq_wakeup, typ
+     - 109.61, 102.20, 116.36 ns
+     - 109.61, 101.53, 116.07 ns
+     - 4,589
+     - 3,847
+   * - iq_wakeup, slow
+     - 155.95, 103.93, 113.49 ns
+     - 156.33, 103.52, 113.45 ns
+     - 4,417
+     - 3,727
+   * - sfdr, typ
+     - 62.493 dBc
+     - 62.499 dBc
+     - 15,657
+     - 13,743
+   * - sfdr, slow
+     - 62.463 dBc
+     - 62.500 dBc
+     - 15,198
+     - 13,851
+   * - sfdr_1m, typ
+     - 63.410 dBc
+     - 63.415 dBc
+     - 25,441
+     - 21,136
+   * - sfdr_1m, slow
+     - 63.244 dBc
+     - 63.245 dBc
+     - 25,671
+     - 21,113
+
+The wake-up figures (the long power-down, then the 40 ns and, for the pair, the 15 ns pulse)
+move by at most 1.0 ns against the 200 ns row, and the SFDR by at most 0.04 dB, with 9 to 17 %
+fewer time points. These decks therefore run at 2e-3. The model's record near 4.88 MHz is the
+sfdr deck, so it runs at 2e-3 too, while its record near 9.96 MHz (benches/model/sfdr_10m.sp),
+which was not compared, stays at 1e-3. The other decks keep their settings.
