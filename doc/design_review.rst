@@ -419,7 +419,8 @@ CI on records and cases that the benches do not use.
        crossover near 9 MHz, with the vhi precharge widened for it. The margin read before each
        update now dips by about 5 mV one period after the first toggle and stays flat.
      - The row cascode_saturation_burst (benches/burst.sp, 16 toggles and 2 us after) at every
-       corner, ``make crossings``, and the planted fault vhi_decoupling_gate_on_vss.
+       corner, ``make crossings``, and the planted fault vhi_decoupling_gate_on_vss, caught on
+       this row in the CI run of commit 36dd372 and now aimed at vhi_stability.
    * - E5
      - The model's vhi coupling (the mean of the rise and fall fits from the step deck) matched
        the fitting record only. Near 10 MHz the fitted-out spur was 74.97 dBc on the transistors
@@ -459,7 +460,8 @@ mismatch seeds that the benches do not use were run outside CI.
        the ramp reads 0.0087 LSB more INL, which a 25 MS/s ramp shows to be its settling. The
        ramp over the samples stays as ``make mismatch-ramp``. The model bench is split, so the
        fault aimed at the 10 MHz record reruns that record alone.
-     - The rows inl_mismatch and dnl_mismatch, the planted fault binary_drains_crossed, the
+     - The rows inl_mismatch and dnl_mismatch, the planted fault binary_drains_crossed (now aimed
+       at monotonic), the
        walk's measure tests, the simulator settings notes (Held-code walk against the ramp) and
        the README's CPU table.
    * - G2
@@ -541,8 +543,9 @@ design failures notes and is covered as the last column says.
        steering drawing gave 2,477 devices against 102, the driver bank 1,107 against 522.
      - Risks the 220 CPU-minute budget
      - Fixed. layout/merge_fingers.py writes each transistor's fingers back as one device with
-       ng set, and the whole-circuit configuration names the merged netlists, which signoff
-       checks against the schematic and Magic's capacitance.
+       ng set, and the source matrix's units of one cell as one device, and the whole-circuit
+       configuration names the merged netlists, which signoff checks against the schematic and
+       Magic's capacitance.
      - The README's CPU table.
 
 Review of the budget and the assembly plan
@@ -585,8 +588,11 @@ H3 and H5 belong to the assembly, which is not built, and are left out of this t
        d_cosim record leaves the logic out.
      - Risks the 220 CPU-minute budget and CI on 2 cores
      - The pair's power comes from a 750 ns record with both channels' logic as kit cells
-       (benches/iq_power.sp). The static rows already read the walk. The budget is still
-       exceeded; signoff/pending lists it as ci_cpu with the figure and what was tried.
+       (benches/iq_power.sp). The static rows read the walk. After CI on 2 cores ran out of time,
+       the matrix's units were merged one device a cell, the walk and the clocked records were
+       loosened against tight runs, two faults were aimed at shorter benches and the pair's
+       short-pulse fault was dropped. The CI run of commit b40c748 still took 335.1 CPU-minutes at
+       six simulations at a time; signoff/pending keeps ci_cpu open with the figure.
      - The row iq_power and the README's CPU table.
    * - H5
      - A 15 ns pd on the running pair left vb1 and pgate part-way, and the full boost and precharge

@@ -52,27 +52,32 @@ and a half periods plus one driver delay.
 
 ## Results
 
-The typical, slow and fast columns come from the CI run of commit 3c389af (`.ci/run` on a fresh
-clone with an empty HOME, on 8 cores with six simulations at a time, 80 min 42 s, exit 0).
+The typical, slow and fast columns come from the CI run of commit b40c748 (`.ci/run` on a fresh
+clone with an empty HOME, on 8 cores with six simulations at a time; section Simulation cost).
 `signoff run signoff/leesteer.toml` ended in SIGNOFF OPEN with 36 of 38 spec items met and
 7 of 10 planted faults caught. The three others are pending: model_rate_after_store, aimed at an
 open row, and both entries of iref_shunt_on_delayed_pd, which now stops the macro for good, so
 that its bench gives no value. The configurations of the source matrix, the steering cells and
 the driver bank each ended in SIGNOFF PASS. The spec items missed are model_spur_agreement and
 model_spur_agreement_10m, and the stretch row settle_fs misses too (finding settle_fs_drawn).
-Against the CI run of commit 6748f32 only the rows that the release timer of power_down touches
-moved (wakeup, wakeup_after_pulse, pd_current), with sfdr_5m at slow by 0.02 dB and the driver
-skew and hold at typ by 0.1 and 0.3 ps.
+Against the CI run of commit 36dd372 (on 8 cores, stopped during the pair's configuration) the
+rows moved only where the sign-off's CPU changes touch them (section Simulation cost): the
+mismatch samples, whose matrix cells now take one draw each, the wake-up rows by up to 1.9 ns
+and the SFDR rows by up to 0.04 dB with the looser reltol, the driver hold at slow by 1.6 ps and
+the model's fitted-spur gaps by about 0.4 dB.
 
 Every whole-circuit bench (linearity, mismatch, steps, burst, sfdr, sfdr_1m, wakeup, pd_current,
 power, driver_check, vhi_loop and the model's characterisation) simulates the extracted source
-matrix (324 devices), steering cells (104 devices after the finger merge) and driver bank (526
-devices after the merge), capacitance only, with bias_gen and power_down as schematics. signoff's
+matrix (35 devices after the merge, one a cell and one for the dummies), steering cells (104
+devices after the finger merge) and driver bank (526 devices after the merge), capacitance only,
+with bias_gen and power_down as schematics. signoff's
 table calls these rows "met on the schematic" because those two blocks are schematics, while its
 netlist folder holds the three drawn blocks as extracted. The mismatch bench runs on the same
-netlists, so each drawn unit and each merged transistor takes its own mismatch draw. The samples'
-figures therefore differ from those of the CI run of commit 4cd649c, where the steering cells and
-drivers were schematics, even for the same seed.
+netlists, so each cell of the matrix and each merged transistor takes its own mismatch draw. A
+cell's merged units draw the kit's spread for their summed area, which is the spread of the cell's
+total current, as the schematic's m gives it. The samples' figures therefore differ from those of
+earlier runs with the units drawn apart or the steering cells and drivers as schematics, even for
+the same seed.
 
 The mismatch bench (benches/held_walk.sp) stops the clock with clk low, so every driver latch is
 open, and drives the 34 selects from bench sources through kit buffers. It holds 36 codes for
@@ -89,30 +94,33 @@ monotonic and full scale), and `make linearity-ramp` keeps the ramp with the clo
 the drawn core the ramp reads INL of 0.086, 0.050 and 0.056 LSB at typical, slow and fast, up to
 0.051 LSB more than the walk, because it also reads what is left of the select-edge glitch of the
 drawn driver bank (doc/simulator_settings.rst). The
-planted fault binary_drains_crossed, aimed at dnl_mismatch, crosses the drains of the two
-smallest binary cells in ip/current_array.sp, so that code 1 carries two units and code 2 one. On
-two samples outside the sign-off it gave a DNL of 1.89 and 1.91 LSB. The headroom bench builds
+planted fault binary_drains_crossed crosses the drains of the two smallest binary cells in
+ip/current_array.sp, so that code 1 carries two units and code 2 one. It is aimed at monotonic,
+whose walk at three corners shows the falling step, rather than at dnl_mismatch, whose eight
+samples would rerun the same walk eight times; it gave a DNL of 1.90 to 1.93 LSB on the eight
+samples when it was aimed there (CI run of commit 36dd372, on 8 cores, stopped during the pair's
+configuration). The headroom bench builds
 its own one-cell circuit with bias_gen, so it is schematic. The model rows come from the
 real-number model with parameters from the same run's block simulations.
 
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| full_scale_typ, full_scale | full-scale current (linearity, the walk) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.030 mA | 1.969 mA | 2.085 mA |
+| full_scale_typ, full_scale | full-scale current (linearity, the walk) | 1.9 to 2.1 mA at typ, 1.8 to 2.2 mA | 2.039 mA | 1.967 mA | 2.103 mA |
 | monotonic | smallest step (linearity, the walk) | at least 0 LSB | 0.992 LSB | 0.989 LSB | 0.995 LSB |
-| inl | endpoint-fit INL (linearity, the walk) | at most 0.5 LSB | 0.034 LSB | 0.043 LSB | 0.026 LSB |
-| inl_mismatch | INL, worst of 8 samples (mismatch, the walk) | at most 1.0 LSB | 0.165 LSB (sample 8) | not run | not run |
-| dnl_mismatch | DNL, worst of 8 samples (mismatch, the walk) | at most 0.5 LSB | 0.092 LSB (sample 1) | not run | not run |
+| inl | endpoint-fit INL (linearity, the walk) | at most 0.5 LSB | 0.035 LSB | 0.044 LSB | 0.026 LSB |
+| inl_mismatch | INL, worst of 8 samples (mismatch, the walk) | at most 1.0 LSB | 0.130 LSB (sample 2) | not run | not run |
+| dnl_mismatch | DNL, worst of 8 samples (mismatch, the walk) | at most 0.5 LSB | 0.106 LSB (sample 1) | not run | not run |
 | settle | worst code step to 0.5 LSB of its code's level (steps) | at most 20 ns | 10.53 ns | 10.66 ns | 10.64 ns |
-| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 62.45 dBc | 62.43 dBc | 62.58 dBc |
-| wakeup | PD release to both outputs within 1 LSB of the run's own code-128 level (wakeup) | at most 200 ns | 149.2 ns | 173.8 ns | 149.2 ns |
-| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 7.83 uA |
-| power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.25 mW | not run | not run |
+| sfdr_5m | SFDR at 4.88 MHz, DC to 25 MHz (sfdr) | at least 48 dBc | 62.50 dBc | 62.50 dBc | 62.63 dBc |
+| wakeup | PD release to the currents through both loads within 1 LSB of the run's own code-128 level (wakeup) | at most 200 ns | 101.9 ns | 153.4 ns | 110.2 ns |
+| pd_current | supply current in power-down (pd_current) | at most 10 uA at fast | not run | not run | 7.82 uA |
+| power | supply power, full-scale sine (power) | at most 7 mW at typ | 3.26 mW | not run | not run |
 | vhi_stability | vhi loop phase margin, lower of two loads (vhi_loop) | at least 45 deg | 56.1 deg | 59.6 deg | 61.4 deg |
-| model_agreement | model SFDR against transistor SFDR (model) | at most 3 dB at typ | 1.77 dB | not run | not run |
+| model_agreement | model SFDR against transistor SFDR (model) | at most 3 dB at typ | 1.72 dB | not run | not run |
 | logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0 | 0, 0 | | |
 | logic_slack_slow, logic_slack_fast | worst setup or hold slack, 5 % derate (logic_flow) | at least 0 ns | 0.296 ns (slow Liberty), 0.124 ns (fast Liberty) | | |
 | logic_routing | detailed-routing violations (logic_flow) | 0 | 0 | | |
-| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.37 dBc | not run | not run |
+| sfdr_1m (stretch) | SFDR at 0.98 MHz (sfdr_1m) | at least 60 dBc | 63.42 dBc | not run | not run |
 | settle_fs (stretch) | full-scale step to 0.5 LSB (steps) | at most 5 ns | 10.53 ns, missed | 10.66 ns, missed | 10.64 ns, missed |
 
 settle and settle_fs are set by a glitch of about 0.54 LSB at the rising clk edge 10 ns after
@@ -121,10 +129,10 @@ the held driver latches through the drawn driver bank's sel and selb tracks (des
 section Select edges kicking the drawn latch). On the schematic switching core the same steps
 settle in 1.99, 2.53 and 1.79 ns.
 
-The model bench gave 62.45 dBc on the transistors and 64.22 dBc on the model near 4.88 MHz, and
+The model bench gave 62.50 dBc on the transistors and 64.22 dBc on the model near 4.88 MHz, and
 the model_10m bench 63.49 and 64.01 dBc near 9.96 MHz, each record at the corner's 1.2 V. With
-the ideal codes fitted out the transistors' own largest spur is 66.7 dBc near 4.88 MHz and
-67.1 dBc near 9.96 MHz, against 82.6 and 76.0 dBc in the model, whose coupling terms were fitted
+the ideal codes fitted out the transistors' own largest spur is 66.8 dBc near 4.88 MHz and
+67.1 dBc near 9.96 MHz, against 83.0 and 76.2 dBc in the model, whose coupling terms were fitted
 on the former switching core. On that core the transistors gave 88.6 and 77.0 dBc. The two
 model_spur_agreement rows are open for that reason.
 
@@ -133,39 +141,39 @@ The project's own rows, from the same run:
 | Row | Figure (bench) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | iref_pin_in_pd | iref pin voltage in power-down (wakeup) | at most 1.08 V | 10.0 mV | 11.9 mV | 10.2 mV |
-| wakeup_after_pulse | release of a 40 ns pd pulse on a running macro to both outputs within 1 LSB of the level before it (wakeup) | at most 200 ns | 139.3 ns | 124.3 ns | 141.8 ns |
-| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 63.0 mV | 62.8 mV | 64.1 mV |
-| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 66.1 mV | 57.3 mV | 75.7 mV |
-| cascode_saturation_burst | lowest unary cascode margin 0.5 ns before each falling clk edge, 16-toggle full-scale burst and 2 us after (burst) | at least 50 mV | 72.3 mV | 64.4 mV | 81.8 mV |
-| vhi_pass_saturation | pass device margin to saturation with 170 uA on vhi (vhi_loop) | at least 0 mV | 240.2 mV | 119.7 mV | 346.3 mV |
-| driver_skew | spread of the 34 pair crossings (driver_check) | at most 20 ps | 7.1 ps | 13.8 ps | 5.9 ps |
-| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 142.7 ps | 247.9 ps | 94.7 ps |
-| driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.36 mV | 0.28 mV | 0.55 mV |
-| model_inl | the model's INL over the ramp (model_cells) | at most 0.5 LSB | 0.040 LSB | 0.049 LSB | 0.031 LSB |
-| model_spur_agreement | fitted-out spur near 4.88 MHz, model against transistors (model) | at most 3 dB at typ | 15.89 dB, open | not run | not run |
-| model_spur_agreement_10m | fitted-out spur near 9.96 MHz, model against transistors (model_10m) | at most 3 dB at typ | 8.90 dB, open | not run | not run |
+| wakeup_after_pulse | release of a 40 ns pd pulse on a running macro to the currents through both loads within 1 LSB of their level before it (wakeup) | at most 200 ns | 75.1 ns | 86.1 ns | 109.2 ns |
+| source_saturation | unit source margin to saturation (headroom) | at least 50 mV | 60.1 mV | 58.7 mV | 61.9 mV |
+| cascode_saturation | cascode margin to saturation (headroom) | at least 50 mV | 66.2 mV | 57.4 mV | 75.9 mV |
+| cascode_saturation_burst | lowest unary cascode margin 0.5 ns before each falling clk edge, 16-toggle full-scale burst and 2 us after (burst) | at least 50 mV | 72.3 mV | 64.4 mV | 82.0 mV |
+| vhi_pass_saturation | pass device margin to saturation with 170 uA on vhi (vhi_loop) | at least 0 mV | 242.4 mV | 124.2 mV | 346.6 mV |
+| driver_skew | spread of the 34 pair crossings (driver_check) | at most 20 ps | 7.1 ps | 12.8 ps | 5.9 ps |
+| driver_hold | latch closing before the first select moves (driver_check) | at least 20 ps | 142.7 ps | 246.3 ps | 94.7 ps |
+| driver_pd_gates | highest switch gate in power-down (driver_check) | at most 10 mV | 0.36 mV | 0.27 mV | 0.53 mV |
+| model_inl | the model's INL over the ramp (model_cells) | at most 0.5 LSB | 0.041 LSB | 0.050 LSB | 0.031 LSB |
+| model_spur_agreement | fitted-out spur near 4.88 MHz, model against transistors (model) | at most 3 dB at typ | 16.25 dB, open | not run | not run |
+| model_spur_agreement_10m | fitted-out spur near 9.96 MHz, model against transistors (model_10m) | at most 3 dB at typ | 9.13 dB, open | not run | not run |
 | *_crossings_slow | margins and phase margin at slow, 85 C | as above | | see Crossings | |
 | *_crossings_fast | margins and phase margin at fast, 1.08 V | as above | | | see Crossings |
 
-At the rows' own `at` points the same run gave the pass device +5.9 mV at ss, 1.08 V, 85 C
+At the rows' own `at` points the same run gave the pass device +11.9 mV at ss, 1.08 V, 85 C
 (vhi_pass_saturation_crossings_slow, met, where the former switching core left it 101.9 mV into
-its linear region) and +111.6 mV at ff, 1.08 V, 85 C, a cascode margin of 66.4 mV at ss, 1.08 V,
-85 C and 68.3 mV at ff, 1.08 V, 85 C, a source margin of 59.7 mV at ff, 1.08 V, 85 C, and phase
-margins of 66.6 and 66.8 deg there.
+its linear region) and +114.5 mV at ff, 1.08 V, 85 C, a cascode margin of 66.7 mV at ss, 1.08 V,
+85 C and 68.6 mV at ff, 1.08 V, 85 C, a source margin of 56.0 mV at ff, 1.08 V, 85 C, and phase
+margins of 66.3 and 66.8 deg there.
 
-The eight mismatch samples of the walk gave INL of 0.113, 0.107, 0.118, 0.101, 0.092, 0.112,
-0.066 and 0.165 LSB and DNL of 0.092, 0.082, 0.073, 0.090, 0.045, 0.076, 0.079 and 0.078 LSB.
+The eight mismatch samples of the walk gave INL of 0.119, 0.130, 0.078, 0.095, 0.098, 0.097,
+0.076 and 0.075 LSB and DNL of 0.106, 0.065, 0.064, 0.080, 0.082, 0.098, 0.073 and 0.066 LSB.
 
-The steps bench prints the droop of vhi over the full-scale edges: 24.9, 25.0 and 26.3 mV at
-typical, slow and fast. The burst bench's margin dips by 8.5, 8.5 and 9.6 mV from its level
-before the burst, and the pass current rises by 136.3 to 136.9 uA over it. The driver_check bench
-puts the switch-gate crossing at 0.71, 0.84 and 0.64 of vhi, with a driver delay of 886, 1459 and
+The steps bench prints the droop of vhi over the full-scale edges: 24.7, 24.8 and 26.2 mV at
+typical, slow and fast. The burst bench's margin dips by 8.5, 8.5 and 9.5 mV from its level
+before the burst, and the pass current rises by 135.9 to 137.0 uA over it. The driver_check bench
+puts the switch-gate crossing at 0.71, 0.83 and 0.64 of vhi, with a driver delay of 887, 1461 and
 627 ps from the clk pin's falling edge.
 
-The power, 3.25 mW, splits into 2.44 mW for the outputs, 0.73 mW for bias (which also feeds the
-switch gates through vhi), 0.06 mW for the logic and 0.03 mW for the drivers' own supply. The
-power-down current, 7.83 uA, splits into 4.99 uA for bias_gen, 1.26 uA through the outputs,
-1.09 uA for the logic, 0.32 uA for power_down and 0.17 uA for the drivers. bias_gen's share now
+The power, 3.26 mW, splits into 2.45 mW for the outputs, 0.74 mW for bias (which also feeds the
+switch gates through vhi), 0.06 mW for the logic and 0.02 mW for the drivers' own supply. The
+power-down current, 7.82 uA, splits into 4.99 uA for bias_gen, 1.26 uA through the outputs,
+1.09 uA for the logic, 0.31 uA for power_down and 0.17 uA for the drivers. bias_gen's share now
 holds the servo tail's leakage through the pull-up that holds vpass at vdd, which moved from
 power_down into each vhi servo with the I/Q pair (3.46 uA for power_down and 2.00 uA for bias_gen
 before). No run has separated the rest of bias_gen's share. Both benches print the bench's input buffers and reference apart,
@@ -222,56 +230,62 @@ banks on routes estimated alike, until the pair is drawn.
 
 ### Results of the pair
 
-The figures come from `signoff run signoff/leesteer_iq.toml` on the tree of commit 0ddf61a (four
-simulations at a time, 30 min 50 s of wall time, 4,525 s of user and system time), with the
-switching core extracted in both channels and the reference, the servos and power_down as
-schematics. The run ended in SIGNOFF FAIL only because signoff read the skew figure, about
-1e-9 ps, as a figure in seconds; the bench now declares it as printed (`as_printed`), and every
-row was met and every planted fault caught. The CI run of commit 3c389af (six simulations at a
-time) ended in SIGNOFF PASS for leesteer_iq with 16 of 16 spec items and 3 of 3 faults, and took
-4,586 s of user and system time for it.
+The figures come from the CI run of commit b40c748 named in Results, with the switching core
+extracted in both channels and the reference, the servos and power_down as schematics. `signoff
+run signoff/leesteer_iq.toml` ended there in SIGNOFF PASS, with 17 of 17 spec items met and 3 of 3 planted faults caught.
 
 | Row | Figure (bench, input format) | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | iq_gain_match | abs(FS_I / FS_Q - 1), each FS the swing D(255) - D(0) (iq_gain, offset binary, clock stopped) | at most 0.3 % | under 1e-9 % | under 1e-9 % | under 1e-9 % |
-| iq_gain_match_mismatch | the same, worst of 8 samples (iq_gain_mismatch) | at most 0.3 % | 0.092 % (sample 2) | not run | not run |
+| iq_gain_match_mismatch | the same, worst of 8 samples (iq_gain_mismatch) | at most 0.3 % | 0.138 % (sample 8) | not run | not run |
 | iq_skew | largest gap between I's and Q's midpoint crossings, one rising and one falling full-scale step (iq_skew, two's complement 0x80 and 0x7f) | at most 10 ps | under 0.01 ps | under 0.01 ps | under 0.01 ps |
-| iq_image_rejection | wanted tone over image of I + jQ, 5.47 MHz (iq_image, two's complement) | at least 55 dB | 119.3 dB | not run | not run |
-| iq_isolation_q255 | I's full-scale tone over Q's output at I's frequency, Q at 255 (iq_isolation, offset binary, shared package) | at least 75 dBc | 111.9 dBc | not run | not run |
-| iq_isolation_qmid | the same, Q at 128 | at least 75 dBc | 157.8 dBc | not run | not run |
-| iq_wakeup | pd release to every output of both channels within 1 LSB of its running level (iq_wakeup, two's complement 0x00) | at most 200 ns | 129.5 ns | 173.6 ns | 199.2 ns |
-| iq_wakeup_after_pulse | release of a 40 ns pd pulse on the running pair, the same band (iq_wakeup) | at most 200 ns | 179.3 ns | 179.5 ns | 199.3 ns |
-| iq_pd_current | supply current in power-down, clock stopped, reference off (iq_pd_current) | at most 20 uA at fast | not run | not run | 15.37 uA |
-| iq_power | supply power, cosine on I and sine on Q at full scale, logic as kit cells (iq_power, offset binary) | at most 14 mW at typ | 6.42 mW | not run | not run |
+| iq_image_rejection | wanted tone over image of I + jQ, 5.47 MHz (iq_image, two's complement) | at least 55 dB | 123.8 dB | not run | not run |
+| iq_isolation_q255 | I's full-scale tone over Q's output at I's frequency, Q at 255 (iq_isolation, offset binary, shared package) | at least 75 dBc | 112.7 dBc | not run | not run |
+| iq_isolation_qmid | the same, Q at 128 | at least 75 dBc | 157.9 dBc | not run | not run |
+| iq_wakeup | pd release to the current through every load of both channels within 1 LSB of its running level (iq_wakeup, two's complement 0x00) | at most 200 ns | 109.6 ns | 156.3 ns | 103.4 ns |
+| iq_wakeup_after_pulse | release of a 40 ns pd pulse on the running pair, the same band (iq_wakeup) | at most 200 ns | 101.5 ns | 103.5 ns | 109.5 ns |
+| iq_wakeup_after_short_pulse | release of a 15 ns pd pulse on the running pair, 0.3 ns after a rising clk edge, the same band (iq_wakeup) | at most 200 ns | 116.1 ns | 113.5 ns | 124.2 ns |
+| iq_pd_current | supply current in power-down, clock stopped, reference off (iq_pd_current) | at most 20 uA at fast | not run | not run | 15.35 uA |
+| iq_power | supply power, cosine on I and sine on Q at full scale, logic as kit cells (iq_power, offset binary) | at most 14 mW at typ | 6.45 mW | not run | not run |
 | iq_logic_bench, iq_logic_reset, iq_logic_split_release | failures over both modes and channels, unknown outputs after reset, releases where the channels part (Icarus) | 0 | 0, 0, 0 | | |
 | iq_logic_slack_slow, iq_logic_slack_fast | worst setup or hold slack, 5 % derate (iq_logic_flow) | at least 0 ns | 0.295 ns (slow Liberty), 0.124 ns (fast Liberty) | | |
 | iq_logic_routing | detailed-routing violations (iq_logic_flow) | 0 | 0 | | |
 
-Each channel's swing D(255) - D(0) is 4.053, 3.931 and 4.163 mA at typical, slow and fast, so
-each full scale is 2.027, 1.965 and 2.081 mA. Without mismatch the two channels' netlists, clock
+Each channel's swing D(255) - D(0) is 4.071, 3.927 and 4.199 mA at typical, slow and fast, so
+each full scale is 2.036, 1.963 and 2.100 mA. Without mismatch the two channels' netlists, clock
 routes and vss returns are alike, so the gain match, skew and image rejection at the corners read
 the simulator's resolution. They show that the channels share every bias error and the clock, not
-what a drawing of the pair will add. The eight samples give 0.069, 0.092, 0.092, 0.056, 0.089,
-0.082, 0.016 and 0.049 %, all but the seventh with Q the larger. That spread is smaller than the
-0.09 % (one sigma) that the arrays' unit mismatch predicts, which no run has explained.
+what a drawing of the pair will add. The eight samples give 0.128, 0.081, 0.008, 0.102, 0.064,
+0.055, 0.075 and 0.138 %, all but the second and seventh with Q the larger, with a root mean
+square of 0.091 %, near the 0.09 % (one sigma) that the arrays' unit mismatch predicts. With each
+unit drawing its own mismatch (the CI run of commit 36dd372) the same seed gave 0.016 to 0.092 %,
+a spread smaller than that prediction, which no run explained.
 
-The wake-up bench prints pgate and vb1 when the precharge pulse ends: the pulse lasts 55.7, 57.2
-and 56.7 ns, pgate is then at 0.643, 0.486 and 0.807 V against 0.664, 0.490 and 0.852 V while
-running, and vb1 at 0.367, 0.364 and 0.377 V against 0.462, 0.498 and 0.429 V. At fast the
-outputs enter the band 0.8 ns inside the row (design failures, section The pair's wake-up on a
-shared reference).
+The wake-up bench prints pgate and vb1 when the precharge pulse ends: the pulse lasts 54.8, 56.2
+and 55.7 ns, pgate is then at 0.614, 0.449 and 0.793 V against 0.661, 0.486 and 0.849 V while
+running, and vb1 at 0.463, 0.467 and 0.434 V against 0.463, 0.498 and 0.430 V. The wake-up rows
+hold for a pd of any length: copies of the bench with the last pulse 1, 2, 5, 8, 25 and 100 ns
+long (on the working tree that became commit 36dd372) woke the pair in at most 139.9 ns, at fast
+after 5 ns, and every release stayed within the 156.3 ns of a long power-down at slow (design
+failures, section Wake-up after a short pd on the pair).
 
 The isolation record feeds vdd and vss through one package model shared by both channels: a bond
 wire of 1 nH and 100 mohm on each pin, 10 ohm across each wire for its loss above about 1.6 GHz,
-and an ideal board supply to which the loads also return. Q's tone at I's frequency is 5.06 nA
-with Q at 255 and 0.026 nA at mid-scale. Lossless wires gave 106.8 and 151.7 dBc at twice the
+and an ideal board supply to which the loads also return. Q's tone at I's frequency is 4.61 nA
+with Q at 255 and 0.025 nA at mid-scale. Lossless wires gave 106.8 and 151.7 dBc at twice the
 CPU time.
 
 Planted faults of the pair: q_return_strap_narrow (Q's vss strap a tenth as wide) gave gain match
 of 1.39, 1.56 and 1.20 %; q_clock_route_long (Q's clock route taken round the macro) gave skew
 of 444, 458 and 441 ps; twos_q_msb_kept (Q's MSB not inverted in two's complement) gave 5,349
 failures in the logic bench. The image, isolation, wake-up, pd-current and power rows of the pair
-have no planted fault of their own, because each would rerun the pair's dearest records.
+have no planted fault of their own, because each would rerun the pair's dearest records. The
+single channel's release_timer_capacitor_long plants a late wake-up in the same power_down and
+is caught on both of its wake-up rows; on the pair the same patch gave 249.9, 244.1 and 264.2 ns
+after a long power-down and 240.7, 216.7 and 261.9 ns after a 15 ns pulse (`signoff sim` of
+iq_wakeup with the patch applied, on the working tree that became commit 36dd372), and the
+short-pulse row read 220.0, 200.2 and 239.9 ns on the circuit before its fix (design failures,
+section Wake-up after a short pd on the pair).
 
 ## vhi regulator
 
@@ -331,12 +345,12 @@ given with the bleed alone and with the 170 uA load.
 
 | Figure (bench) | Typical | Slow | Fast |
 |---|---|---|---|
-| V2, V3 and VB2 (headroom) | 0.546, 0.299, 0.752 V | 0.484, 0.268, 0.779 V | 0.626, 0.342, 0.734 V |
-| vhi with the load (headroom) | 0.833 V | 0.851 V | 0.826 V |
-| servo error V2r - V2t (headroom) | +4.6 mV | -2.0 mV | +11.9 mV |
-| pass margin, bleed / load (vhi_loop) | +235.5 / +240.2 mV | +114.7 / +119.7 mV | +339.6 / +346.3 mV |
-| phase margin, bleed / load (vhi_loop) | 56.1 / 63.3 deg | 59.6 / 67.8 deg | 61.9 / 61.4 deg |
-| DC loop gain, bleed / load (vhi_loop) | 49.4 / 41.8 dB | 46.5 / 36.8 dB | 44.0 / 42.3 dB |
+| V2, V3 and VB2 (headroom) | 0.544, 0.297, 0.749 V | 0.480, 0.264, 0.774 V | 0.625, 0.341, 0.733 V |
+| vhi with the load (headroom) | 0.831 V | 0.846 V | 0.826 V |
+| servo error V2r - V2t (headroom) | +4.8 mV | -2.0 mV | +12.1 mV |
+| pass margin, bleed / load (vhi_loop) | +237.8 / +242.4 mV | +119.3 / +124.2 mV | +340.0 / +346.6 mV |
+| phase margin, bleed / load (vhi_loop) | 56.1 / 63.3 deg | 59.6 / 67.9 deg | 62.1 / 61.4 deg |
+| DC loop gain, bleed / load (vhi_loop) | 49.4 / 41.9 dB | 46.7 / 37.0 dB | 44.1 / 42.4 dB |
 
 ## Crossings
 
@@ -347,28 +361,33 @@ Rows with an `at` key also run their own points at each crossing. The sign-off c
 itself holds the saturation margins, the vhi loop and the pass device's margin at the slow corner
 at both ends of temperature and at the fast corner at 1.08 V.
 
-The table comes from `make crossings` on the tree of commit 6748f32 (every drawn block
+The table comes from `make crossings` on the tree of commit 36dd372 (every drawn block
 extracted, headroom schematic with bias_gen, 170 uA on vhi), run beside that commit's CI. The pass
 margin is taken with the load on, the phase margin is the lower of the two loads and the DC loop
 gain is the one with the load. Every row is met at every crossing except the stretch row
 settle_fs, which the select-edge glitch sets there as at the corners (finding settle_fs_drawn).
+The source margin at ff, 1.08 V, -20 C is 0.5 mV above its row, because the smaller mirror units
+of the reference lower vb2 by about 4 mV (design failures, section Wake-up after a short pd on
+the pair). These runs, and the pair's below, simulated the matrix's 324 units apart and the
+wake-up decks at reltol 1e-3, as before the CPU changes of the sign-off (section Simulation
+cost); they were not rerun since.
 
 | Crossing | Source margin | Cascode margin | Burst margin | Pass margin | Phase margin | DC loop gain | Wake-up | After a 40 ns pd | vhi droop | settle_fs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | 65.9 mV | 66.4 mV | 73.3 mV | +5.9 mV | 66.6 deg | 30.5 dB | 125.7 ns | 154.8 ns | 32.5 mV | 10.64 ns |
-| ff, 1.08 V, 85 C | 59.7 mV | 68.3 mV | 74.9 mV | +111.6 mV | 66.8 deg | 37.5 dB | 182.9 ns | 179.3 ns | 28.4 mV | 10.52 ns |
-| ss, 1.08 V, -20 C, passives bcs | 62.8 mV | 58.1 mV | 65.2 mV | +119.7 mV | 59.2 deg | 36.8 dB | 183.0 ns | 141.1 ns | 25.1 mV | 10.89 ns |
-| ff, 1.32 V, 85 C, passives wcs | 64.1 mV | 74.5 mV | 80.3 mV | +346.3 mV | 61.7 deg | 42.3 dB | 119.2 ns | 121.6 ns | 26.1 mV | 10.46 ns |
-| ff, 1.08 V, -20 C | 53.1 mV | 57.3 mV | 63.6 mV | +226.5 mV | 54.9 deg | 41.0 dB | 139.4 ns | 129.2 ns | 20.6 mV | 10.53 ns |
+| ss, 1.08 V, 85 C | 60.5 mV | 66.7 mV | 73.5 mV | +11.9 mV | 66.3 deg | 31.3 dB | 139.3 ns | 123.7 ns | 32.2 mV | 10.64 ns |
+| ff, 1.08 V, 85 C | 56.0 mV | 68.6 mV | 75.1 mV | +114.5 mV | 66.8 deg | 37.7 dB | 130.9 ns | 123.3 ns | 28.2 mV | 10.52 ns |
+| ss, 1.08 V, -20 C, passives bcs | 58.8 mV | 58.2 mV | 65.2 mV | +124.2 mV | 59.2 deg | 37.0 dB | 152.3 ns | 85.0 ns | 24.9 mV | 10.89 ns |
+| ff, 1.32 V, 85 C, passives wcs | 61.8 mV | 74.7 mV | 80.5 mV | +346.6 mV | 61.7 deg | 42.4 dB | 112.2 ns | 109.2 ns | 26.0 mV | 10.46 ns |
+| ff, 1.08 V, -20 C | 50.5 mV | 57.5 mV | 63.7 mV | +228.6 mV | 54.9 deg | 41.1 dB | 99.2 ns | 71.1 ns | 20.5 mV | 10.53 ns |
 
-The wake-up columns predate the release timer that power_down took with the I/Q pair (commit
-0ddf61a), which changed the wake-up at the corners, so they no longer describe the circuit, and
-`make crossings` was not run again. The other columns come from blocks that the timer does not
-touch. The crossings were not run for the pair.
+The pair's wake-up at the same crossings (`signoff sim` of iq_wakeup on a configuration that adds
+these corners to signoff/leesteer_iq.toml, on the working tree that became commit 36dd372) is
+141.7, 130.8, 154.9, 102.3 and 104.6 ns in the order of the table, 79.8, 113.0, 103.9, 108.1 and
+92.2 ns after a 40 ns pd and 127.9, 113.5, 113.9, 124.9 and 105.3 ns after a 15 ns pd.
 
 The lowest phase margin of the rows' own `at` points is 49.2 deg, at ff, 1.32 V, -20 C with wcs
-passives. The burst margin dips by 6.6 to 14.1 mV from its level before the burst, most at ss,
-1.08 V, 85 C. The walk at ss, 1.08 V, 85 C gave INL of 0.033 LSB, a smallest step of 0.992 LSB
+passives. The burst margin dips by 6.6 to 14.0 mV from its level before the burst, most at ss,
+1.08 V, 85 C. The walk at ss, 1.08 V, 85 C gave INL of 0.035 LSB, a smallest step of 0.992 LSB
 and a full scale of 1.971 mA.
 
 ## Switch driver
@@ -535,8 +554,11 @@ the third harmonic on both records, which the model reproduces only through vhi'
 rate coupling. The second record was never used to fit a parameter.
 
 The model fault, tests/faults/unary_cell_missing_unit.patch, leaves out the via from one unit's
-drain to its cell's track in layout/source_matrix.py, so the first unary cell, which switches in
-at code 8, carries seven units. It is aimed at model_inl. The second model fault,
+drain to its cell's track in layout/source_matrix.py and writes ip/source_matrix.sp to match, so
+the first unary cell, which switches in at code 8, carries seven units in both views. It is aimed
+at model_inl. The schematic is patched too because the whole-circuit configuration simulates the
+matrix's merged extraction, which `make merged` writes only for a layout that matches the
+schematic; a drawing error alone is the source matrix's own LVS fault. The second model fault,
 tests/faults/model_rate_after_store.patch, stores vhi's droop as the previous one before the model
 takes its rate, so the rate coupling drops out. It is aimed at model_spur_agreement_10m, so its
 reruns simulate only the 9.96 MHz record.
@@ -581,85 +603,59 @@ ninetieth percentile). The cause of the INL difference was not examined.
 
 ## Simulation cost
 
-The long transient benches run with trapezoidal integration at reltol = 1e-3 and a 2 ns cap on
-the time step, and the linearity and sfdr decks also raise the charge tolerance to 1e-13 C. The
-short ones keep gear at reltol = 1e-4. doc/simulator_settings.rst compares each setting with the
-tighter one on the same netlist at typical and slow and over the mismatch samples. KLU is not
-used.
+The clocked transient benches run trapezoidal integration with a 2 ns cap on the time step: the
+wake-up, sfdr and sfdr_1m decks at reltol = 2e-3, the others (burst, steps, the pair's image,
+isolation, skew and power records, the model's record near 9.96 MHz) at 1e-3, and the sfdr, image,
+isolation and 9.96 MHz decks also raise the charge tolerance to 1e-13 C. The held-code walk runs
+trapezoidal integration at 1e-3 with a 10 ns cap, and the power deck gear at 1e-3. The short
+ones (driver_check, pd_current, vhi_loop, iq_gain, iq_pd_current) keep gear at reltol = 1e-4.
+doc/simulator_settings.rst compares each loosened setting with the tighter one on the same
+netlist at typical and slow and, for the walk, over the mismatch samples. KLU is not used.
 
-CPU time of the CI run of commit 6748f32 (`.ci/run` on a fresh clone with an empty HOME, 67 min
-45 s of wall time on 8 cores), from `benches/cpu_report.py`, which `make test` runs after the
-sign-off. The bench times are ngspice's analysis time from each run's logs (`rusage time`), and
-the total is the user and system time of each `signoff run`, from `/usr/bin/time`. `make test`
-runs at most four simulations at a time (`SIGNOFF_JOBS`). With eight at once the same runs cost
-up to 60 % more CPU time each. In this run `make crossings` and `make linearity-ramp` ran beside
-CI for about 40 of its 68 minutes (two to three more simulations), so its figures lean high.
+CPU time of the CI run of commit b40c748 (`.ci/run` on a fresh clone with an empty HOME, 93 min
+of wall time on 8 cores with six simulations at a time, exit 0), from `benches/cpu_report.py`,
+which `make test` runs after the sign-off. The bench times are ngspice's analysis time from each
+run's logs (`rusage time`), and the totals are the user and system time of each `signoff run`,
+from `/usr/bin/time`. Six runs at once on this host cost each run more CPU time than fewer would
+(with eight at once up to 60 % more, as measured before), so these figures lean high.
 
 | Bench | Runs | CPU s | s a run |
 |---|---|---|---|
-| sfdr | 3 | 2,128 | 709 |
-| sfdr_1m | 1 | 1,113 | 1,113 |
-| mismatch (the held-code walk, 8 samples) | 8 | 1,110 | 139 |
-| the crossed-drains fault's reruns of mismatch | 8 | 1,037 | 130 |
-| the burst fault's reruns of burst | 3 | 944 | 315 |
-| burst | 3 | 851 | 284 |
-| the model fault's rerun of model_10m | 1 | 818 | 818 |
-| model (characterisation and the transistor record near 4.88 MHz) | 1 | 809 | 809 |
-| model_10m (characterisation and the transistor record near 9.96 MHz) | 1 | 742 | 742 |
-| wakeup, and the two wake-up faults' reruns of it | 9 | 957 | 106 |
-| driver_check | 3 | 483 | 161 |
-| linearity (the held-code walk at each corner) | 3 | 469 | 156 |
-| model_cells, and the unit fault's reruns of it | 6 | 281 | 47 |
-| power | 1 | 236 | 236 |
-| steps | 3 | 196 | 65 |
-| driver_skew (driver_bank) | 3 | 177 | 59 |
-| vhi_loop | 6 | 117 | 20 |
-| pd_current | 1 | 38 | 38 |
-| matrix_drain (source_matrix) | 3 | 10 | 3 |
-| steering_bus (steering_cells) | 3 | under 1 | under 1 |
-| headroom, and the V2 target fault's reruns of it | 9 | under 1 | under 1 |
-| ngspice in all | | 12,517 | |
-| `signoff run signoff/leesteer.toml` | | 12,733 | |
-| `signoff run` of the driver bank, the source matrix and the steering cells | | 211, 34, 30 | |
+| sfdr | 3 | 2,169 | 723 |
+| iq_wakeup | 3 | 1,352 | 451 |
+| burst | 3 | 1,308 | 436 |
+| iq_isolation (two records of 64 updates, package) | 1 | 1,301 | 1,301 |
+| sfdr_1m | 1 | 1,129 | 1,129 |
+| iq_power (kit-cell logic of both channels) | 1 | 1,096 | 1,096 |
+| model_10m, and the model fault's rerun of it | 2 | 1,738 | 869 |
+| wakeup, and the four wake-up faults' reruns of it | 15 | 1,828 | 122 |
+| model (characterisation and the record near 4.88 MHz) | 1 | 852 | 852 |
+| iq_image (one record of 64 updates) | 1 | 851 | 851 |
+| driver_check | 3 | 809 | 270 |
+| iq_skew, and the skew fault's reruns of it | 6 | 1,110 | 185 |
+| linearity, mismatch and the crossed-drains fault's reruns (the walk) | 14 | 954 | 68 |
+| power | 1 | 460 | 460 |
+| driver_skew (driver_bank) | 3 | 390 | 130 |
+| model_cells, and the unit fault's reruns of it | 6 | 381 | 64 |
+| iq_gain, iq_gain_mismatch and the return-strap fault's reruns | 14 | 510 | 36 |
+| steps | 3 | 211 | 70 |
+| vhi_loop, and the decoupling fault's reruns of it | 9 | 243 | 27 |
+| iq_pd_current, pd_current | 2 | 200 | 100 |
+| matrix_drain, steering_bus, headroom and the V2 target fault's reruns | 15 | 25 | 2 |
+| ngspice in all | | 18,918 | |
+| `signoff run` of leesteer, leesteer_iq | | 12,715, 6,803 | |
+| `signoff run` of the driver bank, the source matrix and the steering cells | | 447, 74, 68 | |
 
-The whole sign-off took 216.8 CPU-minutes, within the budget of 220. Reading the static rows from
-the walk instead of the ramp saved the most: the three ramps would have cost about 1,350 s more on
-the drawn core (`make linearity-ramp` took 545 to 710 s a corner beside CI, against 156 s for the
-walk), which pays for most of the extraction. The extraction itself costs about 20 to 50 % a whole-circuit record against the
-schematic switching core: the typical steps deck took 65.9 s fully extracted against 42.8 s all
-schematic on a quiet host, and 79.4 s against 73.1 s with only the matrix extracted when both ran
-at once (`signoff sim signoff/leesteer.toml steps --corner typ`, with and without the switching
-core's layouts, on the tree that became commit 246ad7c). The typical sfdr record took 709 s here
-against 529 s in the CI run of commit 4cd649c.
-
-On a machine of 2 cores the sign-off of the single channel and its blocks would take about 108
-minutes (216.8 CPU-minutes over two) plus about 2 minutes of tests and builds. The longest single
-run is sfdr_1m (1,113 s).
-
-The pair's configuration adds its own share. Its run on the tree of commit 0ddf61a (`signoff run
-signoff/leesteer_iq.toml`, four simulations at a time, nothing else running but its own) took
-4,525 s of user and system time, 75.4 CPU-minutes, in 30 min 50 s:
-
-| Bench of leesteer_iq | Runs | CPU s | s a run |
-|---|---|---|---|
-| iq_isolation (two records of 64 updates, package) | 1 | 1,086 | 1,086 |
-| iq_wakeup | 3 | 821 | 274 |
-| iq_power (kit-cell logic of both channels) | 1 | 698 | 698 |
-| iq_image (one record of 64 updates) | 1 | 483 | 483 |
-| the skew fault's reruns of iq_skew | 3 | 385 | 128 |
-| iq_skew | 3 | 307 | 102 |
-| iq_gain_mismatch (8 samples) | 8 | 170 | 21 |
-| iq_pd_current | 1 | 119 | 119 |
-| iq_gain, and the return-strap fault's reruns of it | 6 | 161 | 27 |
-| iq_logic, iq_logic_reset, iq_logic_flow and the twos fault (Icarus and OpenROAD, no ngspice time) | 4 | | |
-| ngspice in all | | 4,231 | |
-
-With the pair the whole sign-off takes about 292 CPU-minutes, over the budget of 220, and a
-machine of 2 cores would need about 148 minutes, over CI's 120. The CI run of commit 3c389af,
-with six simulations at a time to finish inside this session, took 311.4 CPU-minutes (13,771 s
-for leesteer, 4,586 s for leesteer_iq, 329 s for the three drawn blocks) in 80 min 42 s; running
-six at once raises each run's CPU time, so that figure leans high. signoff/pending lists this as
-ci_cpu, and the design failures notes (section The pair's simulation cost) record what was tried.
+As measured here the whole sign-off took 335.1 CPU-minutes, over the budget of 220, and
+signoff/pending keeps ci_cpu open. The CI run of commit 36dd372 on 8 cores, six at a time with
+other runs beside, had taken 24,929 s for leesteer alone against 12,715 s here, and on a machine
+of 2 cores that commit's CI stopped at its limit of 7,200 s as the pair's configuration began.
+The cuts since, none of which shortens a
+record, a code or a sample, are recorded in the design failures notes (section The pair's
+simulation cost): the matrix's units merged one device a cell, the walk and the clocked records
+at looser settings checked against tight runs, two faults aimed at shorter benches, the pair's
+short-pulse fault dropped, and the longest benches started first. No CI run on 2 cores has been
+made since, so whether the sign-off now ends inside 120 minutes there is not known.
 
 ## Source matrix layout
 
@@ -712,15 +708,16 @@ corner) and Zd is the drain node. With half of the 406 kohm left to the switch s
 derivation is written out in signoff/source_matrix.toml. The drawn drain is two orders of
 magnitude below it, so the row guards against a gross wiring error rather than the track length.
 
-`signoff/leesteer.toml` lists the matrix's layout, so every whole-circuit run simulates its
-extracted netlist (324 devices and 630 capacitors), which ngspice does not merge. The typical
-linearity deck took 537.8 s of analysis on the extracted matrix against 414.7 s with
-`--schematic`, so the drawn matrix costs about 30 % on a ramp of the whole macro (`signoff sim
-signoff/leesteer.toml linearity --corner typ`, with and without `--schematic`, on commit ae23f79,
-both runs at once beside `make sfdr`). `make sfdr` itself took 555 s of one core (9 min 15 s).
-An earlier comparison on the steps bench with the master-slave drivers gave about 8 %, which
-understates the cost on the long decks. Budget a drawn block's extraction from the linearity
-figure.
+`signoff/leesteer.toml` lists the matrix's layout and its merged extraction, so every
+whole-circuit run simulates the drawn matrix with its 630 capacitors. Magic writes each unit as a
+device (324 with the ring), and ngspice merges no parallel devices, so layout/merge_fingers.py
+writes the units of each cell, which share all four nets, as one device, and the ring's dummies
+as another: 35 devices in all. Unmerged, the drawn matrix had cost about 30 % on a ramp of the
+whole macro (typical linearity deck, 537.8 s of analysis against 414.7 s with `--schematic`, on
+commit ae23f79). With the merge the typical sfdr deck took 875 s against 1,075 s unmerged and the
+steps deck 79.0 s against 100.8 s, with the same figures (`signoff sim` of each, merged and
+unmerged side by side, on the tree of commit 36dd372). Budget a drawn block's extraction from a
+whole-circuit record, and count the devices that its extraction gives.
 
 ## Switching core layout
 
@@ -781,7 +778,8 @@ count). `make merged` runs `signoff extract` and the merge into build/merged/, a
 configuration names those netlists as the blocks' extractions, which signoff checks against the
 schematic and against Magic's capacitance. The driver bank's 1,107 fingers become 526 devices and
 the steering cells' 108 become 104. A 64/0.3 um device written as 34 fingers and as one merged
-device gave the same drain current within 1e-8.
+device gave the same drain current within 1e-8. The same merge writes the source matrix's units
+of one cell as one device (its 324 devices become 35; section Source matrix layout).
 
 ## Commands
 

@@ -45,44 +45,54 @@ have not been simulated.
 
 The logic's register samples the code on the rising clk edge. Each switch driver is a latch that
 is open while clk is low, so the new code reaches all current cells at once on the following
-falling clk edge. The latency is therefore one and a half clock periods plus the driver delay,
-which is 534 ps at typical, 823 ps at slow and 398 ps at fast, counted from the falling edge at
-the clk pin.
+falling clk edge. The latency is therefore one and a half clock periods plus the driver delay to
+the switch-gate crossing, 887 ps at typical, 1461 ps at slow and 627 ps at fast, counted from the
+falling edge at the clk pin (the driver_check bench in the CI run of b40c748). The output passes
+its midpoint later, most on full-scale steps.
 
 Change the code on the falling clk edge, as the testbenches do. The logic was placed and routed
 by the stock OpenROAD flow with the code arriving up to 0.2 ns after the falling edge, and it
 has 8.874 ns of setup slack at the slow Liberty corner and 9.360 ns at the fast one from the code
-pins to the register, with a 5 % derate (the logic_flow bench in the CI run of 8628e60). Inside the macro the drivers' latch closes 101.9 ps
-(fast) to 278.1 ps (slow) before the register's new selects reach it.
+pins to the register, with a 5 % derate (the logic_flow bench in the CI run of 8628e60). Inside the macro the drivers' latch closes 94.7 ps
+(fast) to 246.3 ps (slow) before the register's new selects reach it (driver_check, CI run of
+b40c748).
 
-The full-scale steps and the steps across mid-scale settle to 0.5 LSB within 1.96 ns of the
-falling clk edge at each corner, well inside the 20 ns period.
+Every code step settles to 0.5 LSB within 10.53 ns of the falling clk edge at typical, 10.66 ns
+at slow and 10.64 ns at fast, inside the 20 ns period (the steps bench in the CI run of b40c748).
+The step itself settles much sooner, and the glitch that follows the next rising clk edge
+(Limitations) sets these figures.
 
 ![Full-scale steps](step.png)
 
 *Differential output over three full-scale steps (code 0 to 255 and back) and the step to
 mid-scale at 210 ns, with the error against the level that the run holds at each code and its
 0.5 LSB band. From the steps bench at typical in the CI run of 8628e60, extracted array (the
-other blocks as schematics).*
+other blocks as schematics). It shows the switching core before it was drawn, which has no such
+glitch.*
 
 ### Power-down and wake-up
 
 Assert pd to remove all bias currents. pd also resets the logic's register to code 0, holds the
 driver latches open and pulls all switch gates low. With the clock stopped and the
-reference switched off, the macro then draws 7.83 uA at the fast corner (1.32 V, 85 C). You
+reference switched off, the macro then draws 7.82 uA at the fast corner (1.32 V, 85 C). You
 may leave the reference on in power-down. The pin is then shunted to vss and stays at 10 to
 12 mV, and your source's 62.5 uA flows through the shunt.
 
 Keep clk running when you release pd, because the release passes through a two-flop synchroniser.
 Until the synchroniser lets go, the register holds code 0, so the current that comes up flows to
-outn. Both outputs are within 1 LSB of the level that they hold while running at code 128
-149.2 ns after the release at typical, 173.8 ns at slow and 149.2 ns at fast. These times are for
-a release just after a rising clk edge, which makes the synchroniser wait the longest. A short pd
-on a running macro gives the same precharge as a long one: after a 40 ns pulse the outputs are
-back within 1 LSB of their level before the pulse after 139.3 ns at typical, 124.3 ns at slow and
-141.8 ns at fast. The precharge pulse after a release is timed by a copy of iref and lasts about
-56 ns at every corner. These figures come from the CI run of commit 3c389af; the plot below is
-older.
+outn. The currents through both loads are within 1 LSB of the level that they hold while running
+at code 128 101.9 ns after the release at typical, 153.4 ns at slow and 110.2 ns at fast. These
+times are for a release just after a rising clk edge, which makes the synchroniser wait the
+longest. The current at each output pin also carries a short spike at each rising clk edge, which
+the filter capacitance takes, so read the wake-up on the load current. A pd of any length gives
+the whole precharge: after a 40 ns pulse on a running macro the load currents are back within
+1 LSB of their level before the pulse after 75.1 ns at typical, 86.1 ns at slow and 109.2 ns at
+fast, and pulses of 1, 2, 5, 15 and 100 ns took at most 119.9 ns at any of the three corners. The
+precharge pulse after a release is timed by a copy of iref and lasts about 56 ns at every corner.
+The long power-down and the 40 ns pulse come from the CI run of commit b40c748, the other pulses
+from copies of the wakeup bench on the tree of commit 36dd372 (the matrix's units simulated apart,
+reltol 1e-3), and the plot below comes from an older circuit
+whose wake-up was slower.
 
 ![Wake-up](wakeup.png)
 
@@ -97,7 +107,7 @@ blocks as schematics).*
 Source 62.5 uA into iref from a current source tied to vdd. The pin sits near 0.62 V while the
 macro runs (0.618 V at typical, 0.627 V at slow, 0.619 V at fast), so your source needs at least
 0.45 V across it at the lowest supply. The full-scale current is nominally 255/8 times iref
-(1.99 mA), and 2.03 mA was measured at typical. The testbenches give the source 2 Mohm and 1 pF
+(1.99 mA), and 2.04 mA was measured at typical. The testbenches give the source 2 Mohm and 1 pF
 in parallel.
 
 ### Loads
@@ -109,9 +119,9 @@ from the current switches.
 
 ### Supply
 
-The macro takes 3.18 mW at typical with a full-scale sine near 5 MHz: 2.44 mW for the outputs,
-0.68 mW for bias (which also feeds the switch gates), 0.05 mW for the logic and 0.01 mW for the
-drivers' own supply. It has one vdd and one vss, shared by the logic and the analog blocks.
+The macro takes 3.26 mW at typical with a full-scale sine near 5 MHz: 2.45 mW for the outputs,
+0.74 mW for bias (which also feeds the switch gates), 0.06 mW for the logic and 0.02 mW for the
+drivers' own supply (the power bench in the CI run of b40c748). It has one vdd and one vss, shared by the logic and the analog blocks.
 
 ## Main curves
 
@@ -222,8 +232,10 @@ from its GDS by layout/plot_source_matrix.py (no simulation).*
 
 ## Results
 
-The figures below come from the CI run of commit 3c389af (`signoff run signoff/leesteer.toml`),
-which ended in SIGNOFF OPEN with 36 of 38 spec items met and 7 of 10 planted faults caught (the other three are pending: the one aimed at an open row and both entries of the reference-shunt fault, whose bench gives no value). The two items missed
+The figures below come from the CI run of commit b40c748 (`signoff run signoff/leesteer.toml`),
+which ended in SIGNOFF OPEN with 36 of 38 spec items met and 7 of 10 planted faults caught (the
+other three are pending: the one aimed at an open row and both entries of the reference-shunt
+fault, whose bench gives no value). The two items missed
 are the model's fitted-spur agreement rows (Limitations). Corners are typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C, passives worst case) and fast (ff, 1.32 V, 85 C, passives best case). The
 Crossings column gives the rows that the same run also holds at 85 C on the slow process
@@ -239,50 +251,51 @@ bias_gen and power_down are schematics.
 
 | Row | Limit | Typical | Slow | Fast | Crossings | Source | Run |
 |---|---|---|---|---|---|---|---|
-| full_scale_typ (mA) | 1.9 to 2.1 | 2.030 | | | | drawn core, held-code walk | CI, 3c389af |
-| full_scale (mA) | 1.8 to 2.2 | 2.030 | 1.969 | 2.085 | | drawn core, held-code walk | CI, 3c389af |
-| monotonic, smallest step (LSB) | at least 0 | 0.992 | 0.989 | 0.995 | | drawn core, held-code walk | CI, 3c389af |
-| settle, worst code step to 0.5 LSB (ns) | at most 20 | 10.53 | 10.66 | 10.64 | | drawn core | CI, 3c389af |
-| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 62.45 | 62.43 | 62.58 | | drawn core | CI, 3c389af |
-| inl, without mismatch (LSB) | at most 0.5 | 0.034 | 0.043 | 0.026 | | drawn core, held-code walk | CI, 3c389af |
-| inl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 1.0 | 0.165 (sample 8) | | | | drawn core | CI, 3c389af |
-| dnl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 0.5 | 0.092 (sample 1) | | | | drawn core | CI, 3c389af |
-| wakeup, pd release to 1 LSB of the running level (ns) | at most 200 | 149.2 | 173.8 | 149.2 | | drawn core | CI, 3c389af |
-| pd_current (uA) | at most 10, at fast | | | 7.83 | | drawn core | CI, 3c389af |
-| power, full-scale sine (mW) | at most 7, at typical | 3.25 | | | | drawn core | CI, 3c389af |
-| vhi_stability, phase margin (deg) | at least 45 | 56.1 | 59.6 | 61.4 | 66.6 (ss), 66.8 (ff) | drawn core | CI, 3c389af |
-| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 1.77 | | | | model and drawn core | CI, 3c389af |
-| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, 3c389af |
-| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, 3c389af |
-| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, 3c389af |
-| logic_routing, violations | 0 | 0 | | | | routed logic | CI, 3c389af |
-| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.37 | | | | drawn core | CI, 3c389af |
-| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 10.53, missed | 10.66, missed | 10.64, missed | | drawn core | CI, 3c389af |
-| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | drawn core | CI, 3c389af |
-| wakeup_after_pulse, after a 40 ns pd (ns) | at most 200 | 139.3 | 124.3 | 141.8 | | drawn core | CI, 3c389af |
-| source_saturation, margin (mV) | at least 50 | 63.0 | 62.8 | 64.1 | 65.9 (ss), 59.7 (ff) | schematic | CI, 3c389af |
-| cascode_saturation, margin (mV) | at least 50 | 66.1 | 57.3 | 75.7 | 66.4 (ss), 68.3 (ff) | schematic | CI, 3c389af |
-| cascode_saturation_burst, margin before each edge (mV) | at least 50 | 72.3 | 64.4 | 81.8 | | drawn core | CI, 3c389af |
-| vhi_pass_saturation, margin with 170 uA (mV) | at least 0 | 240.2 | 119.7 | 346.3 | 5.9 (ss), 111.6 (ff) | drawn core | CI, 3c389af |
-| driver_skew, pair crossings (ps) | at most 20 | 7.1 | 13.8 | 5.9 | | drawn core | CI, 3c389af |
-| driver_hold (ps) | at least 20 | 142.7 | 247.9 | 94.7 | | drawn core | CI, 3c389af |
-| driver_pd_gates (mV) | at most 10 | 0.36 | 0.28 | 0.55 | | drawn core | CI, 3c389af |
-| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.040 | 0.049 | 0.031 | | model | CI, 3c389af |
-| model_spur_agreement, fitted-out spur near 4.88 MHz (dB) | at most 3, at typical | 15.89, open | | | | model and drawn core | CI, 3c389af |
-| model_spur_agreement_10m, fitted-out spur near 9.96 MHz (dB) | at most 3, at typical | 8.90, open | | | | model and drawn core | CI, 3c389af |
+| full_scale_typ (mA) | 1.9 to 2.1 | 2.039 | | | | drawn core, held-code walk | CI, b40c748 |
+| full_scale (mA) | 1.8 to 2.2 | 2.039 | 1.967 | 2.103 | | drawn core, held-code walk | CI, b40c748 |
+| monotonic, smallest step (LSB) | at least 0 | 0.992 | 0.989 | 0.995 | | drawn core, held-code walk | CI, b40c748 |
+| settle, worst code step to 0.5 LSB (ns) | at most 20 | 10.53 | 10.66 | 10.64 | | drawn core | CI, b40c748 |
+| sfdr_5m, SFDR at 4.88 MHz (dBc) | at least 48 | 62.50 | 62.50 | 62.63 | | drawn core | CI, b40c748 |
+| inl, without mismatch (LSB) | at most 0.5 | 0.035 | 0.044 | 0.026 | | drawn core, held-code walk | CI, b40c748 |
+| inl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 1.0 | 0.130 (sample 2) | | | | drawn core | CI, b40c748 |
+| dnl_mismatch, worst of 8 seeds, held-code walk (LSB) | at most 0.5 | 0.106 (sample 1) | | | | drawn core | CI, b40c748 |
+| wakeup, pd release to 1 LSB of the running level, load currents (ns) | at most 200 | 101.9 | 153.4 | 110.2 | | drawn core | CI, b40c748 |
+| pd_current (uA) | at most 10, at fast | | | 7.82 | | drawn core | CI, b40c748 |
+| power, full-scale sine (mW) | at most 7, at typical | 3.26 | | | | drawn core | CI, b40c748 |
+| vhi_stability, phase margin (deg) | at least 45 | 56.1 | 59.6 | 61.4 | 66.3 (ss), 66.8 (ff) | drawn core | CI, b40c748 |
+| model_agreement, SFDR against transistors (dB) | at most 3, at typical | 1.72 | | | | model and drawn core | CI, b40c748 |
+| logic_bench, failures | 0 | 0 | | | | RTL and the model's core in Icarus | CI, b40c748 |
+| logic_reset, unknown outputs | 0 | 0 | | | | RTL in Icarus | CI, b40c748 |
+| logic_slack_slow, logic_slack_fast (ns) | at least 0 | 0.296 (slow Liberty), 0.124 (fast Liberty) | | | | routed logic, extracted wires | CI, b40c748 |
+| logic_routing, violations | 0 | 0 | | | | routed logic | CI, b40c748 |
+| sfdr_1m, SFDR at 0.98 MHz, stretch (dBc) | at least 60 | 63.42 | | | | drawn core | CI, b40c748 |
+| settle_fs, full-scale step to 0.5 LSB, stretch (ns) | at most 5 | 10.53, missed | 10.66, missed | 10.64, missed | | drawn core | CI, b40c748 |
+| iref_pin_in_pd (mV) | at most 1080 | 10.0 | 11.9 | 10.2 | | drawn core | CI, b40c748 |
+| wakeup_after_pulse, after a 40 ns pd (ns) | at most 200 | 75.1 | 86.1 | 109.2 | | drawn core | CI, b40c748 |
+| source_saturation, margin (mV) | at least 50 | 60.1 | 58.7 | 61.9 | 60.5 (ss), 56.0 (ff) | schematic | CI, b40c748 |
+| cascode_saturation, margin (mV) | at least 50 | 66.2 | 57.4 | 75.9 | 66.7 (ss), 68.6 (ff) | schematic | CI, b40c748 |
+| cascode_saturation_burst, margin before each edge (mV) | at least 50 | 72.3 | 64.4 | 82.0 | | drawn core | CI, b40c748 |
+| vhi_pass_saturation, margin with 170 uA (mV) | at least 0 | 242.4 | 124.2 | 346.6 | 11.9 (ss), 114.5 (ff) | drawn core | CI, b40c748 |
+| driver_skew, pair crossings (ps) | at most 20 | 7.1 | 12.8 | 5.9 | | drawn core | CI, b40c748 |
+| driver_hold (ps) | at least 20 | 142.7 | 246.3 | 94.7 | | drawn core | CI, b40c748 |
+| driver_pd_gates (mV) | at most 10 | 0.36 | 0.27 | 0.53 | | drawn core | CI, b40c748 |
+| model_inl, the model's INL over the ramp (LSB) | at most 0.5 | 0.041 | 0.050 | 0.031 | | model | CI, b40c748 |
+| model_spur_agreement, fitted-out spur near 4.88 MHz (dB) | at most 3, at typical | 16.25, open | | | | model and drawn core | CI, b40c748 |
+| model_spur_agreement_10m, fitted-out spur near 9.96 MHz (dB) | at most 3, at typical | 9.13, open | | | | model and drawn core | CI, b40c748 |
 
 The headroom and vhi_loop benches load vhi with 170 uA, above the 127 to 147 uA that the drivers
 draw for a full-scale square wave at 25 MHz on the drawn core. The mismatch rows are eight samples
-with fixed seeds at typical, untrimmed, in which each drawn unit and each merged transistor takes
-its own draw. Each sample holds 36 codes with the clock stopped and builds every other code from
+with fixed seeds at typical, untrimmed, in which each cell of the drawn matrix (its units merged
+into one device, with the spread of their summed area) and each merged transistor takes its own
+draw. Each sample holds 36 codes with the clock stopped and builds every other code from
 them, and the linearity rows at every corner read the same walk. The wake-up, step and burst
 figures at the crossings come from `make crossings`, outside CI, and the Crossings section of the
 README lists them.
 
-In the model and model_10m benches the transistors gave an SFDR of 62.45 dBc and the model
+In the model and model_10m benches the transistors gave an SFDR of 62.50 dBc and the model
 64.22 dBc near 4.88 MHz, and 63.49 and 64.01 dBc near 9.96 MHz. With the ideal codes fitted out,
-the transistors' largest spur was 66.7 dBc near 4.88 MHz and 67.1 dBc near 9.96 MHz, against
-82.6 and 76.0 dBc in the model.
+the transistors' largest spur was 66.8 dBc near 4.88 MHz and 67.1 dBc near 9.96 MHz, against
+83.0 and 76.2 dBc in the model.
 
 ## I/Q pair
 
@@ -295,22 +308,25 @@ asserted. Both channels leave power-down on the same clock edge.
 | Figure | Condition | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | Gain match abs(FS_I / FS_Q - 1) | swings D(255) - D(0), offset binary, no mismatch | at most 0.3 % | under 1e-9 % | under 1e-9 % | under 1e-9 % |
-| Gain match, worst of 8 mismatch samples | the same, at typical | at most 0.3 % | 0.092 % | | |
+| Gain match, worst of 8 mismatch samples | the same, at typical | at most 0.3 % | 0.138 % | | |
 | I/Q skew | midpoint crossings of common full-scale steps, two's complement | at most 10 ps | under 0.01 ps | under 0.01 ps | under 0.01 ps |
-| Image rejection | cosine on I, sine on Q, 5.47 MHz, two's complement | at least 55 dB | 119.3 dB | | |
-| Isolation, Q at 255 | I at full scale near 5.47 MHz, shared package, offset binary | at least 75 dBc | 111.9 dBc | | |
-| Isolation, Q at 128 | the same | at least 75 dBc | 157.8 dBc | | |
-| Wake-up, both channels | pd release to every output within 1 LSB, two's complement 0x00 | at most 200 ns | 129.5 ns | 173.6 ns | 199.2 ns |
-| Wake-up after a 40 ns pd pulse | the same band | at most 200 ns | 179.3 ns | 179.5 ns | 199.3 ns |
-| Power-down current | clock stopped, reference off | at most 20 uA | | | 15.37 uA |
-| Power | full-scale cosine and sine, logic as kit cells | at most 14 mW | 6.42 mW | | |
+| Image rejection | cosine on I, sine on Q, 5.47 MHz, two's complement | at least 55 dB | 123.8 dB | | |
+| Isolation, Q at 255 | I at full scale near 5.47 MHz, shared package, offset binary | at least 75 dBc | 112.7 dBc | | |
+| Isolation, Q at 128 | the same | at least 75 dBc | 157.9 dBc | | |
+| Wake-up, both channels | pd release to the current through every load within 1 LSB, two's complement 0x00 | at most 200 ns | 109.6 ns | 156.3 ns | 103.4 ns |
+| Wake-up after a 40 ns pd pulse | the same band | at most 200 ns | 101.5 ns | 103.5 ns | 109.5 ns |
+| Wake-up after a 15 ns pd pulse | the same band, released 0.3 ns after a rising clk edge | at most 200 ns | 116.1 ns | 113.5 ns | 124.2 ns |
+| Power-down current | clock stopped, reference off | at most 20 uA | | | 15.35 uA |
+| Power | full-scale cosine and sine, logic as kit cells | at most 14 mW | 6.45 mW | | |
 
 The two channels' netlists, clock routes and vss returns are alike until the pair is drawn, so
 without mismatch the channels agree to within the simulator's resolution: the gain match, skew
 and image rejection at the corners show what the two channels share, not what a drawing adds.
-The mismatch samples give the random part of the gain match. The figures come from
-`signoff run signoff/leesteer_iq.toml` on the tree of commit 0ddf61a, with the switching core extracted and the
-reference, servos and power-down as schematics.
+The mismatch samples give the random part of the gain match. The wake-up figures hold for a pd of
+any length: pulses of 1, 2, 5, 8, 25 and 100 ns woke the pair in at most 139.9 ns at any of the
+three corners (copies of the wake-up bench on the tree of commit 36dd372). The figures in the
+table come from `signoff run signoff/leesteer_iq.toml` in the CI run of commit b40c748, with the
+switching core extracted and the reference, servos and power-down as schematics.
 
 ![I/Q spectrum](iq_spectrum.png)
 
@@ -323,19 +339,19 @@ reference, servos and power-down as schematics.
 corners, against the 0.3 % limit, from codes 0 and 255 held with the clock stopped. From the signoff run of leesteer_iq on the tree of commit 0ddf61a, extracted switching core.*
 
 Ports are the single channel's with a suffix for each channel (code_i, code_q, outp_i, outn_i,
-outp_q, outn_q), plus twos. At fast the pair's wake-up leaves 0.8 ns of its 200 ns, and the
-crossings of supply and temperature were not run for the pair. The gain trim is not built.
+outp_q, outn_q), plus twos. The pair's wake-up at the crossings of supply and temperature is in
+the README's Crossings section. The gain trim is not built.
 
 ## Limitations
 
 - A glitch of about 0.54 LSB follows every rising clk edge that moves the selects, 10 ns after
   the output update. The select tracks of the drawn driver bank run beside the latch nodes and
   kick the held latches. It sets settle and settle_fs (10.5 to 10.7 ns, where the schematic core
-  settles in 2.5 ns or less) and is the likely cause of the circuit's own spur at 66.7 dBc near
-  4.88 MHz with the ideal codes fitted out. SFDR stays at 62.45 dBc, above the 48 dBc limit.
+  settles in 2.5 ns or less) and is the likely cause of the circuit's own spur at 66.8 dBc near
+  4.88 MHz with the ideal codes fitted out. SFDR stays at 62.49 dBc, above the 48 dBc limit.
 - The model's coupling terms were fitted on the former switching core, so with the ideal codes
-  fitted out it reads the drawn core's own spurs 15.9 dB (near 4.88 MHz) and 8.9 dB (near
-  9.96 MHz) too clean. Its SFDR agrees within 1.8 dB. Treat its long spectra as optimistic until
+  fitted out it reads the drawn core's own spurs 15.8 dB (near 4.88 MHz) and 8.8 dB (near
+  9.96 MHz) too clean. Its SFDR agrees within 1.7 dB. Treat its long spectra as optimistic until
   it is refitted.
 - The switch gates cross at 0.64 to 0.84 of vhi, so both switches of a cell are nearly off at the
   crossing and the cell's common-source node dips on each switching. Higher crossings were
