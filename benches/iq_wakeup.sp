@@ -38,7 +38,8 @@ vcode_q7 code_q_src7 0 0
 * after a rising clk edge.
 vpd pd_src 0 pwl(0 {vdd} 101.0n {vdd} 101.1n 0 541.0n 0 541.1n {vdd} 581.0n {vdd} 581.1n 0 885.3n 0 885.4n {vdd} 900.3n {vdd} 900.4n 0)
 
-* reltol = 2e-3 read the same figures as 1e-3 at typ and slow with about 15 % fewer time points
+* At typ and slow reltol = 2e-3 read the wake-up times within 1.0 ns and the SFDR within 0.04 dB of
+* 1e-3, with 9 to 18 % fewer time points
 * (doc/simulator_settings.rst, section Clocked records at reltol 2e-3).
 .options method=trap reltol=2e-3
 .save i(vsensep_i) i(vsensen_i) i(vsensep_q) i(vsensen_q) v(xiq.xcore.pgate) v(xiq.xcore.pren) v(xiq.xcore.vb1)

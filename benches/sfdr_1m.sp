@@ -15,7 +15,8 @@ vpd pd_src 0 0
 .include sine_1m.inc
 
 * The record runs from 250 ns to 5370 ns; its last 8 updates are played first so it starts in steady state.
-* reltol = 2e-3 read the same figures as 1e-3 at typ and slow with about 15 % fewer time points
+* At typ and slow reltol = 2e-3 read the wake-up times within 1.0 ns and the SFDR within 0.04 dB of
+* 1e-3, with 9 to 18 % fewer time points
 * (doc/simulator_settings.rst, section Clocked records at reltol 2e-3).
 .options method=trap reltol=2e-3
 .save i(vsensep) i(vsensen)

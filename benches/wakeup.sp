@@ -27,7 +27,8 @@ vcode7 code_src7 0 {vdd}
 * time a wake-up well past 200 ns.
 vpd pd_src 0 pwl(0 {vdd} 101.0n {vdd} 101.1n 0 541.0n 0 541.1n {vdd} 581.0n {vdd} 581.1n 0)
 
-* reltol = 2e-3 read the same figures as 1e-3 at typ and slow with about 15 % fewer time points
+* At typ and slow reltol = 2e-3 read the wake-up times within 1.0 ns and the SFDR within 0.04 dB of
+* 1e-3, with 9 to 18 % fewer time points
 * (doc/simulator_settings.rst, section Clocked records at reltol 2e-3).
 .options method=trap reltol=2e-3
 .save i(vsensep) i(vsensen) v(iref)

@@ -966,7 +966,8 @@ its cost without cutting a record, a code or a sample:
 
 The sign-off stayed over its budget of 220 CPU-minutes with the pair in it. The CI run of commit
 36dd372 on a machine of 2 cores then stopped at CI's limit of 7,200 s just as the pair's
-configuration began: the single channel alone had taken about 6,900 s there, its faults 2,556 s.
+configuration began: its faults stage had taken 2,556 s, and the single channel about 6,900 s by
+the difference.
 More changes followed, again without cutting a record, a code or a sample:
 
 4. The source matrix's extraction merged like the column blocks'. Magic writes the 255 unit
@@ -998,7 +999,7 @@ More changes followed, again without cutting a record, a code or a sample:
 
 7. The clocked records at reltol = 2e-3 in place of 1e-3: the wake-up decks of the channel and
    the pair, and the sfdr and sfdr_1m decks (the model's record near 4.88 MHz is the sfdr deck).
-   They read the same figures at typ and slow with 9 to 16 % fewer time points (simulator
+   They read the same figures at typ and slow with 9 to 18 % fewer time points (simulator
    settings notes, section Clocked records at reltol 2e-3). The single channel's wake-up deck
    alone runs fifteen times in the sign-off, twelve of them for its four wake-up faults.
 8. The pair's short-pulse wake-up row without a planted fault of its own (section Wake-up after a

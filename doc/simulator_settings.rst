@@ -832,7 +832,7 @@ Several runs shared the host at once, so the time points, not the CPU times, sho
      - 21,113
 
 The wake-up figures (the long power-down, then the 40 ns and, for the pair, the 15 ns pulse)
-move by at most 1.0 ns against the 200 ns row, and the SFDR by at most 0.04 dB, with 9 to 17 %
+move by at most 1.0 ns against the 200 ns row, and the SFDR by at most 0.04 dB, with 9 to 18 %
 fewer time points. These decks therefore run at 2e-3. The model's record near 4.88 MHz is the
 sfdr deck, so it runs at 2e-3 too, while its record near 9.96 MHz (benches/model/sfdr_10m.sp),
 which was not compared, stays at 1e-3. The other decks keep their settings.

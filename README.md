@@ -617,7 +617,8 @@ of wall time on 8 cores with six simulations at a time, exit 0), from `benches/c
 which `make test` runs after the sign-off. The bench times are ngspice's analysis time from each
 run's logs (`rusage time`), and the totals are the user and system time of each `signoff run`,
 from `/usr/bin/time`. Six runs at once on this host cost each run more CPU time than fewer would
-(with eight at once up to 60 % more, as measured before), so these figures lean high.
+(the CI run of commit 6748f32 found up to 60 % more with eight at once), so these figures lean
+high.
 
 | Bench | Runs | CPU s | s a run |
 |---|---|---|---|
