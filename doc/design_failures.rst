@@ -999,7 +999,8 @@ More changes followed, again without cutting a record, a code or a sample:
 
 7. The clocked records at reltol = 2e-3 in place of 1e-3: the wake-up decks of the channel and
    the pair, and the sfdr and sfdr_1m decks (the model's record near 4.88 MHz is the sfdr deck).
-   They read the same figures at typ and slow with 9 to 18 % fewer time points (simulator
+   They read the wake-up times within 1.0 ns and the SFDR within 0.04 dB at typ and slow with
+   9 to 18 % fewer time points (simulator
    settings notes, section Clocked records at reltol 2e-3). The single channel's wake-up deck
    alone runs fifteen times in the sign-off, twelve of them for its four wake-up faults.
 8. The pair's short-pulse wake-up row without a planted fault of its own (section Wake-up after a
